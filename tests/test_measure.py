@@ -1,0 +1,110 @@
+"""Waveform measurements on signals with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import startup, thd
+from measure.waves import MeasureError, drift_per_s, harmonics, last_outside, read_columns, thd_pct
+
+
+def tone(h2=0.0, h3=0.0, slope=0.0, cycles=10, freq=1000.0, points=4000):
+    time = np.linspace(0, cycles / freq, points * cycles // 10 + 1)
+    phase = 2 * math.pi * freq * time
+    wave = 0.5 + 0.2 * np.sin(phase) + h2 * 0.2 * np.sin(2 * phase + 0.3) + h3 * 0.2 * np.sin(3 * phase)
+    return time, wave + slope * time
+
+
+def write(path, time, *waves):
+    with open(path, "w") as handle:
+        for k, t in enumerate(time):
+            handle.write(" ".join(f"{t:.12e} {w[k]:.12e}" for w in waves) + "\n")
+
+
+# distortion
+@pytest.mark.parametrize("h2, h3", [(0.01, 0.0), (0.0, 0.02), (0.006, 0.008)])
+def test_thd_of_known_tone(h2, h3):
+    time, wave = tone(h2, h3)
+    amplitudes = harmonics(time, wave, 1000.0, 5)
+    assert amplitudes[0] == pytest.approx(0.2, rel=1e-3)
+    assert thd_pct(amplitudes) == pytest.approx(100 * math.hypot(h2, h3), rel=0.01)
+
+
+def test_thd_of_clean_tone_is_small():
+    time, wave = tone()
+    assert thd_pct(harmonics(time, wave, 1000.0, 5)) < 0.01
+
+
+def test_thd_needs_enough_cycles():
+    time, wave = tone(cycles=3)
+    with pytest.raises(MeasureError, match="shorter"):
+        harmonics(time, wave, 1000.0, 5)
+
+
+# drift
+@pytest.mark.parametrize("slope", [0.05, -0.2])
+def test_drift_of_known_ramp(slope):
+    time, wave = tone(slope=slope)
+    assert drift_per_s(time, wave, 1000.0) == pytest.approx(slope, rel=1e-3)
+
+
+# settling
+def test_last_outside_band():
+    time = np.linspace(0, 1, 1001)
+    wave = np.exp(-time / 0.1)
+    assert last_outside(time, wave, 0.0, 0.01) == pytest.approx(0.1 * math.log(100), abs=2e-3)
+    assert last_outside(time, -wave, 0.0, 0.01) == pytest.approx(0.1 * math.log(100), abs=2e-3)
+    assert last_outside(time, 0 * wave, 0.0, 0.01) == 0.0
+
+
+# files
+def test_read_columns_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_columns(tmp_path / "none.txt", 1)
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1\n" * 20 + "0 x\n")
+    with pytest.raises(MeasureError, match="not numbers"):
+        read_columns(path, 1)
+    path.write_text("0 1 0 2\n" * 20)
+    with pytest.raises(MeasureError, match="columns"):
+        read_columns(path, 1)
+    path.write_text("0 nan\n" * 20)
+    with pytest.raises(MeasureError, match="finite"):
+        read_columns(path, 1)
+
+
+def test_thd_command_prints_figures(tmp_path, monkeypatch, capsys):
+    time, wave = tone(0.01, cycles=10)
+    write(tmp_path / "thd_vout.txt", time, wave)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert thd.main() == 0
+    out = capsys.readouterr().out
+    assert "thd_pct = 1" in out
+    (tmp_path / "thd_vout.txt").unlink()
+    assert thd.main() == 1
+
+
+def test_startup_command(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 3e-3, 3001)
+    current = -30e-6 * (1 - np.exp(-time / 20e-6))
+    settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
+    vcm = np.full_like(time, 0.5)
+    out1 = 0.5 + 0.1 * np.exp(-time / 100e-6)
+    vout = 0.5 - 0.2 * np.exp(-time / 300e-6)
+    write(tmp_path / "startup.txt", time, current, out1, vout, vcm, vcm - 0.1, settle)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["t_start_us"]) == pytest.approx(20 * math.log(20), abs=2)
+    assert float(figures["t_out1_us"]) == pytest.approx(100 * math.log(10), abs=2)
+    assert float(figures["t_vout_us"]) == pytest.approx(300 * math.log(20), abs=2)
+    assert float(figures["t_release_us"]) == pytest.approx(1050, abs=2)
+
+
+def test_startup_without_settle_pulse_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 3e-3, 3001)
+    flat = np.full_like(time, 0.5)
+    write(tmp_path / "startup.txt", time, -flat * 1e-5, flat, flat, flat, flat, 0 * flat)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 1
