@@ -2,6 +2,7 @@ ilotrimfrontend ac response at code 96
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
+iib ibias 0 1u
 vsig sig 0 dc 0 ac 1
 .include benches/fixture.sp
 .control

@@ -1,6 +1,6 @@
 * AMP1 loop gain, Tian probe
 
-.option abstol=1e-14
+.option abstol=1e-14 itl1=2000 itl6=500
 .include circuits/stage1.sp
 .param vcmv=0.5 vprv=0.27
 vdd vdd 0 {vdd}

@@ -1,9 +1,4 @@
 * channel test fixture
-* bias current sunk from the macro
-* It scales with the supply, so the tester's sink is 1.00 uA once the supply is up
-* and does not drive ibias below ground during a power-up ramp.
-giib ibias 0 vdd 0 {1u/vdd}
-
 * electrode and reference through the tester's 1 kOhm
 rsig sig vin 1k
 rref refsig vref 1k

@@ -2,6 +2,7 @@ ilotrimfrontend input-referred noise, 100 Hz to 12 kHz
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
+iib ibias 0 1u
 vsig sig 0 dc 0 ac 1
 .include benches/fixture.sp
 .control

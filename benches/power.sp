@@ -2,6 +2,7 @@ ilotrimfrontend supply power
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
+iib ibias 0 1u
 vsig sig 0 0
 .include benches/fixture.sp
 .option method=gear

@@ -2,12 +2,14 @@ ilotrimfrontend power-up through the fast settle
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 pwl(0 0 10u {vdd})
+* the tester's sink comes up with the supply
+iib ibias 0 pwl(0 0 10u 1u)
 vsig sig 0 0
 .include benches/fixture.sp
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 save i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.settle)
-tran 1u 3m uic
+tran 1u 3m 0 2u
 linearize i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.settle)
 wrdata startup.txt i(vsup) v(xdut.out1) v(vout) v(xdut.vcm) v(xdut.vpr) v(xdut.settle)
 .endc

@@ -2,6 +2,7 @@ ilotrimfrontend transient gain, 1 mV at 1 kHz
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
+iib ibias 0 1u
 vsig sig 0 dc 0 sin(0 1m 1k)
 .include benches/fixture.sp
 .option method=gear

@@ -11,6 +11,17 @@ from .waves import MeasureError, last_outside, read_columns
 CURRENT_BAND = 0.05
 OUTPUT_BAND = 0.010
 FINAL_SHARE = 0.05
+WINDOW_S = 10e-6
+
+
+def trailing_mean(time, wave, window):
+    """Mean of wave over the window that ends at each sample."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (wave[1:] + wave[:-1]))))
+    start = np.maximum(time - window, time[0])
+    area_start = np.interp(start, time, area)
+    span = time - start
+    mean = np.where(span > 0, (area - area_start) / np.where(span > 0, span, 1), wave)
+    return mean
 
 
 def main():
@@ -18,7 +29,9 @@ def main():
     try:
         time, (supply, out1, vout, vcm, vpr, settle) = read_columns(folder / "startup.txt", 6)
         tail = time >= time[-1] * (1 - FINAL_SHARE)
-        current = -supply
+        # bias current as the supply current averaged over 10 us, so the charge of a
+        # logic edge (the settle flip) is not read as a bias current
+        current = trailing_mean(time, -supply, WINDOW_S)
         final = float(np.mean(current[tail]))
         if final <= 0:
             raise MeasureError("no settled supply current")

@@ -96,7 +96,10 @@ def test_startup_command(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(figures["t_start_us"]) == pytest.approx(20 * math.log(20), abs=2)
+    # trailing 10 us mean of I (1 - exp(-t/tau)) is 5 % short at tau ln(20 tau (exp(W/tau) - 1) / W)
+    tau, window = 20.0, 10.0
+    expected = tau * math.log(20 * tau * (math.exp(window / tau) - 1) / window)
+    assert float(figures["t_start_us"]) == pytest.approx(expected, abs=1.5)
     assert float(figures["t_out1_us"]) == pytest.approx(100 * math.log(10), abs=2)
     assert float(figures["t_vout_us"]) == pytest.approx(300 * math.log(20), abs=2)
     assert float(figures["t_release_us"]) == pytest.approx(1050, abs=2)
@@ -108,3 +111,28 @@ def test_startup_without_settle_pulse_fails(tmp_path, monkeypatch):
     write(tmp_path / "startup.txt", time, -flat * 1e-5, flat, flat, flat, flat, 0 * flat)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 1
+
+
+def test_startup_ignores_a_short_edge_spike(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 3e-3, 3001)
+    current = np.full_like(time, -30e-6)
+    current[1500] = -45e-6
+    settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
+    flat = np.full_like(time, 0.5)
+    write(tmp_path / "startup.txt", time, current, flat, flat, flat, flat, settle)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["t_start_us"]) == 0.0
+
+
+def test_startup_sees_a_long_current_step(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 3e-3, 3001)
+    current = np.where(time < 1e-3, -36e-6, -30e-6)
+    settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
+    flat = np.full_like(time, 0.5)
+    write(tmp_path / "startup.txt", time, current, flat, flat, flat, flat, settle)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["t_start_us"]) == pytest.approx(1007.5, abs=1.5)

@@ -1,0 +1,19 @@
+# Design notes
+
+Each failure met while designing the channel, with its cause and fix.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 1 | A wide input device needed 0.52 V of VSG at 4 uA where 0.21 V was expected. | The kit's PSP model is wrong for a single finger hundreds of um wide. | Every wide device is split into fingers of 10 um or less (ng). |
+| 2 | The trimmed low corner of AMP1 came out at several Hz at the fast corner. | Gate tunnelling of the lv PMOS input pair puts picoamperes into each AMP1 input node. PR1 (about 160 GOhm, 0.33 pA forward current) saturates on it. | Partly mended. The pair runs at low VSG and its gate current is returned by two minimum-length devices (XLA, XLB) whose width nulls the net current at typical. The null does not hold at slow and fast, so the trim rows stay open. |
+| 3 | AMP1 noise of 15 uVrms at typical and 27 uVrms at fast in the first cut. | Shot noise of the input pair's gate current lands on C0. Cancelling the net current does not cancel the noise of its parts. | Second cut with a smaller pair (100u/1.5u, 2 uA) and VGD near zero: 10.7 uVrms at typical for AMP1 alone. The noise row stays open. |
+| 4 | A PR2 chain of ten units drifted vout to vss within a second at the slow corner. | Each unit leaks about 14 fA of gate current, and AMP2's input pair puts 70 to 210 fA into the inverting input; a series chain can pass only I_F/N. The first cut held vout only by balancing two saturated chains. | PR2 is a single unit whose gate is bootstrapped to half the output swing by two 75 fF capacitors and held at vpr by anti-parallel NMOS diodes. AMP2's non-inverting input is tied to vcm directly. |
+| 5 | A fixed PR2 gate shifted vout by about 150 mV under a 0.21 V peak tone. | The pseudo-resistor's exponential law rectifies the swing. | The bootstrapped gate of note 4 brings the shift to -10 mV at typical. The fast corner still shifts by -125 mV. |
+| 6 | During the fast settle the replica drew 255 nA from vcm at the fast corner and vcm sagged 205 mV. | Pulling vpr to vss turns the diode-connected replica fully on from vcm. | The replica reaches vpr through an NMOS that is held off while settle is high. |
+| 7 | vpr returned from vss in 11 us at the end of the fast settle. | The replica recharged vpr at full current, injecting the pseudo-resistors' gate charge at once. | The release NMOS's gate ramps at about 0.4 V/ms, so vpr takes about 1.2 ms. |
+| 8 | 122 uVrms of vcm noise would have reached the output through AMP1. | The reference-side C1 returned to vcm, which is a diode stack with high flicker noise. | The reference-side C1 returns to vss; vcm reaches the AMP1 input only through PR1. |
+| 9 | The supply current rose by 5.5 uA for tens of microseconds at the end of the fast settle, so the start-up time read 1 ms. | The timer's first inverter crowbars while the timing capacitor creeps through its threshold. | The timer inverters use long channels (20 um and 2 um), which keep the crowbar current under 0.1 uA. |
+| 10 | The whole channel's operating point failed at the slow corner with a NaN on AMP1's mirror node. | With only 1 fS of gmin, some nodes of the cascode mirror have no usable conductance in the Newton steps. | Every simulation sets rshunt=1e15 (1 fS to ground on each node), no larger than the gmin that the specification allows. |
+| 11 | Transient benches failed their operating point at 0 C and 1.08 V. | reltol=1e-4 made the operating point unreachable from the solver's start. | Transient benches set only method=gear. |
+| 12 | A DC operating point could land with the fast settle still active. | The timing capacitor has no DC path but its charging current, so the timer's DC state is not unique. | The test fixture starts the solver from the settled state (nodeset on the timer node and settle). |
+| 13 | The power-up transient stalled at t = 0. | An ideal 1 uA sink on ibias drove the pin below ground while the supply was still at 0 V. | The fixture's sink is proportional to the supply, 1.00 uA once it is up. |
