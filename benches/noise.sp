@@ -2,7 +2,8 @@ ilotrimfrontend input-referred noise, 100 Hz to 12 kHz
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
-iib ibias 0 1u
+* sink scales with the supply, exactly 1.00 uA at the set supply; it lets source stepping find the operating point
+giib ibias 0 vdd 0 {1u/vdd}
 vsig sig 0 dc 0 ac 1
 .include benches/fixture.sp
 .control
