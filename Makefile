@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff trim trim-mc plots lock clean
+.PHONY: test unit signoff trim trim-mc lock clean
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -23,9 +23,6 @@ trim:
 # trim of 200 fixed-seed mismatch samples at the slow corner
 trim-mc:
 	$(PYTHON) -m trim mc --samples 200
-
-plots:
-	$(PYTHON) doc/plots.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -39,30 +39,35 @@ specification was eased to answer any of them.
    * - R1
      - Pulling VPR to vss makes the replica (source at VCM) conduct from VCM to vss during the fast settle; VCM sags and AMP1's inputs recover at pA rates, so mismatch in PR1 drifts the output into clipping.
      - high
-     - The replica is disconnected while settle is high.
+     - The replica reaches vpr through an NMOS held off while settle is high. At fast, vcm then moves 2.3 mV instead of 205 mV.
      - startup bench (VCM, out1 and vout records through the settle at every corner).
    * - R2
      - Ending the fast settle lifts VPR by about 0.4 V and couples the pseudo-resistors' gate charge into the AMP1 and AMP2 input nodes, after the start-up times were already taken.
      - high
-     - VPR is released slowly, so the pseudo-resistors bleed the charge while they still conduct. The startup bench runs past the release and reports the last time each output is outside 10 mV of its settled level.
+     - VPR is released at about 0.4 V/ms (1.2 ms to 90 %), so the pseudo-resistors bleed the charge while they still conduct. The startup bench runs past the release and reports the last time each output is outside 10 mV of its settled level.
      - startup bench, figures t_out1_us and t_vout_us.
    * - K1
      - Gate tunnelling of the lv PMOS input pair is about 0.1 pA per um2 at 0.3 V; an input pair large enough for the noise limit leaks picoamperes into each AMP1 input node, against a 60 fA budget, so PR1 (about 160 GOhm) saturates and the low corner cannot be trimmed down to 1 Hz.
      - high
-     - None in this circuit: the trade-off of noise against leakage has no solution with lv devices at C1 = 1 pF. The leakage is measured and the trim row stays pending.
-     - stage1 operating point at typical and fast; trim bench.
+     - Partly. AMP1's pair runs at low VSG with its drain near its gate, and two minimum-length devices return its net gate current at typical (below 0.1 pA there). The null does not hold at slow and fast (the input nodes move +57 and -120 mV), so the trim rows stay pending. A C1 many times larger, as in the reference design (Design and Measurements of Low Power Multichannel Chip for Recording and Stimulation of Neural Activity, section II.B, C1 = 19 pF), would tolerate the leakage.
+     - trim bench; ac bench prints the low corners of each stage.
    * - K2
      - PMOS flicker noise in the kit needs a few hundred um2 of input gate per device for 7 uVrms, which puts more than 1.2 pF on each AMP1 input node.
      - medium
-     - The input pair is sized for the noise limit and the larger noise gain is carried in the noise figure.
-     - noise bench at every corner.
+     - Not met. The shot noise of the gate tunnelling current on C0 dominates (7 to 14 uVrms), and the flicker of a pair small enough to limit it adds about 6.6 uVrms. Two sizings were tried; the channel reaches 17 uVrms at typical against 7. Input capacitance is 0.5 pF, within B3's budget.
+     - noise bench at every corner (row noise, pending).
    * - K3
      - Each pseudo-resistor unit leaks about 14 fA of gate current at its bias, so a PR2 chain of 160 units loses several times its forward current along its length and cannot hold a 0.05 Hz corner.
      - high
-     - PR2 uses a short chain; its corner lies closer to PR1's than 1/20, and the trim sets the corner of the whole channel.
+     - PR2 is a single unit with its gate bootstrapped to half the output swing. Its corner (3 Hz at typical) lies above PR1's instead of 20 times below, so AMP2 sets the untrimmed low corner.
      - ac bench prints the PR2 to PR1 corner ratio.
+   * - K5
+     - vcm is a diode stack with 122 uVrms of flicker noise in the band; returning the reference-side C1 to vcm would pass it to out1 and on to vout at a gain of 12.6.
+     - high
+     - The reference-side C1 returns to vss, so vcm reaches AMP1's input only through PR1.
+     - noise bench.
    * - K4
      - Gate current into AMP2's inverting input must leave through PR2 and moves vout's DC by R_PR2 times that current.
      - high
-     - AMP2's input pair is kept small and its net gate current is reduced by its drain bias.
-     - offset bench, thd bench (vout drift).
+     - AMP2's input pair is 2 um2, the largest whose gate current one PR2 unit carries; its non-inverting input is tied to vcm. vout holds within 40 mV of vcm at every corner with the nominal code, but at low codes PR2 saturates and the operating point is lost, which stops the trim.
+     - offset bench, thd bench (vout drift), trim bench.

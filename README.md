@@ -2,7 +2,7 @@
 
 ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording channel for wearable and implantable recording chips. It amplifies an electrode signal by 139 V/V (42.9 dB) from a low corner near 1 Hz to an upper corner of 12 kHz and drives a 2 pF sampling load from a 1.08 to 1.32 V supply. The low corner is set per die by an 8-bit trim code. The code sets the gate of a PMOS pseudo-resistor through a diode-connected replica fed by a binary current DAC, so the pseudo-resistance follows Ut/I_DAC rather than the threshold voltage.
 
-This is a first cut at schematic level. The mid-band gain, upper corner, power, transient function and AMP2 stability meet the specification at every corner. The trimmed low corner, noise and THD do not yet, for the reasons given below and in doc/design_review.rst.
+This is a first cut at schematic level. The mid-band gain, upper corner, power, transient function and the stability of both amplifiers meet the specification at every corner. The trimmed low corner, noise and THD do not yet, for the reasons given below and in doc/design_review.rst.
 
 ```
  vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-- vout (2 pF)
@@ -38,7 +38,17 @@ The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 
 
 Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-22 on the committed netlists. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs); THD is run at 1.08 V and at 0 and 70 C for each process corner.
 
-RESULTS_TABLE
+| Figure | Limit | Worst over corners | Status |
+|---|---|---|---|
+| Mid-band gain at 1 kHz | 42.9 dB within 1 dB | 42.59 dB (fast) | met |
+| Upper -3 dB corner | 9 to 15 kHz | 10.29 kHz (fast) | met |
+| Transient gain, whole channel on transistors | 41.9 to 43.9 dB | 42.71 dB (typical) | met |
+| Power | 45 uW at typical | 16.1 uW | met |
+| AMP1 and AMP2 phase margins | 60 deg or more | 76.7 and 90.4 deg | met |
+| Bias start-up | 100 us or less | 625 us (fast), 19 us elsewhere | missed at fast |
+| Trimmed low corner | 1 Hz within 15 % | trim does not complete | not met |
+| Input-referred noise, 100 Hz to 12 kHz | 7 uVrms or less | 21.0 uVrms (fast) | missed |
+| THD at 1.5 mV, 1 kHz, 1.08 V | 1 % or less | 19.7 % (fast, 0 C) | missed |
 
 doc/datasheet.md gives the figures per corner and the open items.
 
