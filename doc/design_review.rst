@@ -45,7 +45,7 @@ specification was eased to answer any of them.
      - Ending the fast settle lifts VPR by about 0.4 V and couples the pseudo-resistors' gate charge into the AMP1 and AMP2 input nodes, after the start-up times were already taken.
      - high
      - VPR is released at about 0.4 V/ms (1.2 ms to 90 %), so the pseudo-resistors bleed the charge while they still conduct. The startup bench runs past the release and reports the last time each output is outside 10 mV of its settled level.
-     - startup bench, figures t_out1_us and t_vout_us.
+     - startup bench, the project's rows release_out1 and release_vout (2 ms or less at every corner).
    * - K1
      - Gate tunnelling of the lv PMOS input pair is about 0.1 pA per um2 at 0.3 V; an input pair large enough for the noise limit leaks picoamperes into each AMP1 input node, against a 60 fA budget, so PR1 (about 160 GOhm) saturates and the low corner cannot be trimmed down to 1 Hz.
      - high

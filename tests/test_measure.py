@@ -113,26 +113,27 @@ def test_startup_without_settle_pulse_fails(tmp_path, monkeypatch):
     assert startup.main() == 1
 
 
-def test_startup_ignores_a_short_edge_spike(tmp_path, monkeypatch, capsys):
+
+def startup_figures(tmp_path, monkeypatch, capsys, current):
     time = np.linspace(0, 3e-3, 3001)
-    current = np.full_like(time, -30e-6)
-    current[1500] = -45e-6
     settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
     flat = np.full_like(time, 0.5)
-    write(tmp_path / "startup.txt", time, current, flat, flat, flat, flat, settle)
+    write(tmp_path / "startup.txt", time, current(time), flat, flat, flat, flat, settle)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+def test_startup_ignores_a_short_edge_spike(tmp_path, monkeypatch, capsys):
+    def current(time):
+        wave = np.full_like(time, -30e-6)
+        wave[1500] = -45e-6
+        return wave
+
+    figures = startup_figures(tmp_path, monkeypatch, capsys, current)
     assert float(figures["t_start_us"]) == 0.0
 
 
 def test_startup_sees_a_long_current_step(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 3e-3, 3001)
-    current = np.where(time < 1e-3, -36e-6, -30e-6)
-    settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
-    flat = np.full_like(time, 0.5)
-    write(tmp_path / "startup.txt", time, current, flat, flat, flat, flat, settle)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert startup.main() == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    figures = startup_figures(tmp_path, monkeypatch, capsys, lambda time: np.where(time < 1e-3, -36e-6, -30e-6))
     assert float(figures["t_start_us"]) == pytest.approx(1007.5, abs=1.5)
