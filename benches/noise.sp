@@ -2,8 +2,7 @@ ilotrimfrontend input-referred noise, 100 Hz to 12 kHz
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
-* sink scales with the supply, exactly 1.00 uA at the set supply; it lets source stepping find the operating point
-giib ibias 0 vdd 0 {1u/vdd}
+.include benches/sink.sp
 vsig sig 0 dc 0 ac 1
 .include benches/fixture.sp
 .control

@@ -113,7 +113,6 @@ def test_startup_without_settle_pulse_fails(tmp_path, monkeypatch):
     assert startup.main() == 1
 
 
-
 def startup_figures(tmp_path, monkeypatch, capsys, current):
     time = np.linspace(0, 3e-3, 3001)
     settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)

@@ -85,7 +85,7 @@ class Channel:
             f".include {ROOT}/circuits/channel.sp",
             f".param code={code}",
             "vsup vdd 0 {vdd}",
-            "giib ibias 0 vdd 0 {1u/vdd}",
+            f".include {ROOT}/benches/sink.sp",
             "vsig sig 0 dc 0 ac 1",
             f".include {ROOT}/benches/fixture.sp",
             ".control",
