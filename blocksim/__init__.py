@@ -1,0 +1,1 @@
+"""Block decks at one corner of the kit, outside the sign-off"""
