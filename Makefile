@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff trim trim-mc lock clean
+.PHONY: test unit signoff trim trim-mc thd-long startup-mc trim-hot crossings lock clean
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -30,3 +30,42 @@ lock:
 
 clean:
 	rm -rf build
+
+# THD after 2 s of the tone at slow and fast, 1.08 V, 0 and 70 C (outside CI)
+LONG_CASES := slow:0 slow:70 fast:0 fast:70
+thd-long:
+	@mkdir -p build/thd-long
+	@for case in $(LONG_CASES); do \
+	    corner=$${case%%:*}; temp=$${case##*:}; \
+	    $(PYTHON) -m blocksim benches/long/thd_long.sp --corner $$corner --temp $$temp --vdd 1.08 \
+	        --out build/thd-long/$${corner}_$${temp}C > build/thd-long-$${corner}_$${temp}C.log 2>&1 & \
+	done; wait
+	@for case in $(LONG_CASES); do \
+	    corner=$${case%%:*}; temp=$${case##*:}; folder=build/thd-long/$${corner}_$${temp}C; \
+	    echo "== $$corner, $$temp C, 1.08 V"; grep -E "^(vout_dc_v|vout_shift_mv) =" $$folder/run.log || exit 1; \
+	    SIGNOFF_DIR=$$folder $(PYTHON) -m measure.thd || exit 1; \
+	done
+
+# power-up with 30 fixed-seed mismatch samples at fast and at slow (outside CI)
+startup-mc:
+	signoff sim $(CONFIG) startup --corner fast --samples 30 -j 4 --out build/startup-mc-fast
+	signoff sim $(CONFIG) startup --corner slow --samples 30 -j 4 --out build/startup-mc-slow
+
+# trim at 70 C for every process at 1.08 and 1.32 V (outside CI)
+HOT_CASES := typical:1.08 typical:1.32 slow:1.08 slow:1.32 fast:1.08 fast:1.32
+trim-hot:
+	@mkdir -p build/trim-hot
+	@for case in $(HOT_CASES); do \
+	    corner=$${case%%:*}; vdd=$${case##*:}; \
+	    $(PYTHON) -m trim run --corner $$corner --temp 70 --vdd $$vdd > build/trim-hot/$${corner}_$${vdd}V.log 2>&1 & \
+	done; wait
+	@for case in $(HOT_CASES); do \
+	    corner=$${case%%:*}; vdd=$${case##*:}; echo "== $$corner process, 70 C, $$vdd V"; \
+	    grep -E "^(flo_hz|code|vpr_v|vsg_replica_v) =" build/trim-hot/$${corner}_$${vdd}V.log || exit 1; \
+	done
+
+# each block's shortest bench at slow and 70 C, and at fast and 0 C, both at 1.08 V (outside CI)
+CROSSING_BENCHES := ac amp1_loop amp2_loop
+crossings:
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=70 --at vdd=1.08 -j 3 --out build/crossing-slow-hot
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at temp=0 --at vdd=1.08 -j 3 --out build/crossing-fast-cold

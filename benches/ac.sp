@@ -1,15 +1,17 @@
-ilotrimfrontend ac response at code 96
+ilotrimfrontend ac response and operating point at code 96
 .include circuits/channel.sp
 .param code=96
 vsup vdd 0 {vdd}
 .include benches/sink.sp
 vsig sig 0 dc 0 ac 1
 .include benches/fixture.sp
+btemp temp 0 v=temper
+.option keepopinfo
 .control
-op
-ac dec 50 0.001 1meg
 
-* mid-band gain and upper corner
+ac dec 20 0.001 1meg
+
+* mid-band gain and corners
 meas ac gain_db find vdb(vout) at=1k
 let half = gain_db - 3.0103
 meas ac fhi when vdb(vout)=$&half fall=last
@@ -24,14 +26,47 @@ let stage1_half = stage1_mid - 3.0103
 let stage2_half = stage2_mid - 3.0103
 meas ac flo1 when stage1_db=$&stage1_half rise=1
 meas ac flo2 when stage2_db=$&stage2_half rise=1
-
 let fhi_khz = fhi / 1000
-let pr2_pr1_ratio = flo2 / flo1
+let pr1_pr2_ratio = flo1 / flo2
 echo "gain_db = $&gain_db"
 echo "fhi_khz = $&fhi_khz"
 echo "flo_hz = $&flo"
 echo "flo_stage1_hz = $&flo1"
 echo "flo_stage2_hz = $&flo2"
-echo "pr2_pr1_ratio = $&pr2_pr1_ratio"
+echo "pr1_pr2_ratio = $&pr1_pr2_ratio"
+
+* operating point
+let vdd_v = op1.v(vdd)
+let vcm_v = op1.v(xdut.vcm)
+let vpr_v = op1.v(xdut.vpr)
+let vsg_replica_v = vcm_v - vpr_v
+let out1_v = op1.v(xdut.out1)
+let vout_v = op1.v(vout)
+let tail_headroom_v = vdd_v - op1.v(xdut.xs1.tail)
+let idd_ua = -1e6 * op1.i(vsup)
+echo "vcm_v = $&vcm_v"
+echo "vpr_v = $&vpr_v"
+echo "vsg_replica_v = $&vsg_replica_v"
+echo "out1_v = $&out1_v"
+echo "vout_v = $&vout_v"
+echo "tail_headroom_v = $&tail_headroom_v"
+echo "idd_ua = $&idd_ua"
+
+* leakage into each pseudo-resistor node
+* The bench holds these nodes at their settled levels through DC-only paths, so
+* the current each hold carries is the node's leakage. A unit's forward current
+* is g Ut, with g from the corner of its stage: one PR1 unit across C1 = 4 pF,
+* and PR2 a chain of 192 units across C2fb = 0.5 pF.
+let ut = 8.617333e-5 * (op1.v(temp) + 273.15)
+let pr1_forward = 2 * pi * flo1 * 4p * ut
+let pr2_forward = 2 * pi * flo2 * 192 * 0.5p * ut
+let leak_inn_pct = 100 * abs(op1.i(vhold_xdut_xs1_inn)) / pr1_forward
+let leak_inp_pct = 100 * abs(op1.i(vhold_xdut_xs1_inp)) / pr1_forward
+let leak_pr2_pct = 100 * abs(op1.i(vhold_xdut_xs2_inn)) / pr2_forward
+let pr1_forward_pa = pr1_forward * 1e12
+echo "pr1_forward_pa = $&pr1_forward_pa"
+echo "leak_inn_pct = $&leak_inn_pct"
+echo "leak_inp_pct = $&leak_inp_pct"
+echo "leak_pr2_pct = $&leak_pr2_pct"
 .endc
 .end

@@ -1,4 +1,5 @@
 * channel test fixture
+
 * electrode and reference through the tester's 1 kOhm
 rsig sig vin 1k
 rref refsig vref 1k
@@ -27,8 +28,3 @@ cload vout 0 2p
 
 xdut vdd 0 ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout channel
 
-* operating point in the settled state
-* The timer node has no DC path but its charging current, so the solver is
-* started from the state that a power-up reaches after the fast settle.
-.nodeset v(xdut.xbias.vt)={vdd} v(xdut.settle)=0
-.option itl1=2000 itl6=500

@@ -8,9 +8,9 @@ vsig sig 0 0
 .include benches/fixture.sp
 .option method=gear reltol=1e-4
 .control
-save i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.settle)
-tran 1u 3m 0 2u
-linearize i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.settle)
-wrdata startup.txt i(vsup) v(xdut.out1) v(vout) v(xdut.vcm) v(xdut.vpr) v(xdut.settle)
+save i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.rst)
+tran 1u 3m 0 2u uic
+linearize i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.rst)
+wrdata startup.txt i(vsup) v(xdut.out1) v(vout) v(xdut.vcm) v(xdut.vpr) v(xdut.rst)
 .endc
 .end

@@ -45,6 +45,7 @@ def spiceinit(folder):
     osdi = kit_models() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -1,138 +1,139 @@
 * Bias, common level and fast settle
 
-.subckt bias vdd vss ibias vcm vpr settle ib1 ib2 idac
+.subckt bias vdd vss ibias vcm rst rstb ib1 ib2 idac
 
 * input diode
-XMP0 ibias ibias vdd vdd sg13_lv_pmos w=4u l=4u ng=4 ; 1 uA, long L so copies track within 1 % over drain voltage
+XMP0 ibias ibias vdd vdd sg13_lv_pmos w=16u l=4u ng=8 ; 125 nA per 2 um finger, long L so the copies track over drain voltage
 
 * pmos copies
-XMP1 nref ibias vdd vdd sg13_lv_pmos w=2u l=4u ng=2 ; 0.5 uA into the nmos reference
-XMP2 vcm ibias vdd vdd sg13_lv_pmos w=1u l=4u ; 0.25 uA through the level resistor
-XMP3 tail ibias vdd vdd sg13_lv_pmos w=1u l=4u ; 0.25 uA tail of the vcm amplifier
-XMP5 nv ibias vdd vdd sg13_lv_pmos w=1u l=4u ; 0.25 uA into the sink diode of the level resistor
+XMP1 nref ibias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 ; 0.5 uA into the nmos reference
 
 * nmos reference, stacked diodes
-XMN0 ng ng vss vss sg13_lv_nmos w=10u l=4u ng=10 ; 10 units of 50 nA, long L for matching
-XMNC0 nref nref ng vss sg13_lv_nmos w=10u l=1u ng=10 ; cascode diode, sets the cascode gates
+XMN0 ng ng vss vss sg13_lv_nmos w=12u l=12u ng=40 ; 40 fingers of 12.5 nA, narrow and long so VGS stays above 4 Ut at fast
+XMNC0 nref nref ng vss sg13_lv_nmos w=12u l=1u ng=40 ; cascode diode, puts the sinks' lower devices at the VDS of XMN0
 
 * ib1 sink
-XMN1 a1 ng vss vss sg13_lv_nmos w=20u l=4u ng=20 ; 20 units, 1 uA
-XMNC1 ib1 nref a1 vss sg13_lv_nmos w=20u l=1u ng=20 ; cascode holds the ratio over the pin range
+XMN1 a1 ng vss vss sg13_lv_nmos w=24u l=12u ng=80 ; 80 fingers, 1 uA
+XMNC1 ib1 nref a1 vss sg13_lv_nmos w=24u l=1u ng=80
 
 * ib2 sink
-XMN2 a2 ng vss vss sg13_lv_nmos w=5u l=4u ng=5 ; 5 units, 0.25 uA
-XMNC2 ib2 nref a2 vss sg13_lv_nmos w=5u l=1u ng=5 ; cascode
+XMN2 a2 ng vss vss sg13_lv_nmos w=6u l=12u ng=20 ; 20 fingers, 0.25 uA
+XMNC2 ib2 nref a2 vss sg13_lv_nmos w=6u l=1u ng=20
 
 * idac sink
-XMN3 a3 ng vss vss sg13_lv_nmos w=0.5u l=16u ; about 12.5 nA DAC reference, 12.2 to 13.3 nA over corners
-XMNC3 idac nref a3 vss sg13_lv_nmos w=0.5u l=1u ; cascode
+XMN3 a3 ng vss vss sg13_lv_nmos w=0.3u l=12u ; one finger, 12.5 nA
+XMNC3 idac nref a3 vss sg13_lv_nmos w=0.3u l=1u
 
-* quarter-supply divider
-XMS1 s1 s1 vdd vdd sg13_lv_pmos w=0.5u l=2u ; four equal diodes with own wells split vdd exactly
-XMS2 s2 s2 s1 s1 sg13_lv_pmos w=0.5u l=2u ; divider
-XMS3 s3 s3 s2 s2 sg13_lv_pmos w=0.5u l=2u ; divider
-XMS4 vss vss s3 s3 sg13_lv_pmos w=0.5u l=2u ; divider, s3 = vdd/4
+* timer reference branch
+XMN4 a4 ng vss vss sg13_lv_nmos w=0.3u l=12u ; one finger, 12.5 nA
+XMNC4 pt nref a4 vss sg13_lv_nmos w=0.3u l=1u
+XMPT pt pt vdd vdd sg13_lv_pmos w=6u l=4u ng=12 ; 12 fingers of about 1 nA
 
-* vcm amplifier
-XMA da s3 tail tail sg13_lv_pmos w=1u l=4u ; input pair, high VSG keeps XMB saturated with its drain 0.2 V above the inputs
-XMB vcm fb tail tail sg13_lv_pmos w=1u l=4u ; input pair
-XMLA1 da da mla_1 vss sg13_lv_nmos w=1u l=0.13u ; mirror load, short stack keeps DIBL low and puts da near vcm
-XMLA2 mla_1 da mla_2 vss sg13_lv_nmos w=1u l=0.13u
-XMLA3 mla_2 da mla_3 vss sg13_lv_nmos w=1u l=0.13u
-XMLA4 mla_3 da vss vss sg13_lv_nmos w=1u l=0.13u
-XMLB1 vcm da mlb_1 vss sg13_lv_nmos w=1u l=0.13u ; mirror load
-XMLB2 mlb_1 da mlb_2 vss sg13_lv_nmos w=1u l=0.13u
-XMLB3 mlb_2 da mlb_3 vss sg13_lv_nmos w=1u l=0.13u
-XMLB4 mlb_3 da vss vss sg13_lv_nmos w=1u l=0.13u
+* level ladder
+* Each diode sits in its own n-well tied to its source, so the eight drops are
+* equal and the taps are exact fractions of the supply. The ladder runs deep in
+* weak inversion (0.13 nA at slow, 0.12 uA at fast), so it is loaded only by hv gates.
+XML1 l7 l7 vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ; W/L 20 keeps the ladder under 0.2 uA at fast, 1.32 V
+XML2 l6 l6 l7 l7 sg13_lv_pmos w=20u l=1u ng=2
+XML3 l5 l5 l6 l6 sg13_lv_pmos w=20u l=1u ng=2
+XML4 l4 l4 l5 l5 sg13_lv_pmos w=20u l=1u ng=2
+XML5 l3 l3 l4 l4 sg13_lv_pmos w=20u l=1u ng=2
+XML6 l2 l2 l3 l3 sg13_lv_pmos w=20u l=1u ng=2
+XML7 l1 l1 l2 l2 sg13_lv_pmos w=20u l=1u ng=2
+XML8 vss vss l1 l1 sg13_lv_pmos w=20u l=1u ng=2
 
-* level resistor, 0.8 MOhm
-XR1 vcm r1 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR2 r1 r2 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR3 r2 r3 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR4 r3 r4 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR5 r4 r5 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR6 r5 r6 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR7 r6 r7 vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XR8 r7 fb vss rppd w=0.5u l=200u ; vcm = vdd/4 + 0.25 uA x 0.8 MOhm
-XMVD1 nv nv mvd_1 vss sg13_lv_nmos w=2.5u l=0.13u ; sink diode, stack of short devices has little DIBL
-XMVD2 mvd_1 nv mvd_2 vss sg13_lv_nmos w=2.5u l=0.13u
-XMVD3 mvd_2 nv mvd_3 vss sg13_lv_nmos w=2.5u l=0.13u
-XMVD4 mvd_3 nv mvd_4 vss sg13_lv_nmos w=2.5u l=0.13u
-XMVD5 mvd_4 nv mvd_5 vss sg13_lv_nmos w=2.5u l=0.13u
-XMVD6 mvd_5 nv mvd_6 vss sg13_lv_nmos w=2.5u l=0.13u
-XMVD7 mvd_6 nv mvd_7 vss sg13_lv_nmos w=2.5u l=0.13u
-XMVD8 mvd_7 nv vss vss sg13_lv_nmos w=2.5u l=0.13u
-XMV1 fb nv mv_1 vss sg13_lv_nmos w=2.5u l=0.13u ; 0.25 uA sink, within 3 % from 0.27 to 0.33 V
-XMV2 mv_1 nv mv_2 vss sg13_lv_nmos w=2.5u l=0.13u
-XMV3 mv_2 nv mv_3 vss sg13_lv_nmos w=2.5u l=0.13u
-XMV4 mv_3 nv mv_4 vss sg13_lv_nmos w=2.5u l=0.13u
-XMV5 mv_4 nv mv_5 vss sg13_lv_nmos w=2.5u l=0.13u
-XMV6 mv_5 nv mv_6 vss sg13_lv_nmos w=2.5u l=0.13u
-XMV7 mv_6 nv mv_7 vss sg13_lv_nmos w=2.5u l=0.13u
-XMV8 mv_7 nv vss vss sg13_lv_nmos w=2.5u l=0.13u
+* vcm buffer
+* Symmetrical OTA with a small input pair, so the 1 GOhm ladder tap sees little
+* capacitance, and outputs at ten times the branch current to charge the
+* 48 pF input node of AMP1 through its reset switch within 0.1 ms.
+XMA0 tail pt vdd vdd sg13_lv_pmos w=24u l=4u ng=48 ; 50 nA
+XMA1 da l3 tail tail sg13_hv_pmos w=40u l=1u ng=4 ; hv gate takes no tunnelling current from the tap
+XMA2 db vcm tail tail sg13_hv_pmos w=40u l=1u ng=4
+XMA3 na na vss vss sg13_lv_nmos w=2u l=2u ; stacked diodes set the sink's cascode
+XMA4 da da na vss sg13_lv_nmos w=2u l=0.5u
+XMA5 sa na vss vss sg13_lv_nmos w=20u l=2u ng=10 ; sink, ten times the branch
+XMA6 vcm da sa vss sg13_lv_nmos w=20u l=0.5u ng=10
+XMA7 nb nb vss vss sg13_lv_nmos w=2u l=2u
+XMA8 db db nb vss sg13_lv_nmos w=2u l=0.5u
+XMA9 sb nb vss vss sg13_lv_nmos w=2u l=2u
+XMA10 pc db sb vss sg13_lv_nmos w=2u l=0.5u
+XMA11 pc pc vdd vdd sg13_lv_pmos w=2u l=4u
+XMA12 vcm pc vdd vdd sg13_lv_pmos w=20u l=4u ng=10 ; source, ten times the branch
 
 * vcm decoupling
-XCV1 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV2 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV3 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV4 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV5 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV6 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV7 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-XCV8 vcm vss cap_cmim w=12.9u l=12.9u ; 2 pF total, dominant pole and noise
-
-* timer current
-XMT0 pt1 ng vss vss sg13_lv_nmos w=1u l=4u ; one unit, about 60 nA
-XMT1 pt1 pt1 vdd vdd sg13_lv_pmos w=7.5u l=4u ng=50 ; 50 fingers of XMT2
-XMT2 vt pt1 vdd vdd sg13_lv_pmos w=0.15u l=4u ; 1/50, about 1.3 nA into the timing capacitor
+XCV1 vcm vss cap_cmim w=20u l=20u ; 7.2 pF in twelve units, sets the buffer's dominant pole
+XCV2 vcm vss cap_cmim w=20u l=20u
+XCV3 vcm vss cap_cmim w=20u l=20u
+XCV4 vcm vss cap_cmim w=20u l=20u
+XCV5 vcm vss cap_cmim w=20u l=20u
+XCV6 vcm vss cap_cmim w=20u l=20u
+XCV7 vcm vss cap_cmim w=20u l=20u
+XCV8 vcm vss cap_cmim w=20u l=20u
+XCV9 vcm vss cap_cmim w=20u l=20u
+XCV10 vcm vss cap_cmim w=20u l=20u
+XCV11 vcm vss cap_cmim w=20u l=20u
+XCV12 vcm vss cap_cmim w=20u l=20u
 
 * timing capacitor
-XCT1 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT2 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT3 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT4 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT5 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT6 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT7 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT8 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT9 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT10 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT11 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
-XCT12 vt vss cap_cmim w=12.9u l=12.9u ; 3 pF, about 1 ms to the inverter threshold
+XMT0 vt pt vdd vdd sg13_lv_pmos w=0.5u l=4u ; about 1 nA
+XMT1 vt doneb kv vdd sg13_lv_pmos w=0.15u l=1u ; keeps vt at vdd once the timer has expired, so vt has a firm DC level
+XMT2 kv pt vdd vdd sg13_lv_pmos w=6u l=4u ng=12 ; limits the keeper to 12.5 nA, so the supply current moves by under 1 % at the release
+XCT1 vt vss cap_cmim w=20u l=20u ; 2.4 pF in four units, 1 ms to the threshold at vcm
+XCT2 vt vss cap_cmim w=20u l=20u
+XCT3 vt vss cap_cmim w=20u l=20u
+XCT4 vt vss cap_cmim w=20u l=20u
 
-* threshold and drivers
-XMT7 ns1 vt vdd vdd sg13_lv_pmos w=0.3u l=20u ; threshold near vdd/2; long L keeps the crowbar current under 0.1 uA while vt creeps through it
-XMT8 ns1 vt vss vss sg13_lv_nmos w=0.15u l=20u ; threshold, ratio of XMT7
-XMT9 ns2 ns1 vdd vdd sg13_lv_pmos w=0.3u l=2u ; buffer, long L limits crowbar current
-XMT13 ns2 ns1 vss vss sg13_lv_nmos w=0.15u l=2u ; buffer
-XMT10 settle ns2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; settle driver
-XMT11 settle ns2 vss vss sg13_lv_nmos w=0.3u l=0.13u ; settle driver
-XMT12 vt settle vdd vdd sg13_lv_pmos w=0.15u l=1u ; latches vt high once settle falls
+* threshold comparator
+* The comparator and the inverters after it are current starved, so the supply
+* current moves by no more than 12.5 nA while vt creeps through the threshold.
+XMC0 ct pt vdd vdd sg13_lv_pmos w=6u l=4u ng=12 ; 12.5 nA tail
+XMC1 cm vt ct ct sg13_hv_pmos w=4u l=1u ng=2 ; twice XMC2, so equal inputs at power-up read as running
+XMC2 done vcm ct ct sg13_hv_pmos w=2u l=1u ; on vcm, not on a ladder tap, because the tail's step at the release would kick a 1 GOhm tap
+XMC3 cm cm vss vss sg13_lv_nmos w=1u l=4u
+XMC4 done cm vss vss sg13_lv_nmos w=1u l=4u
+XCD done vss cap_cmim w=5u l=5u ; holds done low while the supply ramps
 
-* vpr pull-down
-XMD1 vpr settle m vss sg13_lv_nmos w=0.3u l=0.13u ; pulls vpr to vss, source held at vcm when off
-XMD2 m settle vss vss sg13_lv_nmos w=0.3u l=0.13u ; pull-down; its off current comes from vcm, not vpr
-XMD31 m vss md3_1 vdd sg13_lv_pmos w=0.15u l=10u ; weak pull to vcm, about 1 nA while settle is high; m reaches vcm only after XMD1 is off
-XMD32 md3_1 vss md3_2 vdd sg13_lv_pmos w=0.15u l=10u
-XMD33 md3_2 vss md3_3 vdd sg13_lv_pmos w=0.15u l=10u
-XMD34 md3_3 vss md3_4 vdd sg13_lv_pmos w=0.15u l=10u
-XMD35 md3_4 vss md3_5 vdd sg13_lv_pmos w=0.15u l=10u
-XMD36 md3_5 vss vcm vdd sg13_lv_pmos w=0.15u l=10u
-XCM m vss cap_cmim w=7u l=7u ; 75 fF slows m after the settle edge, which also keeps the solver out of a stall there
+* done inverters
+XMI0 doneb pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA load
+XMI1 doneb done mi1 vss sg13_lv_nmos w=0.15u l=0.13u ; three short devices leak under 1 pA at fast, a long one 40 pA
+XMI2 mi1 done mi2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMI3 mi2 done vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMJ0 release pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA load, drawn while XMI0 is idle so the supply current stays put
+XMJ1 release doneb mj1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMJ2 mj1 doneb mj2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMJ3 mj2 doneb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* rst ramp
+XMS0 rst release vdd vdd sg13_lv_pmos w=0.15u l=10u ; holds rst at vdd until release; leaks 4 pA when off at fast
+XMS1 rst release rs vss sg13_lv_nmos w=0.3u l=0.5u
+XMS2 rs nref rs2 vss sg13_lv_nmos w=0.3u l=1u ; 12.5 nA discharges rst
+XMS3 rs2 ng vss vss sg13_lv_nmos w=0.3u l=12u
+XCS1 rst vss cap_cmim w=20u l=20u ; 2.4 pF in four units, rst falls in about 0.2 ms
+XCS2 rst vss cap_cmim w=20u l=20u
+XCS3 rst vss cap_cmim w=20u l=20u
+XCS4 rst vss cap_cmim w=20u l=20u
+
+* rstb ramp
+XMB0 rstb doneb mb1 vss sg13_lv_nmos w=0.15u l=0.13u ; holds rstb at vss while doneb is high; three short devices leak under 1 pA at fast
+XMB3 mb1 doneb mb2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMB4 mb2 doneb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMB1 rstb doneb rb vdd sg13_lv_pmos w=0.3u l=0.5u
+XMB2 rb pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA charges rstb, a third of the rst ramp current, against a third of its capacitance
+XCB rstb vss cap_cmim w=23u l=23u ; 0.8 pF, rstb rises in about 0.2 ms
 
 * wire loads
 Cw_ibias ibias vss 2f
 Cw_ng ng vss 2f
 Cw_nref nref vss 2f
+Cw_pt pt vss 2f
+Cw_l3 l3 vss 2f
 Cw_tail tail vss 2f
 Cw_da da vss 2f
-Cw_fb fb vss 2f
-Cw_nv nv vss 2f
-Cw_s3 s3 vss 2f
+Cw_db db vss 2f
+Cw_pc pc vss 2f
 Cw_vt vt vss 2f
-Cw_ns1 ns1 vss 2f
-Cw_ns2 ns2 vss 2f
-Cw_settle settle vss 2f
-Cw_m m vss 2f
+Cw_cm cm vss 2f
+Cw_ct ct vss 2f
+Cw_release release vss 2f
 
 .ends bias

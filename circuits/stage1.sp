@@ -1,193 +1,208 @@
-* AMP1 folded-cascode stage
+* AMP1 with its input network
 
-.subckt stage1_ota vdd vss inp inn ib1 out
+.subckt stage1 vdd vss vin vref vcm vpr ib1 rst rstb out1 fb1
 
 * bias reference
-XMB ib1 ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ 1 uA diode, unit of every PMOS mirror
+XMB ib1 ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8  $ 1 uA unit of every PMOS source, W/L 10 so the tail saturates near 0.1 V; large area for flicker
 
-* tail source
-XMT1 tail ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ 4 units, 4 uA, long L for mirror accuracy
-XMT2 tail ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ tail unit
-XMT3 tail ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ tail unit
-XMT4 tail ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ tail unit
+* tail
+XMT1 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8  $ 13 units, 6.5 uA per side to bring the pair's thermal noise under budget
+XMT2 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT3 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT4 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT5 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT6 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT7 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT8 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT9 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT10 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT11 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT12 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT13 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
 
 * input pair
-* Gate current grows with W and VSG, flicker falls with W*L. 150 um2 at 2 uA
-* per device balances the two.
-XM1 fold_a inp tail tail sg13_lv_pmos w=100u l=1.5u ng=10  $ 150 um2, VSG 0.31 V, about 17 pA gate current at typical
-XM2 fold_b inn tail tail sg13_lv_pmos w=100u l=1.5u ng=10  $ matched to XM1
+XM1 fold_a inp tail tail sg13_hv_pmos w=3000u l=0.6u ng=300  $ thick oxide, no gate current; W/L 5000 keeps VSG at 0.56 V at ss 0 C and 6.5 uA
+XM2 fold_b inn tail tail sg13_hv_pmos w=3000u l=0.6u ng=300
 
 * folding sinks
-XMSA1 fold_a nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ 3 units, 3 uA, strong inversion and long L, low gm and flicker
-XMSA2 fold_a nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ sink unit
-XMSA3 fold_a nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ sink unit
-XMSB1 fold_b nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ sink unit
-XMSB2 fold_b nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ sink unit
-XMSB3 fold_b nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ sink unit
+* Resistors instead of NMOS sinks: across the 0.23 V that the folding node can
+* spare, a resistor carries less current noise than an NMOS and no flicker.
+XRSA1 fold_a rsa1 vss rppd w=0.5u l=13.4u  $ 4 resistor units, 7.5 uA
+XRSA2 rsa1 rsa2 vss rppd w=0.5u l=13.4u
+XRSA3 rsa2 rsa3 vss rppd w=0.5u l=13.4u
+XRSA4 rsa3 vss vss rppd w=0.5u l=13.4u
+XRSB1 fold_b rsb1 vss rppd w=0.5u l=13.4u
+XRSB2 rsb1 rsb2 vss rppd w=0.5u l=13.4u
+XRSB3 rsb2 rsb3 vss rppd w=0.5u l=13.4u
+XRSB4 rsb3 vss vss rppd w=0.5u l=13.4u
 
 * NMOS cascodes
-XMCA mirror vcn fold_a vss sg13_lv_nmos w=40u l=8u ng=4  $ weak inversion for low VGS, long L for output resistance
-XMCB out vcn fold_b vss sg13_lv_nmos w=40u l=8u ng=4  $ matched to XMCA
-
-* PMOS cascode mirror
-XMPA top_a mirror vdd vdd sg13_lv_pmos w=8u l=24u ng=1  $ strong inversion, long L for flicker, mirror node near out1
-XMPB top_b mirror vdd vdd sg13_lv_pmos w=8u l=24u ng=1  $ matched to XMPA
-XMQA mirror vcp top_a vdd sg13_lv_pmos w=8u l=1u ng=1  $ cascode, weak inversion
-XMQB out vcp top_b vdd sg13_lv_pmos w=8u l=1u ng=1  $ matched to XMQA
-
-* sink gate
-XMN1 nbias ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ 1 uA
-XMN2 nbias vcn nleg vss sg13_lv_nmos w=40u l=8u ng=4  $ copies the cascode so nleg tracks the folding node
-XMN3 nleg nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ one sink unit
-
-* gate-current null
-* The overlap tunnelling of these devices (gate above diffusion) returns the pair's
-* gate current to vss, so PR1 carries almost none at typical.
-XLA vss inp vss vdd sg13_lv_pmos w=34u l=0.13u ng=4  $ minimum L, width nulls the input-node current at typical
-XLB vss inn vss vdd sg13_lv_pmos w=34u l=0.13u ng=4  $ matched to XLA
+XMCA mirror vcn fold_a vss sg13_hv_nmos w=160u l=16u ng=16  $ thick oxide for output resistance, weak inversion, large area for flicker
+XMCB out1 vcn fold_b vss sg13_hv_nmos w=160u l=16u ng=16
 
 * NMOS cascode gate
-XMV1 vcn ib1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1  $ 1 uA
-XMV2 vcn vcn vss vss sg13_lv_nmos w=0.8u l=10u ng=1  $ puts the folding node near 0.28 V for sink headroom
+* The diode at the cascodes' current density over 15 sink resistor units puts
+* the folding nodes at this chain's drop, so each sink carries 15/4 of this leg's
+* current and the cascode branch the rest after the pair's 6.5 uA.
+XMV1 vcn ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8  $ 2 uA, enough that its noise on vcn stays small
+XMV2 vcn ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMV0 vcn vcn rep vss sg13_hv_nmos w=320u l=16u ng=32  $ 2 cascodes at the same current density
+XRV1 rep rv1 vss rppd w=0.5u l=13.4u
+XRV2 rv1 rv2 vss rppd w=0.5u l=13.4u
+XRV3 rv2 rv3 vss rppd w=0.5u l=13.4u
+XRV4 rv3 rv4 vss rppd w=0.5u l=13.4u
+XRV5 rv4 rv5 vss rppd w=0.5u l=13.4u
+XRV6 rv5 rv6 vss rppd w=0.5u l=13.4u
+XRV7 rv6 rv7 vss rppd w=0.5u l=13.4u
+XRV8 rv7 rv8 vss rppd w=0.5u l=13.4u
+XRV9 rv8 rv9 vss rppd w=0.5u l=13.4u
+XRV10 rv9 rv10 vss rppd w=0.5u l=13.4u
+XRV11 rv10 rv11 vss rppd w=0.5u l=13.4u
+XRV12 rv11 rv12 vss rppd w=0.5u l=13.4u
+XRV13 rv12 rv13 vss rppd w=0.5u l=13.4u
+XRV14 rv13 rv14 vss rppd w=0.5u l=13.4u
+XRV15 rv14 vss vss rppd w=0.5u l=13.4u
 
-* PMOS cascode gate
-XMW1 vcp vcp vdd vdd sg13_lv_pmos w=1.5u l=12u ng=1  $ strong inversion, one VSG plus margin below vdd
-XMW2 vcp vcn wleg vss sg13_lv_nmos w=40u l=8u ng=4  $ cascode
-XMW3 wleg nbias vss vss sg13_lv_nmos w=8u l=32u ng=1  $ one sink unit, 1 uA
+* PMOS mirror
+* Source resistors take most of the mirror's flicker out of the output current.
+XRPA1 vdd rpa1 vss rppd w=0.5u l=80u  $ 5 units, 0.21 V at 1 uA
+XRPA2 rpa1 rpa2 vss rppd w=0.5u l=80u
+XRPA3 rpa2 rpa3 vss rppd w=0.5u l=80u
+XRPA4 rpa3 rpa4 vss rppd w=0.5u l=80u
+XRPA5 rpa4 src_a vss rppd w=0.5u l=80u
+XRPB1 vdd rpb1 vss rppd w=0.5u l=80u
+XRPB2 rpb1 rpb2 vss rppd w=0.5u l=80u
+XRPB3 rpb2 rpb3 vss rppd w=0.5u l=80u
+XRPB4 rpb3 rpb4 vss rppd w=0.5u l=80u
+XRPB5 rpb4 src_b vss rppd w=0.5u l=80u
+XMPA mirror mirror src_a src_a sg13_lv_pmos w=64u l=8u ng=8  $ own well at the source, moderate inversion
+XMPB out1 mirror src_b src_b sg13_lv_pmos w=64u l=8u ng=8
+
+* input capacitors C0
+XC0N1 inn vin cap_cmim w=25.8u l=25.8u  $ 1.0 pF unit of the whole array, top plate on the input node
+XC0N2 inn vin cap_cmim w=25.8u l=25.8u
+XC0N3 inn vin cap_cmim w=25.8u l=25.8u
+XC0N4 inn vin cap_cmim w=25.8u l=25.8u
+XC0N5 inn vin cap_cmim w=25.8u l=25.8u
+XC0N6 inn vin cap_cmim w=25.8u l=25.8u
+XC0N7 inn vin cap_cmim w=25.8u l=25.8u
+XC0N8 inn vin cap_cmim w=25.8u l=25.8u
+XC0N9 inn vin cap_cmim w=25.8u l=25.8u
+XC0N10 inn vin cap_cmim w=25.8u l=25.8u
+XC0N11 inn vin cap_cmim w=25.8u l=25.8u
+XC0N12 inn vin cap_cmim w=25.8u l=25.8u
+XC0N13 inn vin cap_cmim w=25.8u l=25.8u
+XC0N14 inn vin cap_cmim w=25.8u l=25.8u
+XC0N15 inn vin cap_cmim w=25.8u l=25.8u
+XC0N16 inn vin cap_cmim w=25.8u l=25.8u
+XC0N17 inn vin cap_cmim w=25.8u l=25.8u
+XC0N18 inn vin cap_cmim w=25.8u l=25.8u
+XC0N19 inn vin cap_cmim w=25.8u l=25.8u
+XC0N20 inn vin cap_cmim w=25.8u l=25.8u
+XC0N21 inn vin cap_cmim w=25.8u l=25.8u
+XC0N22 inn vin cap_cmim w=25.8u l=25.8u
+XC0N23 inn vin cap_cmim w=25.8u l=25.8u
+XC0N24 inn vin cap_cmim w=25.8u l=25.8u
+XC0N25 inn vin cap_cmim w=25.8u l=25.8u
+XC0N26 inn vin cap_cmim w=25.8u l=25.8u
+XC0N27 inn vin cap_cmim w=25.8u l=25.8u
+XC0N28 inn vin cap_cmim w=25.8u l=25.8u
+XC0N29 inn vin cap_cmim w=25.8u l=25.8u
+XC0N30 inn vin cap_cmim w=25.8u l=25.8u
+XC0N31 inn vin cap_cmim w=25.8u l=25.8u
+XC0N32 inn vin cap_cmim w=25.8u l=25.8u
+XC0N33 inn vin cap_cmim w=25.8u l=25.8u
+XC0N34 inn vin cap_cmim w=25.8u l=25.8u
+XC0N35 inn vin cap_cmim w=25.8u l=25.8u
+XC0N36 inn vin cap_cmim w=25.8u l=25.8u
+XC0N37 inn vin cap_cmim w=25.8u l=25.8u
+XC0N38 inn vin cap_cmim w=25.8u l=25.8u
+XC0N39 inn vin cap_cmim w=25.8u l=25.8u
+XC0N40 inn vin cap_cmim w=25.8u l=25.8u
+XC0N41 inn vin cap_cmim w=25.8u l=25.8u
+XC0N42 inn vin cap_cmim w=25.8u l=25.8u
+XC0N43 inn vin cap_cmim w=25.8u l=25.8u
+XC0N44 inn vin cap_cmim w=25.8u l=25.8u
+XC0P1 inp vref cap_cmim w=25.8u l=25.8u
+XC0P2 inp vref cap_cmim w=25.8u l=25.8u
+XC0P3 inp vref cap_cmim w=25.8u l=25.8u
+XC0P4 inp vref cap_cmim w=25.8u l=25.8u
+XC0P5 inp vref cap_cmim w=25.8u l=25.8u
+XC0P6 inp vref cap_cmim w=25.8u l=25.8u
+XC0P7 inp vref cap_cmim w=25.8u l=25.8u
+XC0P8 inp vref cap_cmim w=25.8u l=25.8u
+XC0P9 inp vref cap_cmim w=25.8u l=25.8u
+XC0P10 inp vref cap_cmim w=25.8u l=25.8u
+XC0P11 inp vref cap_cmim w=25.8u l=25.8u
+XC0P12 inp vref cap_cmim w=25.8u l=25.8u
+XC0P13 inp vref cap_cmim w=25.8u l=25.8u
+XC0P14 inp vref cap_cmim w=25.8u l=25.8u
+XC0P15 inp vref cap_cmim w=25.8u l=25.8u
+XC0P16 inp vref cap_cmim w=25.8u l=25.8u
+XC0P17 inp vref cap_cmim w=25.8u l=25.8u
+XC0P18 inp vref cap_cmim w=25.8u l=25.8u
+XC0P19 inp vref cap_cmim w=25.8u l=25.8u
+XC0P20 inp vref cap_cmim w=25.8u l=25.8u
+XC0P21 inp vref cap_cmim w=25.8u l=25.8u
+XC0P22 inp vref cap_cmim w=25.8u l=25.8u
+XC0P23 inp vref cap_cmim w=25.8u l=25.8u
+XC0P24 inp vref cap_cmim w=25.8u l=25.8u
+XC0P25 inp vref cap_cmim w=25.8u l=25.8u
+XC0P26 inp vref cap_cmim w=25.8u l=25.8u
+XC0P27 inp vref cap_cmim w=25.8u l=25.8u
+XC0P28 inp vref cap_cmim w=25.8u l=25.8u
+XC0P29 inp vref cap_cmim w=25.8u l=25.8u
+XC0P30 inp vref cap_cmim w=25.8u l=25.8u
+XC0P31 inp vref cap_cmim w=25.8u l=25.8u
+XC0P32 inp vref cap_cmim w=25.8u l=25.8u
+XC0P33 inp vref cap_cmim w=25.8u l=25.8u
+XC0P34 inp vref cap_cmim w=25.8u l=25.8u
+XC0P35 inp vref cap_cmim w=25.8u l=25.8u
+XC0P36 inp vref cap_cmim w=25.8u l=25.8u
+XC0P37 inp vref cap_cmim w=25.8u l=25.8u
+XC0P38 inp vref cap_cmim w=25.8u l=25.8u
+XC0P39 inp vref cap_cmim w=25.8u l=25.8u
+XC0P40 inp vref cap_cmim w=25.8u l=25.8u
+XC0P41 inp vref cap_cmim w=25.8u l=25.8u
+XC0P42 inp vref cap_cmim w=25.8u l=25.8u
+XC0P43 inp vref cap_cmim w=25.8u l=25.8u
+XC0P44 inp vref cap_cmim w=25.8u l=25.8u
+
+* feedback capacitors C1
+XC1N1 inn fb1 cap_cmim w=25.8u l=25.8u
+XC1N2 inn fb1 cap_cmim w=25.8u l=25.8u
+XC1N3 inn fb1 cap_cmim w=25.8u l=25.8u
+XC1N4 inn fb1 cap_cmim w=25.8u l=25.8u
+XC1P1 inp vss cap_cmim w=25.8u l=25.8u
+XC1P2 inp vss cap_cmim w=25.8u l=25.8u
+XC1P3 inp vss cap_cmim w=25.8u l=25.8u
+XC1P4 inp vss cap_cmim w=25.8u l=25.8u
+
+* pseudo-resistors PR1
+XPRN inn vpr fb1 vcm sg13_hv_pmos w=0.3u l=1.5u ng=1  $ unit of the replica, well at vcm
+XPRP inp vpr vcm vcm sg13_hv_pmos w=0.3u l=1.5u ng=1
+
+* reset switches
+* Thick-oxide PMOS in the PR units' well: no gate current and no junction bias,
+* so nothing leaks into the input nodes. On while rstb is low, in weak inversion
+* at VSG = vcm, which is enough to settle C1 in the 1 ms of the fast settle.
+* rst is not used inside the cell.
+XRN inn rstb fb1 vcm sg13_hv_pmos w=30u l=0.45u ng=3  $ 18 MOhm at ss 0 C, 70 us on C1
+XRP inp rstb vcm vcm sg13_hv_pmos w=30u l=0.45u ng=3
 
 * wire loads
+CW_inn inn vss 20f
+CW_inp inp vss 20f
 CW_tail tail vss 10f
 CW_fold_a fold_a vss 5f
 CW_fold_b fold_b vss 5f
-CW_mirror mirror vss 5f
-CW_top_a top_a vss 3f
-CW_top_b top_b vss 3f
-CW_out out vss 10f
-CW_ib1 ib1 vss 5f
-CW_nbias nbias vss 5f
-CW_vcn vcn vss 5f
-CW_vcp vcp vss 5f
-
-.ends stage1_ota
-
-.subckt stage1_network vdd vss vin vref vcm vpr inp inn out1
-
-* input capacitors C0, 44 units per side
-XC0N1 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N2 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N3 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N4 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N5 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N6 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N7 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N8 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N9 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N10 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N11 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N12 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N13 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N14 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N15 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N16 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N17 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N18 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N19 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N20 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N21 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N22 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N23 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N24 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N25 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N26 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N27 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N28 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N29 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N30 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N31 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N32 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N33 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N34 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N35 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N36 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N37 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N38 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N39 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N40 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N41 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N42 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N43 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0N44 inn vin cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P1 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P2 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P3 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P4 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P5 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P6 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P7 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P8 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P9 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P10 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P11 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P12 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P13 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P14 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P15 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P16 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P17 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P18 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P19 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P20 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P21 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P22 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P23 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P24 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P25 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P26 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P27 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P28 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P29 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P30 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P31 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P32 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P33 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P34 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P35 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P36 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P37 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P38 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P39 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P40 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P41 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P42 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P43 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-XC0P44 inp vref cap_cmim w=12.9u l=12.9u  $ C0 unit, top plate on the input node
-
-* feedback capacitors C1, 4 units per side
-XC1N1 inn out1 cap_cmim w=12.9u l=12.9u  $ C1 unit, gain 11
-XC1N2 inn out1 cap_cmim w=12.9u l=12.9u  $ C1 unit, gain 11
-XC1N3 inn out1 cap_cmim w=12.9u l=12.9u  $ C1 unit, gain 11
-XC1N4 inn out1 cap_cmim w=12.9u l=12.9u  $ C1 unit, gain 11
-XC1P1 inp vss cap_cmim w=12.9u l=12.9u  $ C1 unit to ground, so vcm noise reaches inp only through PR1
-XC1P2 inp vss cap_cmim w=12.9u l=12.9u  $ C1 unit to ground, so vcm noise reaches inp only through PR1
-XC1P3 inp vss cap_cmim w=12.9u l=12.9u  $ C1 unit to ground, so vcm noise reaches inp only through PR1
-XC1P4 inp vss cap_cmim w=12.9u l=12.9u  $ C1 unit to ground, so vcm noise reaches inp only through PR1
-
-* pseudo-resistors PR1, two units in series per side
-XPRN1 inn vpr prn vdd sg13_lv_pmos w=0.15u l=1u ng=1  $ PR1 unit, same as the replica
-XPRN2 prn vpr out1 vdd sg13_lv_pmos w=0.15u l=1u ng=1  $ PR1 unit, same as the replica
-XPRP1 inp vpr prp vdd sg13_lv_pmos w=0.15u l=1u ng=1  $ PR1 unit, same as the replica
-XPRP2 prp vpr vcm vdd sg13_lv_pmos w=0.15u l=1u ng=1  $ PR1 unit, same as the replica
-
-* wire loads
-CW_inn inn vss 60f
-CW_inp inp vss 60f
+CW_mirror mirror vss 3f
 CW_out1 out1 vss 10f
-CW_prn prn vss 1f
-CW_prp prp vss 1f
+CW_fb1 fb1 vss 5f
+CW_ib1 ib1 vss 5f
+CW_vcn vcn vss 5f
+CW_rep rep vss 2f
+CW_src_a src_a vss 3f
+CW_src_b src_b vss 3f
 
-.ends stage1_network
-
-.subckt stage1 vdd vss vin vref vcm vpr ib1 out1
-XA vdd vss inp inn ib1 out1 stage1_ota
-XN vdd vss vin vref vcm vpr inp inn out1 stage1_network
 .ends stage1

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 were given the requirements and the plan and worked concrete failing cases through
 it. A second review added two cases on the power-on fast settle, and the first
-transistor characterisation of the kit added four more. No limit of the
-specification was eased to answer any of them.
+transistor cut added five more (K1 to K5). Revision 2 of the plan answered K1
+to K4 with thick-oxide devices on every gate that touches a pseudo-resistor
+node, and a review of revision 2 added V1 to V6. No limit of the specification
+was eased to answer any of them.
 
 .. list-table::
    :header-rows: 1

@@ -12,6 +12,8 @@ CURRENT_BAND = 0.05
 OUTPUT_BAND = 0.010
 FINAL_SHARE = 0.05
 WINDOW_S = 10e-6
+HELD_WINDOW_S = 20e-6
+ASSERTED = 0.95
 
 
 def trailing_mean(time, wave, window):
@@ -24,27 +26,44 @@ def trailing_mean(time, wave, window):
     return mean
 
 
+def release_start(time, reset):
+    """Last time the fast-settle reset is still fully asserted."""
+    held = reset > ASSERTED * np.max(reset)
+    if not held.any() or held[-1]:
+        raise MeasureError("no complete fast-settle pulse in the record")
+    return float(time[np.nonzero(held)[0][-1]])
+
+
+def bias_settling(time, supply, released):
+    """Last time before the release that the supply current is outside 5 % of its held level."""
+    current = trailing_mean(time, -supply, WINDOW_S)
+    before = time <= released
+    held = before & (time >= released - HELD_WINDOW_S)
+    if time[0] > released - HELD_WINDOW_S:
+        raise MeasureError("the fast settle ends before the bias could settle")
+    final = float(np.mean(current[held]))
+    if final <= 0:
+        raise MeasureError("no settled supply current")
+    return last_outside(time[before], current[before], final, CURRENT_BAND * final), final
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, (supply, out1, vout, vcm, vpr, settle) = read_columns(folder / "startup.txt", 6)
+        time, (supply, out1, vout, vcm, vpr, reset) = read_columns(folder / "startup.txt", 6)
+        released = release_start(time, reset)
+        t_start, held_current = bias_settling(time, supply, released)
+
+        # outputs against their levels at the end of the record, through the release
         tail = time >= time[-1] * (1 - FINAL_SHARE)
-        # bias current as the supply current averaged over 10 us, so the charge of a
-        # logic edge (the settle flip) is not read as a bias current
-        current = trailing_mean(time, -supply, WINDOW_S)
-        final = float(np.mean(current[tail]))
-        if final <= 0:
-            raise MeasureError("no settled supply current")
-        band = CURRENT_BAND * final
-        high = settle > 0.5 * np.max(settle)
-        if not high.any() or high[-1]:
-            raise MeasureError("no complete fast-settle pulse in the record")
-        released = float(time[np.nonzero(high)[0][-1]])
-        print(f"t_start_us = {1e6 * last_outside(time, current, final, band):.4g}")
-        print(f"t_out1_us = {1e6 * last_outside(time, out1, float(np.mean(vcm[tail])), OUTPUT_BAND):.4g}")
-        print(f"t_vout_us = {1e6 * last_outside(time, vout, float(np.mean(vcm[tail])), OUTPUT_BAND):.4g}")
+        print(f"t_start_us = {1e6 * t_start:.4g}")
+        print(f"t_out1_us = {1e6 * last_outside(time, out1, float(np.mean(out1[tail])), OUTPUT_BAND):.4g}")
+        print(f"t_vout_us = {1e6 * last_outside(time, vout, float(np.mean(vout[tail])), OUTPUT_BAND):.4g}")
         print(f"t_release_us = {1e6 * released:.4g}")
-        print(f"idd_final_ua = {1e6 * final:.4g}")
+        print(f"idd_held_ua = {1e6 * held_current:.4g}")
+        print(f"idd_final_ua = {-1e6 * float(np.mean(supply[tail])):.4g}")
+        print(f"vcm_final_v = {float(np.mean(vcm[tail])):.4g}")
+        print(f"vpr_final_v = {float(np.mean(vpr[tail])):.4g}")
     except MeasureError as error:
         print(f"start-up measurement failed: {error}", file=sys.stderr)
         return 1

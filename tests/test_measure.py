@@ -136,3 +136,33 @@ def test_startup_ignores_a_short_edge_spike(tmp_path, monkeypatch, capsys):
 def test_startup_sees_a_long_current_step(tmp_path, monkeypatch, capsys):
     figures = startup_figures(tmp_path, monkeypatch, capsys, lambda time: np.where(time < 1e-3, -36e-6, -30e-6))
     assert float(figures["t_start_us"]) == pytest.approx(1007.5, abs=1.5)
+
+
+def test_startup_ignores_a_step_after_the_release(tmp_path, monkeypatch, capsys):
+    figures = startup_figures(tmp_path, monkeypatch, capsys, lambda time: np.where(time < 1.2e-3, -30e-6, -36e-6))
+    assert float(figures["t_start_us"]) == 0.0
+    assert float(figures["idd_held_ua"]) == pytest.approx(30, rel=1e-3)
+    assert float(figures["idd_final_ua"]) == pytest.approx(36, rel=1e-3)
+
+
+def test_startup_outputs_settle_to_their_own_levels(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 3e-3, 3001)
+    settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
+    vcm = np.full_like(time, 0.45)
+    out1 = 0.452 + 0.05 * np.exp(-time / 200e-6)
+    vout = 0.62 - 0.1 * np.exp(-time / 100e-6)
+    write(tmp_path / "startup.txt", time, np.full_like(time, -20e-6), out1, vout, vcm, vcm - 0.2, settle)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["t_out1_us"]) == pytest.approx(200 * math.log(5), abs=2)
+    assert float(figures["t_vout_us"]) == pytest.approx(100 * math.log(10), abs=2)
+
+
+def test_startup_needs_a_settled_window_before_the_release(tmp_path, monkeypatch):
+    time = np.linspace(0, 3e-3, 3001)
+    flat = np.full_like(time, 0.5)
+    settle = np.where(time < 10e-6, 1.2, 0.0)
+    write(tmp_path / "startup.txt", time, -flat * 1e-5, flat, flat, flat, flat, settle)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 1

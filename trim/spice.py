@@ -5,16 +5,17 @@ import re
 import subprocess
 from pathlib import Path
 
-from .procedure import Tone, TrimError
+from .procedure import BITS, Tone, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias", "trimdac", "stage1", "stage2"]
+FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|singular matrix|timestep too small", re.I | re.M)
 
-# corner name: MOS, passives, diodes, temperature, supply
+# corner name: MOS, passives, temperature, supply
 CORNERS = {
-    "typical": ("tt", "typ", "tt", 27, 1.2),
-    "slow": ("ss", "wcs", "ss", 0, 1.08),
-    "fast": ("ff", "bcs", "ff", 70, 1.32),
+    "typical": ("tt", "typ", 27, 1.2),
+    "slow": ("ss", "wcs", 0, 1.08),
+    "fast": ("ff", "bcs", 70, 1.32),
 }
 
 
@@ -25,20 +26,19 @@ def kit_models():
     return Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def standalone_header(corner):
+def standalone_header(corner, mismatch=False, seed=None):
     """Model lines for a corner, for runs outside the sign-off."""
     if corner not in CORNERS:
         raise TrimError(f"unknown corner {corner!r}")
-    mos, passive, diode, temp, vdd = CORNERS[corner]
+    process, passives, temp, vdd = CORNERS[corner]
+    suffix = "_mismatch" if mismatch else ""
     models = kit_models() / "models"
     lines = [f"* corner {corner}",
-             f".lib {models}/cornerMOSlv.lib mos_{mos}",
-             f".lib {models}/cornerMOShv.lib mos_{mos}",
-             f".lib {models}/cornerRES.lib res_{passive}",
-             f".lib {models}/cornerCAP.lib cap_{passive}",
-             f".lib {models}/cornerHBT.lib hbt_{passive}",
-             f".lib {models}/cornerDIO.lib dio_{diode}",
-             ".option gmin=1e-15 rshunt=1e15",
+             f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+             f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
+             f".lib {models}/cornerRES.lib res_{passives}{suffix}",
+             f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
+             ".option gmin=1e-15" + (f" seed={seed}" if seed is not None else ""),
              f".temp {temp}",
              f".param vdd={vdd}"]
     netlist = "\n".join(f".include {ROOT}/circuits/{leaf}.sp" for leaf in LEAVES)
@@ -58,70 +58,137 @@ def with_temperature(header, temp):
     return re.sub(r"^\.temp\s.*$", f".temp {temp:g}", header, flags=re.M)
 
 
+def with_supply(header, vdd):
+    if not re.search(r"^\.param\s+vdd\s*=", header, re.M):
+        raise TrimError("header has no supply parameter")
+    return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header, flags=re.M)
+
+
 def write_spiceinit(folder):
     osdi = kit_models() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def bits(code):
+    if not 0 <= code < 1 << BITS:
+        raise TrimError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
 class Channel:
-    """The channel in its test fixture, one ngspice run per reading."""
+    """The channel in its test fixture, held in one interactive ngspice.
+
+    The circuit and the kit's models are read once; each reading sets the
+    trim pins' drivers and runs one .ac point, whose operating point ngspice
+    solves afresh.
+    """
 
     def __init__(self, header, netlist, folder, log=print):
-        self.header = header
-        self.netlist = netlist
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
         self.log = log
-        self.runs = 0
+        self.commands = 0
+        self.code = None
+        deck = self.folder / "channel.sp"
+        deck.write_text(self.deck(header, netlist))
+        self.transcript = open(self.folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.command("echo loaded")
 
-    def deck(self, code, analysis):
+    @staticmethod
+    def deck(header, netlist):
         return "\n".join([
-            "* channel trim reading",
-            self.header,
-            self.netlist,
+            "* channel trim readings",
+            header,
+            netlist,
             f".include {ROOT}/circuits/channel.sp",
-            f".param code={code}",
+            ".param code=0",
             "vsup vdd 0 {vdd}",
             f".include {ROOT}/benches/sink.sp",
             "vsig sig 0 dc 0 ac 1",
             f".include {ROOT}/benches/fixture.sp",
-            ".control",
-            "op",
-            analysis,
-            ".endc",
             ".end",
             ""])
 
-    def run(self, code, analysis, tag):
-        if not 0 <= code < 256:
-            raise TrimError(f"code {code} is outside 0 to 255")
-        self.runs += 1
-        name = f"{tag}_{self.runs:02d}"
-        path = self.folder / f"{name}.sp"
-        path.write_text(self.deck(code, analysis))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                              capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M | re.I):
-            raise TrimError(f"ngspice failed on {path} (see {name}.log)")
-        return done.stdout
+    def command(self, text):
+        """Send lines to ngspice and return what it printed for them."""
+        self.commands += 1
+        marker = f"reading-done-{self.commands}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise TrimError(f"ngspice has stopped (see {self.folder / 'ngspice.log'})") from None
+        lines = []
+        for line in self.process.stdout:
+            self.transcript.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise TrimError(f"ngspice ended during '{text.splitlines()[0]}' (see {self.folder / 'ngspice.log'})")
+        self.transcript.flush()
+        out = "".join(lines)
+        if FAILURE.search(out):
+            raise TrimError(f"ngspice failed on '{text.splitlines()[0]}': {FAILURE.search(out).group(0)} "
+                            f"(see {self.folder / 'ngspice.log'})")
+        return out
+
+    def set_code(self, code):
+        if code != self.code:
+            self.command("\n".join(f"alter et{bit} gain={value}" for bit, value in enumerate(bits(code))))
+            self.code = code
 
     def measure(self, code, freq_hz):
         """One .ac point: the output amplitude for a 1 V tone at freq_hz."""
-        out = self.run(code, f"ac lin 1 {freq_hz:g} {freq_hz:g}\nlet amp = vm(vout)\nprint amp", "point")
-        found = re.search(r"^amp\s*=\s*(\S+)", out, re.M)
+        self.set_code(code)
+        out = self.command(f"ac lin 1 {freq_hz:g} {freq_hz:g}\nprint vm(vout)")
+        found = re.search(r"^vm\(vout\)\s*=\s*(\S+)", out, re.M)
         if not found:
             raise TrimError(f"no amplitude in the reading at code {code}, {freq_hz:g} Hz")
         return Tone(freq_hz, float(found.group(1)))
 
     def sweep(self, code, start_hz=0.02, stop_hz=1000.0, points=100):
         """Fine .ac sweep up to mid-band; returns frequencies and magnitudes."""
-        data = self.folder / f"sweep_{self.runs + 1:02d}.txt"
-        self.run(code, f"ac dec {points} {start_hz:g} {stop_hz:g}\nwrdata {data.name} vm(vout)", "sweep")
+        self.set_code(code)
+        data = self.folder / f"sweep_{code:03d}.txt"
+        data.unlink(missing_ok=True)
+        self.command(f"ac dec {points} {start_hz:g} {stop_hz:g}\nwrdata {data.name} vm(vout)")
         return read_sweep(data)
+
+    def operating_point(self, code, nodes):
+        """DC levels of the named nodes at a code."""
+        self.set_code(code)
+        out = self.command("op\n" + "\n".join(f"print v({node})" for node in nodes))
+        levels = {}
+        for node in nodes:
+            found = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", out, re.M)
+            if not found:
+                raise TrimError(f"no level of {node} in the operating point")
+            levels[node] = float(found.group(1))
+        return levels
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.wait()
+        self.transcript.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def read_sweep(path):

@@ -1,0 +1,1 @@
+"""Operating points of the channel started from a simulated power-up"""

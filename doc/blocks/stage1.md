@@ -1,157 +1,159 @@
-# stage1 (AMP1) run report, attempt 2
+# stage1 (AMP1) run record
 
-This is the run record of the block's design runs: schematic, the block alone with ideal sources around it, at the corners named. The generator scripts, corner runners and scratch folders that it names were used during design and are not part of this repository; the netlist in circuits/ is now the source and was edited after these runs where doc/design_notes.md says so.
+stage1 holds AMP1, its input capacitors C0, its feedback capacitors C1, the PR1 units and the reset switches, for both the vin and the vref side. Every figure below is from the schematic in circuits/stage1.sp, simulated alone with ideal sources around it (block decks in benches/blocks/, run with `python3 -m blocksim`), on 2026-12-22. No layout exists yet, so the wire loads in the netlist are estimates.
 
 ## Design
 
-AMP1 keeps the folded-cascode OTA, the cell split (`stage1_ota`, `stage1_network`, `stage1`) and the ports `vdd vss vin vref vcm vpr ib1 out1` of attempt 1. The feedback network (C0 = 44, C1 = 4 cap_cmim units per side, PR1 = two pseudo-resistor units per side) is unchanged. What changed is the input pair, the way its gate current is returned, and the low-noise sizing of the sinks and the PMOS mirror.
+AMP1 is a folded cascode with a thick-oxide PMOS input pair. The pair runs at 6.5 uA per side in weak inversion, which sets the thermal noise floor. The folding nodes sink into polysilicon resistors instead of NMOS current sources, because the 0.21 to 0.22 V that the folding node can spare is too little for a quiet NMOS sink. A resistor carries 4kT/R of current noise and no flicker. A replica leg fixes the folding-node voltage, so each sink current is a resistor ratio times a PMOS unit current. Thick-oxide NMOS cascodes (160/16 um) feed a source-degenerated PMOS mirror. The mirror has no cascode. Its degeneration gives enough output resistance for 35 to 39 dB of loop gain at 1 kHz, and it keeps the mirror's flicker out of the output.
 
-| group | devices | size | current (typ) | reason |
+| group | devices | size | current (typical) | reason |
 |---|---|---|---|---|
-| bias diode | XMB | 8u/2u | 1.00 uA | unit of every PMOS mirror, takes ib1 |
-| tail | XMT1..4 | 4 x 8u/2u | 4.0 uA | W/L 4 keeps VDSAT near 0.12 V for slow headroom |
-| input pair | XM1, XM2 | 100u/1.5u, ng=10 (150 um2) | 2.0 uA each | gate current against flicker, see below |
-| gate-current null | XLA, XLB | 34u/0.13u, ng=4, S = D = vss, well at vdd | off | overlap tunnelling returns the pair's gate current to vss |
-| folding sinks | XMSA/B1..3 | 3 x 8u/32u per side | 3.1 uA per side | strong inversion, long L: low gm and low flicker |
-| NMOS cascodes | XMCA, XMCB | 40u/8u, ng=4 | 1.08 uA | unchanged |
-| PMOS mirror | XMPA, XMPB | 8u/24u | 1.08 uA | long L for flicker, mirror node 0.57 V |
-| PMOS cascodes | XMQA, XMQB | 8u/1u | 1.08 uA | unchanged |
-| sink gate leg | XMN1, XMN2, XMN3 | unit, cascode copy, sink unit | 1.02 uA | unchanged structure |
-| vcn leg | XMV1, XMV2 | unit, NMOS diode 0.8u/10u | 1.02 uA | puts the folding node at 0.28 V |
-| vcp leg | XMW1, XMW2, XMW3 | 1.5u/12u, cascode, sink unit | 1.02 uA | unchanged |
+| bias diode | XMB | lv PMOS 80/8 um, ng=8 | 1.00 uA (ib1) | unit of every PMOS source. W/L 10 lets the tail saturate near 0.1 V, and the large area reduces flicker |
+| tail | XMT1..XMT13 | 13 units | 13 uA | 6.5 uA per side brings the pair's thermal noise under budget |
+| input pair | XM1 (inp), XM2 (inn) | hv PMOS 3000/0.6 um, ng=300 | 6.5 uA each | no gate current. W/L 5000 keeps VSG at 0.56 V at ss, 0 C, so the tail keeps 113 mV |
+| folding sinks | XRSA1..4, XRSB1..4 | 4 rppd units of 0.5/13.4 um per side | 7.5 uA each | less current noise than an NMOS sink at the same drop, no flicker |
+| NMOS cascodes | XMCA, XMCB | hv NMOS 160/16 um, ng=16 | 1.0 uA | output resistance (the lv NMOS gave 2.5 MOhm and 25 dB of loop gain), weak inversion, area for flicker |
+| cascode gate | XMV1, XMV2, XMV0, XRV1..15 | 2 PMOS units, hv NMOS diode 320/16 um, 15 rppd units | 2.0 uA | puts the folding nodes at 15 units times 2 uA, so each sink carries 15/4 x 2 uA |
+| PMOS mirror | XMPA, XMPB, XRPA1..5, XRPB1..5 | lv PMOS 64/8 um, ng=8, own well at its source, 5 rppd units of 0.5/80 um | 1.0 uA | degeneration of 0.21 V at 1 uA |
+| C0 | XC0N1..44, XC0P1..44 | cap_cmim 25.8 x 25.8 um (1.0 pF) | | one unit size for the whole array |
+| C1 | XC1N1..4 (inn to fb1), XC1P1..4 (inp to vss) | same unit | | gain 11 |
+| PR1 | XPRN (inn to fb1), XPRP (inp to vcm) | hv PMOS 0.3/1.5 um, gate vpr, well vcm | | the replica's unit |
+| reset switches | XRN (inn to fb1), XRP (inp to vcm) | hv PMOS 30/0.45 um, ng=3, gate rstb, well vcm | | no gate current and no junction bias, so no leakage into the input nodes |
 
-Supply current is 10.2 uA at typical (budget 22): 1 (ib1) + 4 (tail) + 2 x 1.08 (output branches) + 3 x 1.02 (bias legs).
+The folded cascode's cascode branch current is the difference between the sink current (15/4 of the replica leg) and the pair's half of the tail. It is 1.0 uA at every corner checked (0.99 to 1.01 uA). Since the sinks are resistors (28 kOhm per side against the cascode's 47 kOhm), about 60 % of the pair's signal current flows into them rather than into the cascodes. The cascode branch current of 1 uA was chosen for the closed-loop bandwidth at 70 C, at some cost in mirror and cascode noise.
 
-### Why the gate current cannot be bootstrapped away
+The reset switches are PMOS devices in the well of the PR units (at vcm), driven by rstb. With the gate at vdd they are off with no gate current and their junctions sit at the few millivolts between the input nodes and vcm. With rstb at vss they conduct in weak inversion at VSG = vcm. The rst port is not connected inside the cell.
 
-The first hypothesis was that the drain-side shot noise could be removed by holding the pair's drain at the gate voltage. Simulation shows why that does not work. The gate current that the pair injects into each input node (source overlap plus channel, 17 pA at typical, 56 pA at fast for the chosen pair) must leave the node again through a DC path. PR1 carries at most about I_F = 0.33 pA, so every other path is a tunnelling current of the same size, with its own shot noise. In attempt 1 that path was the pair's own drain overlap. With VGD near 0 the node simply moves until PR1 saturates: candidate "no null" below moved the inputs +107 mV at typical and +119 mV at fast, and PR1 then added 5 uVrms. The shot-noise floor is therefore about 2q x 2 (I_gs + I_gcd) per input node, whatever returns the current, and the only lever is the pair's own injected current.
+### Ports and internal nodes
 
-Tunnelling in this kit has two parts with different laws:
-
-- Overlap tunnelling at the source and drain is almost linear in voltage, about 0.45 pS per um of width at 27 C (0.14 pA/um at VSG 0.31 V) and about five times that at 70 C. It falls only in proportion to VSG, so lowering VSG by 30 mV buys about 10 %.
-- Channel tunnelling scales with area and rises steeply with VSG (about 0.004 pA/um2 at 0.26 V, 0.024 at 0.31 V, 0.15 at 0.41 V).
-
-Gate current therefore grows with W, and flicker falls with W x L. A device-level sweep (W 50 to 400 um, L 0.35 to 3 um, 1 to 6 uA, sim/dev/sweep.json) put the best total near 150 um2 with W about 100 um, at 1 to 3 uA. At 600u/0.35u (attempt 1) the source overlap alone is 66 pA.
-
-The pair's drain now sits at the folding node (0.28 V, VGD 0.21 V) and returns only part of the current. XLA and XLB, minimum-length PMOS with gate on the input node and source, drain at vss, return the rest, and their width sets the null at typical. Because the drain no longer has to do the nulling, the folding node could be raised from 0.16 V to 0.28 V. That allows strong-inversion sinks, which cut the sink noise from 5.2 to about 2 uVrms.
-
-Forward body bias of the pair was also tried at device level. A well 0.2 V below the source lowers VSG by 40 mV and the gate current by 20 % (23 % at fast), but the well junction then conducts 0.6 nA at 70 C (3.4 nA at 0.3 V). The gain is about 0.4 uVrms, so forward body bias was not used.
-
-## Candidates (attempt 2 of the noise row)
-
-Input-referred noise, 100 Hz to 12 kHz, closed stage, vin and vref through 1 kOhm, vpr at the trimmed value (0.379 V typical, 0.522 V fast). "Gate shot" is every igs and igd term of XM1, XM2, XLA and XLB. "Thermal, other" is the rest of AMP1 (pair thermal noise, sinks, mirror, cascodes). Gate currents are per device: igs is the source side, igd the drain side (negative means current returned out of the input node).
-
-| candidate | pair | I per device | corner | VSG | VGD | igs, igd pA | null device pA | inputs V | total | gate shot | pair flicker | thermal, other | PR1 | 1 kOhm | IDD uA |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| base (attempt 1) | 600u/0.35u | 6 uA | typ | 0.257 | 0.34 | 66.8, -66.8 | | 0.500 | 14.96 | 13.30 | 5.75 | 3.51 | 0.96 | 0.61 | 18.5 |
-| | | | fast | 0.160 | 0.18 | 210.6, -211.2 | | 0.352 | 27.27 | 26.21 | 6.08 | 3.99 | 1.80 | 0.66 | 19.1 |
-| c1a lower current | 600u/0.35u | 2 uA | typ | 0.221 | 0.28 | 55.1, -55.1 | | 0.442 | 14.99 | 12.05 | 5.79 | 6.71 | 0.75 | 0.61 | 10.3 |
-| | | | fast | 0.119 | 0.11 | 155.4, -156.0 | | 0.290 | 24.63 | 22.49 | 6.09 | 7.68 | 2.06 | 0.66 | 10.6 |
-| c3a 150 um2, null at nleg, weak-inversion sinks | 100u/1.5u | 2 uA | typ | 0.308 | 0.34 | 16.9, -8.4 | -4.1, -4.1 | 0.501 | 12.03 | 7.17 | 6.57 | 7.00 | 0.92 | 0.61 | 10.3 |
-| | | | fast | 0.224 | 0.16 | 56.0, -27.5 | -14.5, -14.5 | 0.340 | 17.62 | 14.16 | 6.91 | 7.74 | 1.38 | 0.66 | 10.6 |
-| d3 null at vss, fold 0.30 V, sinks 4u/16u | 100u/1.5u | 2 uA | typ | 0.308 | 0.20 | 17.0, -4.2 | -6.3, -6.3 | 0.499 | 11.00 | 7.17 | 6.59 | 4.99 | 0.89 | 0.61 | 10.2 |
-| | | | fast | 0.224 | 0.06 | 56.0, -9.4 | -23.9, -23.9 | 0.387 | 16.83 | 14.17 | 6.94 | 5.61 | 1.57 | 0.66 | 10.3 |
-| no null (drain only, VGD near 0.2 V) | 100u/1.5u | 2 uA | typ | 0.308 | 0.32 | 16.9, -7.8 | none | 0.607 | 11.27 | 6.30 | 6.56 | 4.34 | 5.00 | 0.61 | 10.2 |
-| | | | fast | 0.223 | 0.31 | 55.7, -48.8 | none | 0.619 | 16.89 | 13.66 | 6.87 | 4.94 | 5.17 | 0.66 | 10.3 |
-| e3i3, 3 uA | 100u/1.5u | 3 uA | typ | 0.323 | 0.22 | 19.2, -3.5 | -7.6, -7.6 | 0.522 | 10.88 | 7.78 | 6.62 | 3.52 | 1.18 | 0.61 | 12.3 |
-| chosen | 100u/1.5u | 2 uA | typ | 0.308 | 0.22 | 17.0, -4.6 | -6.2, -6.2 | 0.499 | 10.72 | 7.18 | 6.59 | 4.32 | 0.96 | 0.61 | 10.2 |
-| | | | fast | 0.224 | 0.07 | 56.0, -11.0 | -23.2, -23.2 | 0.380 | 16.63 | 14.18 | 6.93 | 4.93 | 1.63 | 0.66 | 10.3 |
-| | | | slow | 0.374 | 0.29 | 5.4, -0.5 | -1.6, -1.6 | 0.557 | 8.63 | 3.58 | 6.42 | 4.02 | 1.99 | 0.59 | 10.1 |
-
-Each row was produced by tools/cand.py with the generator parameters given in sim/cand/<name>/<corner>/stage1.sp. The candidates from c3a on use the same pair. They differ in where the gate current is returned and in the sink, mirror and folding-node design. The chosen design differs from d3 only in its 8u/32u sinks, 8u/24u mirror and 8u/2u PMOS units. The noise of the input node does not depend on how the return current is split between the drain and the null devices, as c3a and d3 show (7.17 uVrms each).
-
-## Chosen design, three corners
-
-| figure | typical | slow | fast | target |
-|---|---|---|---|---|
-| closed-loop gain at 1 kHz | 10.96 | 10.96 | 10.95 | near 11 |
-| upper -3 dB corner | 207 kHz | 214 kHz | 187 kHz | 150 kHz or more |
-| phase margin (amp1_loop, vpr 0.27 V) | 77.0 deg | 77.6 deg | 76.7 deg | 60 deg or more |
-| loop unity-gain frequency | 159 kHz | 167 kHz | 144 kHz | |
-| loop gain at 1 kHz | 42.9 dB | 43.3 dB | 44.8 dB | |
-| input noise 100 Hz to 12 kHz, stage1 | 10.72 uVrms | 8.63 | 16.63 | 7 (channel) |
-| of which AMP1 | 10.66 | 8.38 | 16.54 | near 5 |
-| gate shot (XM1, XM2, XLA, XLB) | 7.18 | 3.58 | 14.18 | |
-| pair flicker | 6.59 | 6.42 | 6.93 | |
-| thermal and other AMP1 | 4.32 | 4.02 | 4.93 | |
-| PR1 | 0.96 | 1.99 | 1.63 | |
-| 1 kOhm source resistors | 0.61 | 0.59 | 0.66 | |
-| cgg of one input device | 0.48 pF | 0.48 | 0.48 | |
-| noise gain (C0 + C1 + Cin)/C0 | 1.14 | 1.14 | 1.14 | under 1.2 |
-| input nodes (free) | 0.499 V | 0.557 V | 0.380 V | vcm |
-| out1 DC | 0.509 V | 0.505 V | 0.561 V | vcm |
-| lower -3 dB corner, trimmed vpr | 1.54 Hz | 1.20 Hz | 7.6 Hz | 1 Hz by trim |
-| lower corner with PR1 off (vpr = vdd) | 0.12 Hz | 0.35 Hz | 0.88 Hz | well below 1 Hz |
-| vdd current | 10.2 uA | 10.1 uA | 10.3 uA | 22 uA |
-
-The PR1-off floor fell from 0.64 to 0.12 Hz at typical and from 2.4 to 0.88 Hz at fast. The gate-drain conductance of XM2 shrank with its width (600 to 100 um), and the null devices return to vss, which carries no out1 signal. The first-design candidate at 2 uA (c1a) still shows 0.55 and 2.9 Hz.
-
-## Operating point, typical (vcm 0.5 V, vpr 0.379 V)
-
-| device | ID uA | VGS V | VDS V | VDSAT V | VDS - VDSAT V | region |
-|---|---|---|---|---|---|---|
-| XMB | 1.00 | 0.396 | 0.396 | 0.126 | 0.27 | diode |
-| XMT (unit) | 1.00 | 0.396 | 0.392 | 0.126 | 0.27 | sat |
-| XM1, XM2 | 2.00 | 0.308 | 0.523 | 0.106 | 0.42 | weak inv, sat |
-| XMSA, XMSB (unit) | 1.03 | 0.305 | 0.285 | 0.175 | 0.11 | strong inv, sat |
-| XMCA / XMCB | 1.08 | 0.190 | 0.289 / 0.225 | 0.113 | 0.18 / 0.11 | weak inv, sat |
-| XMPA, XMPB | 1.08 | 0.625 | 0.344 | 0.253 | 0.09 | strong inv, sat |
-| XMQA / XMQB | 1.08 | 0.431 | 0.281 / 0.346 | 0.118 | 0.16 / 0.23 | sat |
-| XMN1 | 1.02 | 0.396 | 0.895 | 0.126 | 0.77 | sat |
-| XMN2 | 1.02 | 0.206 | 0.036 | 0.116 | -0.08 | triode by design (reference leg) |
-| XMN3 | 1.02 | 0.305 | 0.269 | 0.175 | 0.09 | sat |
-| XMV1 / XMV2 | 1.02 | 0.396 / 0.475 | 0.725 / 0.475 | | 0.60 / 0.22 | sat / diode |
-| XMW1 / XMW2 / XMW3 | 1.03 | 0.775 / 0.191 / 0.305 | 0.775 / 0.141 / 0.284 | | 0.42 / 0.03 / 0.11 | sat |
-| XLA, XLB | 0 | +0.50 (off) | 0 | | | overlap tunnelling only, -12.4 pA per device |
-| PR1 units | under 0.1 pA | 0.12 to 0.13 | under 0.005 | | | VSD near 0 |
-
-Nodes: tail 0.808 V, fold_a 0.285 V, fold_b 0.284 V, mirror 0.575 V, vcn 0.475 V, vcp 0.425 V, nbias 0.305 V, ib1 0.804 V.
-
-## Headroom at slow (1.08 V, 0 C, ss, vpr 0.282 V)
-
-| case | tail VSD (VDSAT) | sinks VDS (VDSAT) | NMOS cascodes VDS | PMOS mirror VSD | PMOS cascodes VSD |
-|---|---|---|---|---|---|
-| vcm 0.50 V, inputs 0.557 V | 0.149 (0.116) | 0.268 / 0.271 (0.162) | 0.131 / 0.234 | 0.324 | 0.358 / 0.25 |
-| vcm 0.55 V, inputs 0.567 V | 0.139 (0.116) | 0.268 / 0.271 (0.162) | 0.131 / 0.275 | 0.323 | 0.358 / 0.211 |
-
-Every current source keeps 100 mV or more. The tail is the tightest at vcm 0.55 V: it is 23 mV above VDSAT and its current is 4 % low. XMW2, the cascode of the vcp leg, runs at VDS 0.02 V at slow (0.14 V at typical). The vcp level is still set by the XMW1 diode, so this costs nothing except the leg's output resistance. The vcm 0.45 V case at slow did not converge: every stepping method failed, and the transient-op fallback stopped at a state that is not an equilibrium (inputs near 0.22 V). The bias nodes do not depend on vcm, and inputs near 0.46 V would give the tail more headroom and XMCB about 0.2 V, but no simulation confirms this.
-
-## Benches
-
-| file | use |
+| name | use |
 |---|---|
-| benches/amp1_loop.sp | signoff form, Tian probe between `stage1_ota` and `stage1_network`. vpr is now 0.27 V, and new `.nodeset` values suit the 0.28 V folding node. At 0.28 and 0.35 V the slow operating point fell back to transient op and gave a false 20 to 26 dB loop gain. At 0.26, 0.27 and 0.282 V it converges directly at all three corners. |
-| benches/stage1_op.sp, stage1_ac.sp, stage1_noise.sp | as in attempt 1, with new nodesets and `.option abstol=1e-14 rshunt=1e14` |
-| tools/gen_stage1.py | writes circuits/stage1.sp, parameters on the command line |
-| tools/cand.py | runs one candidate at one corner: operating point, gate currents, grouped noise, gain, loop, PR1-off corner |
-| tools/run_corners.sh | the chosen design at the three corners (sim/cand/final) |
-| sim/dev/dev.py, sweep.py, rank.py | single-device sweep of VSG, gate-current parts, gm and flicker |
+| vdd, vss | supply, vss is the substrate |
+| vin, vref | electrode and reference, through C0 |
+| vcm | 3/8 of vdd, the PR units' well and the vref-side PR1 return |
+| vpr | gate of the PR1 units |
+| ib1 | drain of XMB. The bias block sinks 1.00 uA from it |
+| rst | unused |
+| rstb | gate of the reset switches, low during the fast settle |
+| out1 | AMP1's output |
+| fb1 | top of the feedback network (C1, PR1, reset switch). The channel ties it to out1 |
+| inn, inp | AMP1's inputs (vin side, vref side) |
+| tail, fold_a, fold_b, mirror, vcn, rep, src_a, src_b | internal bias and signal nodes, named in the nodesets of the decks |
 
-Every run uses `.option abstol=1e-14` because the default 1 pA tolerance allows false equilibria of the input nodes. `rshunt=1e14` (0.5 fA at 0.5 V, negligible against the 0.33 pA of PR1) made the slow operating point converge without the transient-op fallback. Before that change, the fallback returned non-equilibrium states with inputs at 0.08 to 0.25 V.
+## Testbenches
 
-## Budget misses
+Every deck drives vcm from 3/8 of vdd and ib1 with an ideal 1 uA sink, and puts 6.3 pF from out1 to an AC ground at vcm (AMP2's C2in into its virtual ground). vpr comes from a diode-connected PR unit fed with 25 pS times Ut (0.59 pA at 0 C, 0.74 pA at 70 C), which is the unit's forward current at the trimmed 1 Hz point. At 50 pA per unit the replica would set vpr 87 mV below vss at ss, 0 C and PR1 to about 80 Hz, so that value was not used.
 
-| item | result | reason |
-|---|---|---|
-| noise, 7 uVrms channel (AMP1 near 5) | 10.7 typical (1.5 times the target), 8.6 slow (1.2 times), 16.6 fast (2.4 times) for stage1 alone | gate shot noise on C0 = 11 pF (7.2 / 14.2 uVrms typical / fast) and pair flicker (6.6) are each close to the target alone. Both follow the same geometry with opposite trends, and the device sweep puts the best sum near 9.5 to 10.5 uVrms at typical and 12.5 to 14.5 at fast with thin-oxide devices. The return path for the gate current doubles its shot noise, and no quieter path exists (PR1 is limited to about 0.33 pA). To meet 7 uVrms at 70 C, the gate current must fall about tenfold (a thick-oxide pair), C0 must grow about fourfold, or the architecture must change (chopping). |
-| input-node DC at corners | +57 mV slow, -120 mV fast (attempt 1: +64, -148) | the null is set at typical. The pair's source overlap rises 3.3 times from typical to fast but the null devices' overlap (gate above diffusion) rises 5 times, so the node moves until they balance. At slow the null devices are weaker and PR1 carries the difference. |
-| trimmed low corner | 1.54 Hz typical, 7.6 Hz fast with the nominal trim | PR1 works away from VSD = 0 because of the shift above. The floor from the pair's tunnelling conductance is no longer the cause (0.12 / 0.88 Hz). |
-| out1 DC | +9 mV typical, +5 mV slow, +61 mV fast | same shift |
+| deck | prints |
+|---|---|
+| stage1_op.sp | current, VGS, VDS, VDSAT, VDS - VDSAT and gm/ID of each active device, tail headroom, sink current, supply current, input-node capacitance, out1 - vcm |
+| stage1_ac.sp | phase margin, loop unity-gain frequency and loop gain at 10 Hz and 1 kHz from a Tian probe between out1 and fb1, at out1 = vcm and 25 mV either side; closed-loop gain at 1 kHz and its -3 dB frequency |
+| stage1_noise.sp | input-referred noise from 100 Hz to 12 kHz with 1 kOhm in series with vin and vref, and every device's share |
+| stage1_leak.sp | the DC drop across each PR1 unit and the share it implies, and the leakage share from the modelled currents of every device terminal on inn and inp |
+| stage1_reset.sp | on-resistance of the reset switches and the time constant with C1 |
+| stage1_release.sp | transient from the reset state: rst and rstb swap in 100 us at 1 ms, and the step of out1, inn and inp from 0.9 ms to 3 ms |
 
-## Design failures met on the way
+You can run any deck with, for example, `python3 -m blocksim benches/blocks/stage1_ac.sp --corner slow_hot`, and add `--temp 70` for the typical process at 70 C.
 
-- Running the pair at VGD near 0 left its gate current without a return path; the inputs moved 107 mV and PR1 added 5 uVrms, so null devices to vss were added.
-- With the null at the folding node leg (nleg, 0.15 V), the folding node could not be raised; returning to vss freed it.
-- Lowering the pair current to 2 uA tripled the referred noise of the weak-inversion sinks (5.2 uVrms); sinks became strong-inversion 4u/16u, then 8u/32u.
-- The larger PMOS mirror at 8u/32u put the mirror node at 0.36 V at slow, 0.08 V above the folding node; 8u/24u and a folding node of 0.28 V restored 0.13 V.
-- A pair at 1 uA with too small a null device landed at inputs of 0.17 V under the default abstol; abstol = 1e-14 was used for every later run.
-- The slow operating point fell back to transient op and gave false equilibria; rshunt = 1e14 and nodesets near the slow solution fixed the noise and ac benches, and vpr = 0.27 V fixed the loop bench.
+## Results
 
-## Files
+Each figure is from the deck named in its row, at the corner of its column.
 
-- circuits/stage1.sp
-- benches/amp1_loop.sp, benches/stage1_op.sp, benches/stage1_ac.sp, benches/stage1_noise.sp
-- tools/gen_stage1.py, tools/cand.py, tools/run_corners.sh, tools/optable.py, tools/nztop.py
-- sim/cand/<candidate>/<corner>/: decks, outputs and summary.txt of each candidate; sim/cand/final/ is the chosen design
-- sim/dev/: device sweep (sweep.json, grid_typ.txt, ov.txt, fbb.sp)
-- sim/headroom/: slow headroom operating points
+| figure | deck | typical | slow | fast | slow_hot | fast_cold | fast_low | target |
+|---|---|---|---|---|---|---|---|---|
+| input noise, 100 Hz to 12 kHz (uVrms) | noise | 2.50 | 2.25 | 3.01 | 2.88 | 2.30 | 2.99 | 2.6 typical, 7 every corner |
+| phase margin (deg) | ac | 84.2 | 83.7 | 85.1 | 85.3 | 83.6 | 85.2 | 60 or more |
+| loop unity-gain frequency (kHz) | ac | 83.9 | 95.1 | 67.8 | 69.0 | 93.5 | 68.0 | |
+| closed-loop gain at 1 kHz | ac | 10.96 | 10.95 | 10.97 | 10.90 | 10.96 | 10.95 | 11 |
+| closed-loop bandwidth (kHz) | ac | 95.3 | 109.4 | 75.4 | 77.5 | 107.7 | 75.8 | 60 or more |
+| loop gain at 1 kHz, out1 = vcm (dB) | ac | 38.2 | 39.0 | 36.5 | 35.5 | 39.0 | 36.2 | |
+| same, out1 = vcm + 25 mV (dB) | ac | 38.3 | 39.2 | 36.5 | 36.3 | 39.0 | 36.4 | |
+| same, out1 = vcm - 25 mV (dB) | ac | 38.1 | 38.3 | 36.4 | 31.8 | 38.8 | 35.8 | |
+| supply current including ib1 (uA) | op | 17.97 | 17.73 | 18.06 | 17.91 | 17.92 | 17.99 | about 18 |
+| capacitance on inn (pF) | op | 2.65 | 2.57 | 2.77 | 2.66 | 2.66 | 2.77 | 4.4 or less |
+| tail VSD (V) | op | 0.289 | 0.113 | 0.496 | 0.237 | 0.224 | 0.346 | 0.1 or more |
+| out1 - vcm (mV) | op | -0.5 | -0.1 | 0.7 | -0.4 | -0.6 | -0.5 | |
+| reset switch on-resistance (MOhm) | reset | 0.28 | 17.7 | 0.010 | 0.63 | 0.53 | 0.046 | |
+| reset time constant on C1 (us) | reset | 1.1 | 71 | 0.04 | 2.5 | 2.1 | 0.18 | well under 1 ms |
+
+The capacitance on inn is the gate capacitance of XM2 plus the drain capacitance of XPRN and XRN and 20 fF of wiring. Its effect on the noise gain (C0 + C1 + Cin)/C0 is 1.15.
+
+### Noise shares at typical
+
+The shares are in uVrms at the input and add in quadrature (stage1_noise.sp, typical).
+
+| source | uVrms |
+|---|---|
+| input pair | 1.96 |
+| folding sink resistors | 0.92 |
+| NMOS cascodes | 0.79 |
+| PMOS mirror and its resistors | 0.70 |
+| 1 kOhm source resistors | 0.61 |
+| PR1 units | 0.33 |
+| bias legs, tail and replica | 0.05 |
+| reset switches | under 0.01 |
+| total | 2.50 |
+
+### Operating point at ss, 0 C, 1.08 V
+
+vcm is 0.405 V and vpr 0.079 V (stage1_op.sp, slow). Currents are in uA and voltages in V, as magnitudes.
+
+| device | ID | VGS | VDS | VDSAT | VDS - VDSAT | gm/ID (1/V) | region |
+|---|---|---|---|---|---|---|---|
+| XMB | 1.00 | 0.413 | 0.413 | 0.104 | 0.309 | 25.1 | diode |
+| XMT (unit) | 0.98 | 0.413 | 0.113 | 0.104 | 0.010 | 24.9 | saturation, at the edge |
+| XM1, XM2 | 6.37 | 0.562 | 0.742 | 0.092 | 0.650 | 27.9 | weak inversion, saturation |
+| XMCA | 1.01 | 0.693 | 0.208 | 0.105 | 0.103 | 22.3 | weak inversion, saturation |
+| XMCB | 1.01 | 0.693 | 0.181 | 0.105 | 0.075 | 22.3 | weak inversion, saturation |
+| XMPA | 1.01 | 0.422 | 0.422 | 0.106 | 0.316 | 23.8 | diode |
+| XMPB | 1.01 | 0.422 | 0.450 | 0.106 | 0.344 | 23.8 | saturation |
+| XMV1, XMV2 | 0.99 | 0.413 | 0.163 | 0.104 | 0.059 | 25.0 | saturation |
+| XMV0 | 1.98 | 0.692 | 0.692 | 0.105 | 0.587 | 22.5 | diode |
+
+| node | V |
+|---|---|
+| tail | 0.967 |
+| fold_a, fold_b | 0.224 |
+| mirror | 0.433 |
+| out1 | 0.405 |
+| vcn | 0.917 |
+| src_a, src_b | 0.855 |
+| ib1 | 0.667 |
+
+The tail sources keep 113 mV (10 mV above VDSAT, each unit 2 % below its 1 uA), the folding sink resistors 224 mV and the mirror resistors 226 mV. XMCB is the tightest device on the output side. It keeps 75 mV above VDSAT at out1 = vcm at ss, 0 C and 48 mV at ss, 70 C, which is why the loop gain falls by 3.7 dB at out1 = vcm - 25 mV at slow_hot.
+
+### Leakage into the input nodes at 70 C
+
+stage1_leak.sp at 70 C gives these shares of PR1's forward current (0.74 pA at 70 C, every process).
+
+| corner | PR1 VSG (V) | drop inn (mV) | drop inp (mV) | share from drop, inn / inp (%) | share from device currents, inn / inp (%) |
+|---|---|---|---|---|---|
+| typical at 70 C | 0.091 | 1.48 | 0.75 | 4.9 / 2.5 | 0.16 / under 0.001 |
+| slow_hot | 0.140 | 0.93 | 0.54 | 3.1 / 1.8 | 0.08 / under 0.001 |
+| fast | 0.048 | -0.39 | 0.26 | 1.3 / 0.9 | 0.08 / under 0.001 |
+| fast_low | 0.048 | -0.74 | 0.03 | 2.5 / 0.1 | 0.02 / under 0.001 |
+
+Both columns are under the 10 % limit. They disagree because the drop is limited by the solver. On an earlier sizing of the block, reltol = 1e-4 gave a drop four times smaller than reltol = 1e-5 at typical and 70 C, and tighter tolerances did not converge. The device currents (the drain junction of the switch and PR unit, and the pair's gate current, which the hv model does not have) are the physical leakage, and the drop is an upper bound.
+
+### Reset release
+
+stage1_release.sp starts from the operating point with the switches closed and releases them in 100 us.
+
+| figure | slow | typical | fast |
+|---|---|---|---|
+| step of out1 (mV) | 0.016 | -0.017 | -0.025 |
+| step of inn and of inp (mV) | 0.10 | 0.13 | 0.16 |
+
+The gate overlap of the switches moves both input nodes by the same amount, so out1 moves by less than 0.03 mV.
+
+### Offset
+
+A 30-sample mismatch run (stage1_op.sp, typical, seeds 1 to 30) gives out1 - vcm with a mean of 0.36 mV and a sigma of 1.47 mV (from -2.85 to 3.34 mV). At DC, AMP1 follows vcm with unity gain through PR1, so this is also its input-referred offset. C2in blocks it from AMP2. A run on the previous sizing with every rppd unit twice as wide gave 1.54 mV, so the resistors do not dominate it. The noise was not run with mismatch.
+
+## Known weaknesses
+
+- The supply current is 17.97 uA at typical, at the top of the block's share.
+- The tail units have only 10 mV above VDSAT at ss, 0 C. Their current is 2 % low there, which moves into the cascode branch.
+- The operating point of the leakage deck converges only with the nodesets in the deck. With other nodesets it fails at one corner or another (typical at 70 C, slow_hot or fast).
+- The reset release was simulated from the settled reset state only, at slow, typical and fast. A power-up with the bias block's own rst and rstb was not run.
+- No transient, THD or start-up run was made on this block.
