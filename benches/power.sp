@@ -1,16 +1,18 @@
 ilotrimfrontend supply power
 .include circuits/channel.sp
 .param code=96
-vsup vdd 0 {vdd}
+
+* power-up through the fast settle
+vsup vdd 0 pwl(0 0 10u {vdd})
 .include benches/sink.sp
 vsig sig 0 0
 .include benches/fixture.sp
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 save i(vsup) v(vdd)
-tran 1u 200u
-meas tran idd avg i(vsup) from=100u to=200u
-meas tran supply avg v(vdd) from=100u to=200u
+tran 1u 3m 2m 2u uic
+meas tran idd avg i(vsup) from=2.5m to=3m
+meas tran supply avg v(vdd) from=2.5m to=3m
 let p_uw = -idd * supply * 1e6
 echo "p_uw = $&p_uw"
 let idd_ua = -idd * 1e6

@@ -3,7 +3,7 @@ ilotrimfrontend power-up through the fast settle
 .param code=96
 vsup vdd 0 pwl(0 0 10u {vdd})
 * the tester's sink comes up with the supply
-iib ibias 0 pwl(0 0 10u 1u)
+.include benches/sink.sp
 vsig sig 0 0
 .include benches/fixture.sp
 .option method=gear reltol=1e-4

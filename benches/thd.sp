@@ -1,14 +1,16 @@
 ilotrimfrontend distortion at 1.5 mV, 1 kHz
 .include circuits/channel.sp
 .param code=96
-vsup vdd 0 {vdd}
+
+* power-up, then the tone once the fast settle has released
+vsup vdd 0 pwl(0 0 10u {vdd})
 .include benches/sink.sp
-vsig sig 0 dc 0 sin(0 1.5m 1k)
+vsig sig 0 dc 0 sin(0 1.5m 1k 2m)
 .include benches/fixture.sp
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 save v(vout)
-tran 1u 10m
+tran 1u 12m 2m 2u uic
 linearize v(vout)
 wrdata thd_vout.txt v(vout)
 .endc

@@ -1,16 +1,18 @@
 ilotrimfrontend transient gain, 1 mV at 1 kHz
 .include circuits/channel.sp
 .param code=96
-vsup vdd 0 {vdd}
+
+* power-up, then the tone once the fast settle has released
+vsup vdd 0 pwl(0 0 10u {vdd})
 .include benches/sink.sp
-vsig sig 0 dc 0 sin(0 1m 1k)
+vsig sig 0 dc 0 sin(0 1m 1k 2m)
 .include benches/fixture.sp
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 save v(vout) v(sig)
-tran 2u 6m
-meas tran top max v(vout) from=4m to=6m
-meas tran bottom min v(vout) from=4m to=6m
+tran 1u 8m 2m 2u uic
+meas tran top max v(vout) from=6m to=8m
+meas tran bottom min v(vout) from=6m to=8m
 let gain_db = 20 * log10((top - bottom) / 2 / 1m)
 echo "gain_db = $&gain_db"
 .endc

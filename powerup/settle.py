@@ -29,7 +29,7 @@ def powerup_deck(header, netlist, code):
         f".include {ROOT}/circuits/channel.sp",
         f".param code={code}",
         "vsup vdd 0 pwl(0 0 10u {vdd})",
-        "iib ibias 0 pwl(0 0 10u 1u)",
+        f".include {ROOT}/benches/sink.sp",
         "vsig sig 0 0",
         f".include {ROOT}/benches/fixture.sp",
         ".option method=gear reltol=1e-4",
