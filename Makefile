@@ -14,7 +14,7 @@ unit:
 signoff:
 	@echo "== pending items"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 # production trim at the typical corner
 trim:

@@ -51,18 +51,18 @@ was eased to answer any of them.
    * - K1
      - Gate tunnelling of the lv PMOS input pair is about 0.1 pA per um2 at 0.3 V; an input pair large enough for the noise limit leaks picoamperes into each AMP1 input node, against a 60 fA budget, so PR1 (about 160 GOhm) saturates and the low corner cannot be trimmed down to 1 Hz.
      - high
-     - Partly. AMP1's pair runs at low VSG with its drain near its gate, and two minimum-length devices return its net gate current at typical (below 0.1 pA there). The null does not hold at slow and fast (the input nodes move +57 and -120 mV), so the trim rows stay pending. A C1 many times larger, as in the reference design (Design and Measurements of Low Power Multichannel Chip for Recording and Stimulation of Neural Activity, section II.B, C1 = 19 pF), would tolerate the leakage.
-     - trim bench; ac bench prints the low corners of each stage.
+     - Revision 2: thick-oxide sg13_hv_pmos input pairs in AMP1 and AMP2, whose gate current is not modelled; the pseudo-resistor units and the replica are thick-oxide too, and the reset switches on those nodes are thick-oxide devices in the vcm well or of minimum size.
+     - ac bench, rows leakage_pr1_vin_side, leakage_pr1_vref_side and leakage_pr2 (hold current at each node against the unit's forward current); trim bench.
    * - K2
      - PMOS flicker noise in the kit needs a few hundred um2 of input gate per device for 7 uVrms, which puts more than 1.2 pF on each AMP1 input node.
      - medium
-     - Not met. The shot noise of the gate tunnelling current on C0 dominates (7 to 14 uVrms), and the flicker of a pair small enough to limit it adds about 6.6 uVrms. Two sizings were tried; the channel reaches 17 uVrms at typical against 7. Input capacitance is 0.5 pF, within B3's budget.
-     - noise bench at every corner (row noise, pending).
+     - Revision 2: AMP1's input pair is a 3000/0.6 um thick-oxide device at 6.5 uA per side, with resistor folding sinks; the gate-current shot noise is gone.
+     - noise bench with each block's share (row noise).
    * - K3
      - Each pseudo-resistor unit leaks about 14 fA of gate current at its bias, so a PR2 chain of 160 units loses several times its forward current along its length and cannot hold a 0.05 Hz corner.
      - high
-     - PR2 is a single unit with its gate bootstrapped to half the output swing. Its corner (3 Hz at typical) lies above PR1's instead of 20 times below, so AMP2 sets the untrimmed low corner.
-     - ac bench prints the PR2 to PR1 corner ratio.
+     - Revision 2: PR2 is a chain of 192 thick-oxide units with wells on vcm and a bootstrapped common gate, 24 times below PR1's corner by design.
+     - ac bench, row pr2_corner_below_pr1.
    * - K5
      - vcm is a diode stack with 122 uVrms of flicker noise in the band; returning the reference-side C1 to vcm would pass it to out1 and on to vout at a gain of 12.6.
      - high
@@ -71,5 +71,35 @@ was eased to answer any of them.
    * - K4
      - Gate current into AMP2's inverting input must leave through PR2 and moves vout's DC by R_PR2 times that current.
      - high
-     - AMP2's input pair is 2 um2, the largest whose gate current one PR2 unit carries; its non-inverting input is tied to vcm. vout holds within 40 mV of vcm at every corner with the nominal code, but at low codes PR2 saturates and the operating point is lost, which stops the trim.
-     - offset bench, thd bench (vout drift), trim bench.
+     - Revision 2: AMP2's input pair is thick-oxide, so no gate current reaches its inverting input.
+     - offset, thd and trim benches; ac bench, row leakage_pr2.
+   * - V1
+     - A diode-connected replica cannot give a negative VSG. The 3/0.45 um thick-oxide unit first proposed needs -0.16 V at ff, 70 C for 80 GOhm, so no code brings the corner under about 8 Hz; at ss, 0 C the same unit leaves VPR under 40 mV.
+     - high
+     - The unit is 0.3/1.5 um, which needs +39 mV at ff, 70 C and +327 mV at ss, 0 C for 25 pS; vcm is 3/8 of the supply, so VPR stays about 79 mV above vss at ss, 0 C, 1.08 V. The replica is 128 units behind a 64:1 divider.
+     - trim bench at every corner, with vpr_v and vsg_replica_v printed; make trim-hot (70 C, every process, 1.08 and 1.32 V).
+   * - V2
+     - Pulling VPR to vss gives the units only VSG = VCM at the slow corner, so the fast settle speeds PR1 up 3 to 40 times and PR2 stays seconds long.
+     - medium
+     - Reset switches across C1, from AMP1's reference input to vcm, across PR2 and from PR2's gate to vpr, driven by rst and rstb from the rails and released over about 180 us. At ss, 0 C the switches on AMP1's inputs still do not finish the reset (design note 18).
+     - startup bench at every corner, rows release_out1 and release_vout; make startup-mc (30 samples at fast and at slow).
+   * - V3
+     - A 400/5 um thick-oxide input device needs VSG = 0.71 V at ss, 0 C, leaving vcm at 0.22 V; its 4.1 pF is twice 0.1 C0 with C0 = 11 pF.
+     - medium
+     - C0 = 44 pF and C1 = 4 pF; the input device is 3000/0.6 um (VSG 0.562 V at ss, 0 C, 2.5 pF); AMP1's tail keeps 113 mV at ss, 0 C, 1.08 V.
+     - ac bench prints vcm_v, out1_v, vpr_v, vsg_replica_v and tail_headroom_v at every corner.
+   * - V4
+     - The THD row might never run at 1.08 V at the fast process.
+     - none
+     - Not a fault: the locked row runs at 1.08 V and at 0 and 70 C at each process corner.
+     - thd bench as locked (six runs).
+   * - V5
+     - NEF is taken on the whole supply current, so a 4.0 uVrms budget gives NEF 7.4.
+     - low
+     - Noise budget 3.2 uVrms at typical; NEF from the measured supply current.
+     - noise bench, rows noise and nef.
+   * - V6
+     - A vcm that follows vdd - VSG of the input device reaches about 0.9 V at ff, 70 C, 1.32 V, so vout clips.
+     - medium
+     - vcm is 3/8 of the supply from a ladder of eight lv PMOS diodes in their own wells, buffered; vout = vcm + the follower's VGS.
+     - ac bench prints vcm_v and vout_v at every corner; tran and thd benches.

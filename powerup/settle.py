@@ -35,7 +35,7 @@ def powerup_deck(header, netlist, code):
         ".option method=gear reltol=1e-4",
         ".control",
         "set filetype=ascii",
-        f"tran 1u {POWERUP_S:g} {POWERUP_S - 10e-6:g} 2u uic",
+        f"tran 1u {POWERUP_S:g} {POWERUP_S - 10e-6:g} 1u uic",
         "write settled.raw",
         ".endc",
         ".end",
@@ -98,10 +98,16 @@ def hold_lines(levels, rename=lambda node: node):
     """
     lines = []
     for node, value in levels.items():
-        if WEAK.fullmatch(node):
-            name = hold_name(rename(node))
-            lines.append(f"l{name} {rename(node)} {name} {HOLD_HENRY:g}")
-            lines.append(f"v{name} {name} 0 {value:.9g}")
+        if not WEAK.fullmatch(node):
+            continue
+        name = hold_name(rename(node))
+
+        # PR2's gate belongs on vpr at DC; its hold diodes take seconds to bring it there
+        if node.endswith("xs2.gpr"):
+            lines.append(f"l{name} {rename(node)} {rename(node[:-len('xs2.gpr')] + 'vpr')} {HOLD_HENRY:g}")
+            continue
+        lines.append(f"l{name} {rename(node)} {name} {HOLD_HENRY:g}")
+        lines.append(f"v{name} {name} 0 {value:.9g}")
     if not lines:
         raise SettleError("no pseudo-resistor node in the settled levels")
     return "\n".join(lines) + "\n"

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from powerup.settle import FALLBACK, SettleError, hold_lines, node_levels, nodeset_lines, powerup_deck, run_ngspice
+
 from .procedure import BITS, Tone, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,52 +81,75 @@ def bits(code):
 
 
 class Channel:
-    """The channel in its test fixture, held in one interactive ngspice.
+    """The channel in its test fixture, one interactive ngspice for each code.
 
-    The circuit and the kit's models are read once; each reading sets the
-    trim pins' drivers and runs one .ac point, whose operating point ngspice
-    solves afresh.
+    ngspice cannot find the channel's operating point from scratch, so each code
+    is first powered up in a transient; the readings at that code then start
+    their operating point from the settled levels, with the pseudo-resistor
+    nodes held there through DC-only paths.
     """
 
     def __init__(self, header, netlist, folder, log=print):
+        self.header = header
+        self.netlist = netlist
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(self.folder)
         self.log = log
         self.commands = 0
         self.code = None
-        deck = self.folder / "channel.sp"
-        deck.write_text(self.deck(header, netlist))
-        self.transcript = open(self.folder / "ngspice.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, bufsize=1)
-        self.command("echo loaded")
+        self.process = None
+        self.transcript = None
 
     @staticmethod
-    def deck(header, netlist):
+    def deck(header, netlist, code, settled):
         return "\n".join([
             "* channel trim readings",
             header,
             netlist,
             f".include {ROOT}/circuits/channel.sp",
-            ".param code=0",
+            f".param code={code}",
             "vsup vdd 0 {vdd}",
             f".include {ROOT}/benches/sink.sp",
             "vsig sig 0 dc 0 ac 1",
             f".include {ROOT}/benches/fixture.sp",
+            "* settled levels",
+            settled,
+            ".option itl1=1000",
             ".end",
             ""])
+
+    def settle(self, code):
+        """Power the channel up at a code and hold an interactive ngspice on its settled levels."""
+        bits(code)
+        self.close()
+        folder = self.folder / f"code{code:03d}"
+        folder.mkdir(exist_ok=True)
+        write_spiceinit(folder)
+        (folder / "powerup.sp").write_text(powerup_deck(self.header, self.netlist, code))
+        try:
+            run_ngspice(folder / "powerup.sp")
+            levels = node_levels(folder / "settled.raw")
+        except SettleError as error:
+            raise TrimError(f"power-up at code {code} failed: {error}") from None
+        (folder / "channel.sp").write_text(
+            self.deck(self.header, self.netlist, code, nodeset_lines(levels) + hold_lines(levels)))
+        self.transcript = open(folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "channel.sp"], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.code = code
+        self.command("echo loaded")
 
     def command(self, text):
         """Send lines to ngspice and return what it printed for them."""
         self.commands += 1
         marker = f"reading-done-{self.commands}"
+        log_path = Path(self.transcript.name)
         try:
             self.process.stdin.write(f"{text}\necho {marker}\n")
             self.process.stdin.flush()
         except (BrokenPipeError, OSError):
-            raise TrimError(f"ngspice has stopped (see {self.folder / 'ngspice.log'})") from None
+            raise TrimError(f"ngspice has stopped (see {log_path})") from None
         lines = []
         for line in self.process.stdout:
             self.transcript.write(line)
@@ -132,18 +157,20 @@ class Channel:
                 break
             lines.append(line)
         else:
-            raise TrimError(f"ngspice ended during '{text.splitlines()[0]}' (see {self.folder / 'ngspice.log'})")
+            raise TrimError(f"ngspice ended during '{text.splitlines()[0]}' (see {log_path})")
         self.transcript.flush()
         out = "".join(lines)
+        if FALLBACK.search(out):
+            raise TrimError(f"the operating point was not found from the settled levels during "
+                            f"'{text.splitlines()[0]}' (see {log_path})")
         if FAILURE.search(out):
             raise TrimError(f"ngspice failed on '{text.splitlines()[0]}': {FAILURE.search(out).group(0)} "
-                            f"(see {self.folder / 'ngspice.log'})")
+                            f"(see {log_path})")
         return out
 
     def set_code(self, code):
         if code != self.code:
-            self.command("\n".join(f"alter et{bit} gain={value}" for bit, value in enumerate(bits(code))))
-            self.code = code
+            self.settle(code)
 
     def measure(self, code, freq_hz):
         """One .ac point: the output amplitude for a 1 V tone at freq_hz."""
@@ -157,7 +184,7 @@ class Channel:
     def sweep(self, code, start_hz=0.02, stop_hz=1000.0, points=100):
         """Fine .ac sweep up to mid-band; returns frequencies and magnitudes."""
         self.set_code(code)
-        data = self.folder / f"sweep_{code:03d}.txt"
+        data = Path(self.transcript.name).parent / "sweep.txt"
         data.unlink(missing_ok=True)
         self.command(f"ac dec {points} {start_hz:g} {stop_hz:g}\nwrdata {data.name} vm(vout)")
         return read_sweep(data)
@@ -175,14 +202,17 @@ class Channel:
         return levels
 
     def close(self):
-        if self.process.poll() is None:
+        if self.process is not None and self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
             except (BrokenPipeError, OSError):
                 pass
             self.process.wait()
-        self.transcript.close()
+        if self.transcript is not None:
+            self.transcript.close()
+        self.process = None
+        self.transcript = None
 
     def __enter__(self):
         return self

@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while designing the channel, with its cause and fix.
+Each failure met while designing the channel, with its cause and fix. Notes 1 to 13 belong to the first cut (all thin-oxide devices); notes 14 on belong to revision 2, which puts thick-oxide devices on every gate that touches a pseudo-resistor node.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -17,3 +17,9 @@ Each failure met while designing the channel, with its cause and fix.
 | 11 | Transient benches failed their operating point at 0 C and 1.08 V. | reltol=1e-4 made the operating point unreachable from the solver's start. | Transient benches set only method=gear. |
 | 12 | A DC operating point could land with the fast settle still active. | The timing capacitor has no DC path but its charging current, so the timer's DC state is not unique. | The test fixture starts the solver from the settled state (nodeset on the timer node and settle). |
 | 13 | The power-up transient stalled at t = 0. | An ideal 1 uA sink on ibias drove the pin below ground while the supply was still at 0 V. | The fixture's sink is proportional to the supply, 1.00 uA once it is up. |
+| 14 | The whole channel's DC operating point was not found at any corner: gmin and source stepping failed and ngspice fell back to a 10 us transient, whose state it reported as the operating point. | Nodes held only by pseudo-resistors (pS) next to blocks with nA currents leave Newton's matrix too badly scaled; from a poor start the solver either diverges or lands on a non-physical solution (negative supply current). | Every small-signal bench first simulates a 3 ms power-up through the fast settle and starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor (open at every analysed frequency). A bench whose solver falls back to stepping fails. |
+| 15 | The first revision-2 stage2 seemed to drift by 0.2 V/s after the release. | Its block decks took their operating point from the solver's 10 us transient fallback, not from a DC solution. | Block and channel transients start from a power-up with uic; operating points come from the settled levels. |
+| 16 | Channel transients stopped with 'timestep too small' at the release of the fast settle, at some corners and not others. | The release event is numerically marginal with a 2 us maximum step and an ideal PWL bias sink. | The tester's sink scales with the supply (benches/sink.sp) and transients take a 1 us maximum step. |
+| 17 | PR2's gate node (gpr) ended the power-up 67 mV (typical) to 197 mV (slow) above vpr. | After the release vfb still moves and kicks gpr through its 1 pF; the hold diodes at VSG = 0 conduct only about 1e-14 S at ss, 0 C, so gpr never returns. | Open in the schematic; small-signal benches hold gpr on vpr at DC, which is the level its hold diodes reach. |
+| 18 | At the slow corner stage1's input nodes ended the power-up at 0.09 V instead of vcm. | The thick-oxide PMOS reset switches have VSG = vcm = 0.405 V at ss, 0 C and conduct only subthreshold current, too little to charge 48 pF within the fast settle. | Open. |
+| 19 | stage2's hold diodes of PR2's gate had their wells on vcm; gpr rose 213 mV above vpr at the slow corner. | The diodes' drain junctions to a well 0.33 V above them leaked into gpr. | Each hold diode sits in a well tied to its own source. |
