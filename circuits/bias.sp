@@ -136,4 +136,9 @@ Cw_cm cm vss 2f
 Cw_ct ct vss 2f
 Cw_release release vss 2f
 
+* doneb runs to gates across the timer; without this wire load its edge at the
+* release is faster than the transient solver can follow
+Cw_doneb doneb vss 10f
+Cw_done done vss 5f
+
 .ends bias
