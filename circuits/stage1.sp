@@ -183,12 +183,17 @@ XPRN inn vpr fb1 vcm sg13_hv_pmos w=0.3u l=1.5u ng=1  $ unit of the replica, wel
 XPRP inp vpr vcm vcm sg13_hv_pmos w=0.3u l=1.5u ng=1
 
 * reset switches
-* Thick-oxide PMOS in the PR units' well: no gate current and no junction bias,
-* so nothing leaks into the input nodes. On while rstb is low, in weak inversion
-* at VSG = vcm, which is enough to settle C1 in the 1 ms of the fast settle.
-* rst is not used inside the cell.
+* Each side has a complementary pair. The hv PMOS sits in the PR units' well,
+* so its junctions see no bias when off, but with rstb low its VSG is only vcm,
+* which leaves it in weak inversion at ss, 0 C (about 1 nA, far too little to
+* lift 48 pF from vss to vcm within the fast settle). The NMOS gate is on rst at
+* vdd, so it is strong while a node sits far below vcm and fades near it.
+* rst and rstb ramp in opposite directions at the release, so the overlap
+* charges of the pair partly cancel.
 XRN inn rstb fb1 vcm sg13_hv_pmos w=30u l=0.45u ng=3  $ 18 MOhm at ss 0 C, 70 us on C1
 XRP inp rstb vcm vcm sg13_hv_pmos w=30u l=0.45u ng=3
+XRNN inn rst fb1 vss sg13_hv_nmos w=1u l=0.45u ng=1  $ thick oxide, 1 fA off at ff 70 C where a minimum lv NMOS leaks 59 fA (8 % of PR1)
+XRPN inp rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire loads
 CW_inn inn vss 20f

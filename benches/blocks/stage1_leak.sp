@@ -48,8 +48,8 @@ echo "drop_share_inp_pct = $&drop_share_inp_pct"
 
 * leakage share from the modelled currents of every device terminal on the node
 let iforward = @n.xrep.nsg13_hv_pmos[ids]
-let leak_inn = abs(@n.xs.xm2.nsg13_hv_pmos[igs] + @n.xs.xm2.nsg13_hv_pmos[igd] + @n.xs.xm2.nsg13_hv_pmos[igb]) + abs(@n.xs.xrn.nsg13_hv_pmos[ijd] + @n.xs.xrn.nsg13_hv_pmos[igd]) + abs(@n.xs.xprn.nsg13_hv_pmos[ijd] + @n.xs.xprn.nsg13_hv_pmos[igd])
-let leak_inp = abs(@n.xs.xm1.nsg13_hv_pmos[igs] + @n.xs.xm1.nsg13_hv_pmos[igd] + @n.xs.xm1.nsg13_hv_pmos[igb]) + abs(@n.xs.xrp.nsg13_hv_pmos[ijd] + @n.xs.xrp.nsg13_hv_pmos[igd]) + abs(@n.xs.xprp.nsg13_hv_pmos[ijd] + @n.xs.xprp.nsg13_hv_pmos[igd])
+let leak_inn = abs(@n.xs.xm2.nsg13_hv_pmos[igs] + @n.xs.xm2.nsg13_hv_pmos[igd] + @n.xs.xm2.nsg13_hv_pmos[igb]) + abs(@n.xs.xrn.nsg13_hv_pmos[ijd] + @n.xs.xrn.nsg13_hv_pmos[igd]) + abs(@n.xs.xrnn.nsg13_hv_nmos[ijd] + @n.xs.xrnn.nsg13_hv_nmos[igd]) + abs(@n.xs.xprn.nsg13_hv_pmos[ijd] + @n.xs.xprn.nsg13_hv_pmos[igd])
+let leak_inp = abs(@n.xs.xm1.nsg13_hv_pmos[igs] + @n.xs.xm1.nsg13_hv_pmos[igd] + @n.xs.xm1.nsg13_hv_pmos[igb]) + abs(@n.xs.xrp.nsg13_hv_pmos[ijd] + @n.xs.xrp.nsg13_hv_pmos[igd]) + abs(@n.xs.xrpn.nsg13_hv_nmos[ijd] + @n.xs.xrpn.nsg13_hv_nmos[igd]) + abs(@n.xs.xprp.nsg13_hv_pmos[ijd] + @n.xs.xprp.nsg13_hv_pmos[igd])
 let pr_forward_pa = 1e12*iforward
 let leak_inn_fa = 1e15*leak_inn
 let leak_inp_fa = 1e15*leak_inp

@@ -29,9 +29,9 @@ vlref lref 0 {vcmv}
 .control
 op
 
-* on-conductance of each switch and the time constant it gives C1
-let g_inn = @n.xs.xrn.nsg13_hv_pmos[gds]
-let g_inp = @n.xs.xrp.nsg13_hv_pmos[gds]
+* on-conductance of each switch pair and the time constant it gives C1 and the whole input node
+let g_inn = @n.xs.xrn.nsg13_hv_pmos[gds] + @n.xs.xrnn.nsg13_hv_nmos[gds]
+let g_inp = @n.xs.xrp.nsg13_hv_pmos[gds] + @n.xs.xrpn.nsg13_hv_nmos[gds]
 let ron_inn_mohm = 1e-6/g_inn
 let ron_inp_mohm = 1e-6/g_inp
 let tau_inn_us = 1e6*4e-12/g_inn
@@ -40,5 +40,7 @@ echo "ron_inn_mohm = $&ron_inn_mohm"
 echo "ron_inp_mohm = $&ron_inp_mohm"
 echo "tau_inn_us = $&tau_inn_us"
 echo "tau_inp_us = $&tau_inp_us"
+let tau_node_inp_us = 1e6*48e-12/g_inp
+echo "tau_node_inp_us = $&tau_node_inp_us"
 .endc
 .end

@@ -1,6 +1,6 @@
 # stage1 (AMP1) run record
 
-stage1 holds AMP1, its input capacitors C0, its feedback capacitors C1, the PR1 units and the reset switches, for both the vin and the vref side. Every figure below is from the schematic in circuits/stage1.sp, simulated alone with ideal sources around it (block decks in benches/blocks/, run with `python3 -m blocksim`), on 2026-12-22. No layout exists yet, so the wire loads in the netlist are estimates.
+stage1 holds AMP1, its input capacitors C0, its feedback capacitors C1, the PR1 units and the reset switches, for both the vin and the vref side. Every figure below is from the schematic in circuits/stage1.sp, simulated alone with ideal sources around it (block decks in benches/blocks/, run with `python3 -m blocksim`), on 2026-12-22. The reset switches were revised on 2026-12-23, and the figures of the reset, the leakage and the power-up sections are from that date. No layout exists yet, so the wire loads in the netlist are estimates.
 
 ## Design
 
@@ -18,11 +18,13 @@ AMP1 is a folded cascode with a thick-oxide PMOS input pair. The pair runs at 6.
 | C0 | XC0N1..44, XC0P1..44 | cap_cmim 25.8 x 25.8 um (1.0 pF) | | one unit size for the whole array |
 | C1 | XC1N1..4 (inn to fb1), XC1P1..4 (inp to vss) | same unit | | gain 11 |
 | PR1 | XPRN (inn to fb1), XPRP (inp to vcm) | hv PMOS 0.3/1.5 um, gate vpr, well vcm | | the replica's unit |
-| reset switches | XRN (inn to fb1), XRP (inp to vcm) | hv PMOS 30/0.45 um, ng=3, gate rstb, well vcm | | no gate current and no junction bias, so no leakage into the input nodes |
+| reset switches | XRN, XRNN (inn to fb1), XRP, XRPN (inp to vcm) | hv PMOS 30/0.45 um, ng=3, gate rstb, well vcm, in parallel with hv NMOS 1/0.45 um, gate rst | | the PMOS has no junction bias when off, the NMOS lifts the input nodes from vss at power-up |
 
 The folded cascode's cascode branch current is the difference between the sink current (15/4 of the replica leg) and the pair's half of the tail. It is 1.0 uA at every corner checked (0.99 to 1.01 uA). Since the sinks are resistors (28 kOhm per side against the cascode's 47 kOhm), about 60 % of the pair's signal current flows into them rather than into the cascodes. The cascode branch current of 1 uA was chosen for the closed-loop bandwidth at 70 C, at some cost in mirror and cascode noise.
 
-The reset switches are PMOS devices in the well of the PR units (at vcm), driven by rstb. With the gate at vdd they are off with no gate current and their junctions sit at the few millivolts between the input nodes and vcm. With rstb at vss they conduct in weak inversion at VSG = vcm. The rst port is not connected inside the cell.
+Each reset switch is a complementary pair. The PMOS sits in the well of the PR units (at vcm) and is driven by rstb. With its gate at vdd it is off with no gate current, and its junctions sit at the few millivolts between the input node and vcm. With rstb at vss it conducts only in weak inversion, because its VSG is vcm. At ss, 0 C that is about 1 nA, which cannot lift the 48 pF input node from vss to vcm within the fast settle. The NMOS, driven by rst, does that part. Its VGS is vdd minus the node voltage, so it is strong while the node sits far below vcm and fades to a few MOhm near it. Thick oxide is used for the NMOS because a minimum lv NMOS draws 59 fA from the node at ff, 70 C (8 % of PR1's forward current), against 1.3 fA for the hv device. Its drain junction to the substrate is reverse biased by vcm, which is the only junction leakage the pair adds.
+
+The degeneration resistors of the PMOS mirror keep their body on vss. The kit's warning that V(i1,c) exceeds vmax appears only in runs whose transient fails at the fast-settle release, for either body connection, and never in a converged run, so it comes from the failing Newton iterations and not from the bias.
 
 ### Ports and internal nodes
 
@@ -33,8 +35,8 @@ The reset switches are PMOS devices in the well of the PR units (at vcm), driven
 | vcm | 3/8 of vdd, the PR units' well and the vref-side PR1 return |
 | vpr | gate of the PR1 units |
 | ib1 | drain of XMB. The bias block sinks 1.00 uA from it |
-| rst | unused |
-| rstb | gate of the reset switches, low during the fast settle |
+| rst | gate of the reset NMOS devices, high during the fast settle |
+| rstb | gate of the reset PMOS devices, low during the fast settle |
 | out1 | AMP1's output |
 | fb1 | top of the feedback network (C1, PR1, reset switch). The channel ties it to out1 |
 | inn, inp | AMP1's inputs (vin side, vref side) |
@@ -50,7 +52,8 @@ Every deck drives vcm from 3/8 of vdd and ib1 with an ideal 1 uA sink, and puts 
 | stage1_ac.sp | phase margin, loop unity-gain frequency and loop gain at 10 Hz and 1 kHz from a Tian probe between out1 and fb1, at out1 = vcm and 25 mV either side; closed-loop gain at 1 kHz and its -3 dB frequency |
 | stage1_noise.sp | input-referred noise from 100 Hz to 12 kHz with 1 kOhm in series with vin and vref, and every device's share |
 | stage1_leak.sp | the DC drop across each PR1 unit and the share it implies, and the leakage share from the modelled currents of every device terminal on inn and inp |
-| stage1_reset.sp | on-resistance of the reset switches and the time constant with C1 |
+| stage1_reset.sp | on-resistance of each reset pair and its time constant with C1 and with the whole 48 pF input node |
+| stage1_powerup.sp | the channel through its power-up from a 10 us supply ramp: the gap of inn to out1 and of inp to vcm before the release (0.2, 0.5 and 1 ms) and at 3 ms, and the step of out1 across the release |
 | stage1_release.sp | transient from the reset state: rst and rstb swap in 100 us at 1 ms, and the step of out1, inn and inp from 0.9 ms to 3 ms |
 
 You can run any deck with, for example, `python3 -m blocksim benches/blocks/stage1_ac.sp --corner slow_hot`, and add `--temp 70` for the typical process at 70 C.
@@ -73,8 +76,9 @@ Each figure is from the deck named in its row, at the corner of its column.
 | capacitance on inn (pF) | op | 2.65 | 2.57 | 2.77 | 2.66 | 2.66 | 2.77 | 4.4 or less |
 | tail VSD (V) | op | 0.289 | 0.113 | 0.496 | 0.237 | 0.224 | 0.346 | 0.1 or more |
 | out1 - vcm (mV) | op | -0.5 | -0.1 | 0.7 | -0.4 | -0.6 | -0.5 | |
-| reset switch on-resistance (MOhm) | reset | 0.28 | 17.7 | 0.010 | 0.63 | 0.53 | 0.046 | |
-| reset time constant on C1 (us) | reset | 1.1 | 71 | 0.04 | 2.5 | 2.1 | 0.18 | well under 1 ms |
+| reset pair on-resistance near vcm (MOhm) | reset | | 2.50 | | | | | |
+| reset time constant on C1 (us) | reset | | 10.0 | | | | | well under 1 ms |
+| same, on the 48 pF input node (us) | reset | | 120 | | | | | well under 1 ms |
 
 The capacitance on inn is the gate capacitance of XM2 plus the drain capacitance of XPRN and XRN and 20 fF of wiring. Its effect on the noise gain (C0 + C1 + Cin)/C0 is 1.15.
 
@@ -124,27 +128,31 @@ The tail sources keep 113 mV (10 mV above VDSAT, each unit 2 % below its 1 uA), 
 
 ### Leakage into the input nodes at 70 C
 
-stage1_leak.sp at 70 C gives these shares of PR1's forward current (0.74 pA at 70 C, every process).
+stage1_leak.sp at 70 C gives these shares of PR1's forward current (0.74 pA at 70 C, every process), with the reset NMOS devices included.
 
-| corner | PR1 VSG (V) | drop inn (mV) | drop inp (mV) | share from drop, inn / inp (%) | share from device currents, inn / inp (%) |
-|---|---|---|---|---|---|
-| typical at 70 C | 0.091 | 1.48 | 0.75 | 4.9 / 2.5 | 0.16 / under 0.001 |
-| slow_hot | 0.140 | 0.93 | 0.54 | 3.1 / 1.8 | 0.08 / under 0.001 |
-| fast | 0.048 | -0.39 | 0.26 | 1.3 / 0.9 | 0.08 / under 0.001 |
-| fast_low | 0.048 | -0.74 | 0.03 | 2.5 / 0.1 | 0.02 / under 0.001 |
-
-Both columns are under the 10 % limit. They disagree because the drop is limited by the solver. On an earlier sizing of the block, reltol = 1e-4 gave a drop four times smaller than reltol = 1e-5 at typical and 70 C, and tighter tolerances did not converge. The device currents (the drain junction of the switch and PR unit, and the pair's gate current, which the hv model does not have) are the physical leakage, and the drop is an upper bound.
-
-### Reset release
-
-stage1_release.sp starts from the operating point with the switches closed and releases them in 100 us.
-
-| figure | slow | typical | fast |
+| corner | drop share, inn / inp (%) | share from device currents, inn / inp (%) | device currents, inn / inp (fA) |
 |---|---|---|---|
-| step of out1 (mV) | 0.016 | -0.017 | -0.025 |
-| step of inn and of inp (mV) | 0.10 | 0.13 | 0.16 |
+| typical at 70 C | 3.6 / 1.2 | 0.32 / 0.16 | |
+| slow_hot | 3.1 / 1.8 | 0.22 / 0.14 | |
+| fast | 1.0 / 1.3 | 0.28 / 0.17 | 2.1 / 1.3 |
 
-The gate overlap of the switches moves both input nodes by the same amount, so out1 moves by less than 0.03 mV.
+The device currents (the junctions of the switches and the PR unit, and the pair's gate current, which the hv model does not have) are the physical leakage. The drop is only as good as the solver's voltage tolerance, so it is an upper bound.
+
+### Power-up and reset release
+
+stage1_powerup.sp simulates the whole channel from a 10 us supply ramp, with the bias block's own rst and rstb. The gaps are inn minus out1 and inp minus vcm, in mV. Every run used a maximum time step of 0.5 us (see the known weaknesses).
+
+| figure | typical | slow | fast | slow_hot | fast_cold | fast_low |
+|---|---|---|---|---|---|---|
+| gap of inp at 0.2 ms | 0.00002 | -9.86 | -0.00001 | -0.19 | 0.00002 | -0.00003 |
+| gap of inp at 0.5 ms | 0.00003 | -1.07 | -0.00001 | 0.0002 | 0.00003 | -0.00001 |
+| gap of inn at 1 ms | 0.00003 | -0.032 | -0.000003 | 0.0002 | 0.039 | 0.044 |
+| gap of inp at 1 ms | 0.00003 | -0.032 | -0.000002 | 0.0003 | 0.048 | 0.043 |
+| gap of inn at 3 ms | 0.117 | -0.191 | 0.156 | 0.117 | 0.133 | 0.101 |
+| gap of inp at 3 ms | 0.163 | 0.148 | 0.169 | 0.139 | 0.164 | 0.151 |
+| step of out1, 1 ms to 3 ms | 0.038 | 0.331 | 0.016 | 0.017 | -0.011 | 0.002 |
+
+Both input nodes are within 0.05 mV of their reset level before the release at every corner. The gap at 3 ms is the charge that the switches leave on the nodes at the release. It is common to both sides, so out1 moves by under 0.4 mV. Before the NMOS devices were added, the input nodes at slow were still 0.32 V below vcm at 3 ms.
 
 ### Offset
 
@@ -155,5 +163,5 @@ A 30-sample mismatch run (stage1_op.sp, typical, seeds 1 to 30) gives out1 - vcm
 - The supply current is 17.97 uA at typical, at the top of the block's share.
 - The tail units have only 10 mV above VDSAT at ss, 0 C. Their current is 2 % low there, which moves into the cascode branch.
 - The operating point of the leakage deck converges only with the nodesets in the deck. With other nodesets it fails at one corner or another (typical at 70 C, slow_hot or fast).
-- The reset release was simulated from the settled reset state only, at slow, typical and fast. A power-up with the bias block's own rst and rstb was not run.
+- The channel's power-up transient stops with "timestep too small" near the comparator edge of the fast settle (0.9 to 1.1 ms) at some corners when the maximum step is 2 us. With this netlist it failed at typical, slow_hot and fast_cold and ran at slow, fast and fast_low. The previous netlist failed at fast_cold too, and so does the bias block with stage2 alone, without stage1. With a maximum step of 0.5 us every corner runs.
 - No transient, THD or start-up run was made on this block.
