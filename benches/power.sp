@@ -10,7 +10,7 @@ vsig sig 0 0
 .option method=gear reltol=1e-4
 .control
 save i(vsup) v(vdd)
-tran 1u 3m 2m 1u uic
+tran 0.5u 3m 2m 0.5u uic
 meas tran idd avg i(vsup) from=2.5m to=3m
 meas tran supply avg v(vdd) from=2.5m to=3m
 let p_uw = -idd * supply * 1e6

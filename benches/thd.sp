@@ -10,7 +10,7 @@ vsig sig 0 dc 0 sin(0 1.5m 1k 2m)
 .option method=gear reltol=1e-4
 .control
 save v(vout)
-tran 1u 12m 2m 1u uic
+tran 0.5u 12m 2m 0.5u uic
 linearize v(vout)
 wrdata thd_vout.txt v(vout)
 .endc

@@ -10,7 +10,7 @@ vsig sig 0 dc 0 sin(0 1m 1k 2m)
 .option method=gear reltol=1e-4
 .control
 save v(vout) v(sig)
-tran 1u 8m 2m 1u uic
+tran 0.5u 8m 2m 0.5u uic
 meas tran top max v(vout) from=6m to=8m
 meas tran bottom min v(vout) from=6m to=8m
 let gain_db = 20 * log10((top - bottom) / 2 / 1m)

@@ -97,11 +97,21 @@ XCD done vss cap_cmim w=5u l=5u ; holds done low while the supply ramps
 XMI0 doneb pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA load
 XMI1 doneb done mi1 vss sg13_lv_nmos w=0.15u l=0.13u ; three short devices leak under 1 pA at fast, a long one 40 pA
 XMI2 mi1 done mi2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMI3 mi2 done vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMI3 mi2 done mi3 vss sg13_lv_nmos w=0.15u l=0.13u
+XMI4 mi3 ng vss vss sg13_lv_nmos w=0.3u l=12u ; one finger of the reference, limits the pull-down to 12.5 nA
 XMJ0 release pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA load, drawn while XMI0 is idle so the supply current stays put
 XMJ1 release doneb mj1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMJ2 mj1 doneb mj2 vss sg13_lv_nmos w=0.15u l=0.13u
 XMJ3 mj2 doneb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* edge capacitors
+* Without them doneb and release switch within 1 us on a few fF at a gain of
+* thousands, and the channel transient stops on that edge at a 2 us step. doneb
+* falls at the 12.5 nA of XMI4, release rises at the 4 nA of XMJ0, so each edge
+* takes about 15 us. doneb's capacitor goes to vdd because doneb must follow the
+* supply ramp up.
+XCDB doneb vdd cap_cmim w=10u l=10u ; 0.16 pF
+XCR release vss cap_cmim w=6u l=6u ; 60 fF
 
 * rst ramp
 XMS0 rst release vdd vdd sg13_lv_pmos w=0.15u l=10u ; holds rst at vdd until release; leaks 4 pA when off at fast
@@ -135,10 +145,5 @@ Cw_vt vt vss 2f
 Cw_cm cm vss 2f
 Cw_ct ct vss 2f
 Cw_release release vss 2f
-
-* doneb runs to gates across the timer; without this wire load its edge at the
-* release is faster than the transient solver can follow
-Cw_doneb doneb vss 10f
-Cw_done done vss 5f
 
 .ends bias

@@ -3,10 +3,11 @@
 .subckt stage2 vdd vss out1 vcm vpr ib2 rst rstb vout fb2
 
 * bias from ib2
-XMB0 ib2 ib2 vdd vdd sg13_lv_pmos w=10u l=2u ng=5  $ 250 nA diode, five 50 nA units of 2u/2u
-XMT tail ib2 vdd vdd sg13_lv_pmos w=8u l=2u ng=4  $ four units, 200 nA tail, moderate inversion for 0.1 V of headroom
-XMB1 bn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  $ one unit into the sink diode
-XMB2 bcn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  $ one unit into the NMOS cascode bias
+XMB0 ib2 ib2 vdd vdd sg13_lv_pmos w=10u l=2u ng=10  $ 250 nA diode, ten 25 nA units of 1u/2u
+XMT tail ib2 vdd vdd sg13_lv_pmos w=9u l=2u ng=9  $ nine units, 225 nA tail sets the upper corner, moderate inversion for 0.1 V of headroom
+XMB1 bn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2  $ two units into the sink diode
+XMB2 bcn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2  $ two units into the NMOS cascode bias
+XMB3 otail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the gpr follower
 XMN0 bn bn vss vss sg13_lv_nmos w=1u l=4u ng=1  $ sink diode, 50 nA unit of every NMOS sink
 XMN5 bcp bn vss vss sg13_lv_nmos w=1u l=4u ng=1  $ one unit out of the PMOS cascode bias
 XMN6 bcn bcn vss vss sg13_lv_nmos w=0.3u l=12u ng=1  $ weak diode, folding nodes one sink VDS above vss
@@ -328,9 +329,26 @@ XCG10 vfb gpr cap_cmim w=8.165u l=8.165u
 XCD1 gpr vss cap_cmim w=8.165u l=8.165u
 XCD2 gpr vss cap_cmim w=8.165u l=8.165u
 XCD3 gpr vss cap_cmim w=8.165u l=8.165u
-XGA vpr vpr gpr gpr sg13_hv_pmos w=2u l=0.45u ng=1  $ diode pair to vpr, each in a well at its own source, so no junction leaks into gpr
-XGB gpr gpr vpr vpr sg13_hv_pmos w=2u l=0.45u ng=1
-XSG gpr rst vpr vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ reset, thick oxide and minimum size
+
+* gpr follower, drives gpr during the fast settle
+* vpr cannot take this load itself: its 1.3 pF and the charge that vfb pumps in at
+* power-up would drain through the 80 pA of the trim DAC for several ms.
+XOA oa vpr otail otail sg13_hv_pmos w=3u l=4u ng=1  $ hv gate on vpr, small so the start of the follower kicks vpr little
+XOB ob gdrv otail otail sg13_hv_pmos w=3u l=4u ng=1  $ matched to XOA
+XOC od gdrv oa oa sg13_hv_pmos w=20u l=0.5u ng=2  $ cascode, holds both input drains at one level
+XOD gdrv gdrv ob ob sg13_hv_pmos w=20u l=0.5u ng=2  $ matched to XOC, wide so the input pair keeps 0.1 V
+XON1 od od vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ mirror load, narrow and long so od stays near gdrv
+XON2 gdrv od vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ matched to XON1
+XSG gpr rst gdrv vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ reset, thick oxide and minimum size, no DC drop across it when open
+
+* gpr hold
+* gpr settles at one unit VSG below vfb, which is vpr at DC, with 1/(2 pi 1.3 pF / 18 pS),
+* about 2 Hz, as the corner of the bootstrap. The sink is hv NMOS because an lv NMOS
+* conducts nA at fast, 70 C with its gate at vss.
+XHS hn vpr vcm vcm sg13_hv_pmos w=0.3u l=1.5u  $ PR unit, copies the unit current
+XHN hn hn vss vss sg13_hv_nmos w=0.3u l=3u ng=1  $ small gate, so hn charges within a few ms of power-up
+XHM gpr hn vss vss sg13_hv_nmos w=0.3u l=3u ng=1  $ matched to XHN, sinks one unit current from gpr
+XHD gpr gpr vfb vfb sg13_hv_pmos w=0.3u l=1.5u  $ diode-connected PR unit, well at vfb so it sees only the rest of the swing
 
 * wire loads
 CWtail tail vss 3f
@@ -347,6 +365,12 @@ CWinn inn vss 5f
 CWinp inp vss 3f
 CWvfb vfb vss 3f
 CWgpr gpr vss 5f
+CWgdrv gdrv vss 3f
+CWotail otail vss 2f
+CWod od vss 2f
+CWoa oa vss 1f
+CWob ob vss 1f
+CWhn hn vss 1f
 CWvout vout vss 10f
 
 .ends stage2

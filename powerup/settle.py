@@ -20,7 +20,7 @@ class SettleError(RuntimeError):
     pass
 
 
-def powerup_deck(header, netlist, code):
+def powerup_deck(header, netlist, code, step="0.5u"):
     """The channel in its fixture, from a 10 us supply ramp to the end of the fast settle."""
     return "\n".join([
         "* channel power-up",
@@ -35,11 +35,30 @@ def powerup_deck(header, netlist, code):
         ".option method=gear reltol=1e-4",
         ".control",
         "set filetype=ascii",
-        f"tran 1u {POWERUP_S:g} {POWERUP_S - 10e-6:g} 1u uic",
+        f"tran {step} {POWERUP_S:g} {POWERUP_S - 10e-6:g} {step} uic",
         "write settled.raw",
         ".endc",
         ".end",
         ""])
+
+
+def settle(folder, header, netlist, code):
+    """Levels of every node at the end of a power-up, run in folder.
+
+    The release of the fast settle and the supply ramp are hard on the transient
+    solver; a run that stops there is repeated once with half the step.
+    """
+    folder = Path(folder)
+    steps = ("0.5u", "0.25u")
+    for step in steps:
+        deck = folder / f"powerup_{step}.sp"
+        deck.write_text(powerup_deck(header, netlist, code, step))
+        try:
+            run_ngspice(deck)
+            return node_levels(folder / "settled.raw")
+        except SettleError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
 
 
 def run_ngspice(deck_path):
@@ -81,7 +100,8 @@ def node_levels(raw_path):
 
 
 # nodes held only by pseudo-resistors, whose DC level the solver cannot find
-WEAK = re.compile(r"(xdut\.)?xs1\.(inn|inp)|(xdut\.)?xs2\.(inn|inp|gpr|q\d+|r\d+)")
+WEAK = re.compile(r"(xdut\.)?xs1\.(inn|inp)|(xdut\.)?xs2\.(inn|inp|q\d+|r\d+)")
+CHAIN = re.compile(r"(?:xdut\.)?xs2\.r(\d+)")
 HOLD_HENRY = 1e18
 
 
@@ -97,15 +117,22 @@ def hold_lines(levels, rename=lambda node: node):
     is the node's leakage.
     """
     lines = []
+    chain = sorted((int(m.group(1)), node) for node in levels if (m := CHAIN.fullmatch(node)))
+    if chain:
+        prefix = chain[0][1][:chain[0][1].rindex("r")]
+        first, last = levels[prefix + "inn"], levels[prefix + "vfb"]
+        units = len(chain) + 1
     for node, value in levels.items():
         if not WEAK.fullmatch(node):
             continue
         name = hold_name(rename(node))
 
-        # PR2's gate belongs on vpr at DC; its hold diodes take seconds to bring it there
-        if node.endswith("xs2.gpr"):
-            lines.append(f"l{name} {rename(node)} {rename(node[:-len('xs2.gpr')] + 'vpr')} {HOLD_HENRY:g}")
-            continue
+        # PR2's inner nodes relax only through the whole chain, for seconds; they
+        # are held on the straight line between its ends, its zero-current level
+        found = CHAIN.fullmatch(node)
+        if found:
+            value = first + (last - first) * int(found.group(1)) / units
+
         lines.append(f"l{name} {rename(node)} {name} {HOLD_HENRY:g}")
         lines.append(f"v{name} {name} 0 {value:.9g}")
     if not lines:
@@ -113,6 +140,6 @@ def hold_lines(levels, rename=lambda node: node):
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines(levels, rename=lambda node: node):
+def nodeset_lines(levels, rename=lambda node: node, card=".nodeset"):
     items = [f"v({rename(node)})={value:.9g}" for node, value in levels.items()]
-    return "\n".join(".nodeset " + " ".join(items[k:k + 4]) for k in range(0, len(items), 4)) + "\n"
+    return "\n".join(f"{card} " + " ".join(items[k:k + 4]) for k in range(0, len(items), 4)) + "\n"

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from powerup.settle import FALLBACK, SettleError, hold_lines, node_levels, nodeset_lines, powerup_deck, run_ngspice
+from powerup.settle import FALLBACK, SettleError, hold_lines, nodeset_lines, settle
 
 from .procedure import BITS, Tone, TrimError
 
@@ -125,10 +125,8 @@ class Channel:
         folder = self.folder / f"code{code:03d}"
         folder.mkdir(exist_ok=True)
         write_spiceinit(folder)
-        (folder / "powerup.sp").write_text(powerup_deck(self.header, self.netlist, code))
         try:
-            run_ngspice(folder / "powerup.sp")
-            levels = node_levels(folder / "settled.raw")
+            levels = settle(folder, self.header, self.netlist, code)
         except SettleError as error:
             raise TrimError(f"power-up at code {code} failed: {error}") from None
         (folder / "channel.sp").write_text(

@@ -1,6 +1,6 @@
 # Bias block (revision 2)
 
-The bias block mirrors the tester's 1.00 uA on ibias into cascoded NMOS sinks on ib1, ib2 and idac, makes vcm at 3/8 of the supply, and drives rst and rstb for the power-on fast settle. Every figure below is from the schematic (circuits/bias.sp), simulated on 2026-12-22 with the block decks named in each section.
+The bias block mirrors the tester's 1.00 uA on ibias into cascoded NMOS sinks on ib1, ib2 and idac, makes vcm at 3/8 of the supply, and drives rst and rstb for the power-on fast settle. Every figure below is from the schematic (circuits/bias.sp), simulated with the block decks named in each section, on 2026-12-22 for the vcm buffer stability and the mismatch table and on 2026-12-23 for the rest.
 
 ## Design
 
@@ -16,9 +16,11 @@ ibias feeds a PMOS diode (XMP0) drawn from vdd. A copy of 0.5 uA (XMP1) feeds a 
 
 vcm comes from eight equal lv PMOS diodes in series from vdd to vss, each in its own n-well tied to its source. The ladder runs in deep weak inversion (0.13 nA at slow, 0.12 uA at fast, 1.32 V), so its taps are about 1 GOhm at slow and are loaded only by hv gates, which have no modelled tunnelling current. A symmetrical OTA with an hv input pair (XMA1, XMA2, 25 nA each) buffers tap l3 onto vcm, with outputs at ten times the branch current. The NMOS output has a stacked-diode cascode, so the buffer's systematic offset stays within 2.6 mV. The 250 nA output charges AMP1's 48 pF input node through its reset switch in about 60 us. vcm carries 7.2 pF of cap_cmim, which also sets the buffer's dominant pole.
 
-The fast settle is a 1 nA source (XMT0) into 2.4 pF on vt. A current-starved comparator with an hv pair compares vt against vcm. Its input on vt is twice as wide as the one on vcm, so equal inputs during the supply ramp read as "running". The comparator does not use a ladder tap, because the step of its tail at the release would kick a 1 GOhm node and, through the ladder, vcm. Two current-starved inverters give doneb and release. rst is held at vdd by XMS0 until release rises, then a cascoded 12.5 nA sink discharges 2.4 pF. rstb is held at vss by XMB0 while doneb is high, then 4 nA charges 0.8 pF. Only vt's threshold depends on vcm; the rst and rstb levels are the rails.
+The fast settle is a 1 nA source (XMT0) into 2.4 pF on vt. A current-starved comparator with an hv pair compares vt against vcm. Its input on vt is twice as wide as the one on vcm, so equal inputs during the supply ramp read as "running". The comparator does not use a ladder tap, because the step of its tail at the release would kick a 1 GOhm node and, through the ladder, vcm. Two current-starved inverters give doneb and release. doneb is pulled down through one finger of the NMOS reference (XMI4, 12.5 nA) into 0.16 pF, and release is pulled up by 4 nA into 60 fF, so each edge takes about 15 us. rst is held at vdd by XMS0 until release rises, then a cascoded 12.5 nA sink discharges 2.4 pF. rstb is held at vss by XMB0 while doneb is high, then 4 nA charges 0.8 pF. Only vt's threshold depends on vcm; the rst and rstb levels are the rails.
 
-Every stage of the timer is limited by a current source of 12.5 nA or less, so there is no crowbar current while vt creeps through the threshold. The two inverters draw their current in opposite phases. Once the timer has expired, a keeper (XMT1, limited to 12.5 nA by XMT2) holds vt at vdd. Without it vt is fed only by its 1 nA source, and the operating point fails at fast_cold and at some mismatch samples at fast.
+Every stage of the timer is limited by a current source of 12.5 nA or less, so there is no crowbar current while vt creeps through the threshold. The two inverters draw their current in opposite phases.
+
+The edge capacitors on doneb (XCDB) and release (XCR) are there for the simulator. Without them both nodes carry only a few fF and switch within about 1 us at a gain of thousands. The channel transients (2 us maximum step, method=gear, reltol=1e-4) then stopped on the doneb edge with "timestep too small", reported on ibias or vin, at typical and at 1.08 V with 0 C or 70 C. Whether it failed changed with the maximum step, the sink and the shunt capacitance, and it failed with every reset switch disconnected. A capacitor alone on doneb cured it but drew its charge from vdd within 4 us, which moved the block's supply current by up to 10.7 % at the release. The 12.5 nA limit in the pull-down sets the slew instead. XCDB returns to vdd, so doneb rises with the supply ramp, which is its power-up state. Once the timer has expired, a keeper (XMT1, limited to 12.5 nA by XMT2) holds vt at vdd. Without it vt is fed only by its 1 nA source, and the operating point fails at fast_cold and at some mismatch samples at fast.
 
 Off-state leakage sets two choices. The NMOS hold-downs and the inverter pull-downs are three 0.15/0.13 um devices in series, which leak under 1 pA at fast, 70 C against 40 pA for one 10 um long device (short lv devices have a higher threshold). The PMOS hold-up XMS0 is one 0.15/10 um device (4 pA at fast, where three short devices leak 67 pA).
 
@@ -26,7 +28,7 @@ hv PMOS is used off the pseudo-resistor nodes in two places, the buffer pair and
 
 ## Operating point
 
-Deck benches/blocks/bias_op.sp. The sinks are loaded by lv PMOS diodes from vdd, and the tester sink scales with the supply (1.00 uA at the set supply). No nodeset is used. The operating point converges to the settled state (rst below 3 mV, rstb within 1 mV of vdd) at every corner and crossing, and in 30 mismatch samples (seeds 1 to 30) at each of them, 186 runs in all.
+Deck benches/blocks/bias_op.sp. The sinks are loaded by lv PMOS diodes from vdd, and the tester sink scales with the supply (1.00 uA at the set supply). No nodeset is used. The operating point converges to the settled state (rst below 3 mV, rstb within 1 mV of vdd, doneb below 20 mV) at every corner and crossing. Before the edge capacitors and XMI4 were added it also converged in 30 mismatch samples (seeds 1 to 30) at each corner and crossing, 186 runs in all. With them, seeds 1 to 10 at fast and at fast_cold have been rerun and converge. The other samples have not been rerun.
 
 | corner | ib1 (uA) | ib2 (uA) | idac (nA) | vcm (V) | vcm/vdd | buffer offset (mV) | own supply current (uA) |
 |---|---|---|---|---|---|---|---|
@@ -63,16 +65,33 @@ Deck benches/blocks/bias_startup.sp. The supply ramps from 0 in 10 us with the t
 
 | corner | within 5 % from (us) | own supply deviation after 100 us (%) | rst high time (ms) | rst fall, 90 to 10 % (us) | rstb rise, 10 to 90 % (us) | vcm excursion after release (mV) |
 |---|---|---|---|---|---|---|
-| typical | 68 | 4.3 | 1.14 | 184 | 182 | 0.004 |
-| slow | 73 | 4.2 | 1.16 | 185 | 183 | 0.16 |
-| fast | 67 | 3.5 | 1.09 | 181 | 180 | 0.011 |
-| slow_hot | 66 | 3.6 | 1.17 | 183 | 182 | 0.004 |
-| fast_cold | 61 | 4.4 | 0.92 | 149 | 148 | 0.005 |
-| fast_low | 59 | 3.3 | 0.92 | 148 | 148 | 0.009 |
+| typical | 68 | 2.7 | 1.17 | 184 | 182 | 0.006 |
+| slow | 73 | 3.0 | 1.18 | 185 | 183 | 0.15 |
+| fast | 67 | 2.5 | 1.13 | 181 | 181 | 0.011 |
+| slow_hot | 66 | 2.6 | 1.20 | 183 | 182 | 0.004 |
+| fast_cold | 61 | 2.7 | 0.95 | 149 | 148 | 0.007 |
+| fast_low | 59 | 2.6 | 0.95 | 148 | 149 | 0.009 |
 
-"Within 5 % from" is the last time that ib1, ib2, idac or the block's own supply current leaves 5 % of its final value. ib1, ib2 and idac settle with the supply ramp. The own supply current settles once the vcm buffer has charged the 48 pF node. It then moves by up to 4.4 % at the release, for about 200 us, mostly from the keeper and the rstb ramp. rst is at vdd from the end of the supply ramp until the timer expires, at every corner.
+"Within 5 % from" is the last time that ib1, ib2, idac or the block's own supply current leaves 5 % of its final value. ib1, ib2 and idac settle with the supply ramp. The own supply current settles once the vcm buffer has charged the 48 pF node. It then moves by up to 3.0 % at the release, for about 200 us, mostly from the keeper and the rstb ramp. rst is at vdd from the end of the supply ramp until the timer expires, at every corner.
 
 The deck runs with method=gear and reltol=1e-4. With the default reltol and a 2 us step limit, the typical and fast_cold runs stopped at the release with "timestep too small" on node ibias.
+
+## Release inside the channel
+
+Deck benches/blocks/bias_release.sp powers up the whole channel (code 96, supply-scaled tester sink) with the options of the channel benches: method=gear, reltol=1e-4, a 2 us step limit and no shunt capacitance. It runs to 1.6 ms, past the end of the rst ramp.
+
+| corner | doneb fall, 90 to 10 % (us) | release rise, 10 to 90 % (us) | rst high time (ms) | rst fall (us) | rstb rise (us) | rst lowest, 20 to 500 us (V) | rstb highest, 0 to 500 us (mV) |
+|---|---|---|---|---|---|---|---|
+| typical | 18.4 | 16.2 | 1.17 | 184 | 196 | 1.198 | 0.32 |
+| slow | 19.2 | 15.4 | 1.18 | 184 | 195 | 1.066 | 0.36 |
+| fast | 17.4 | 16.8 | 1.13 | 180 | 196 | 1.318 | 0.36 |
+| slow_hot | 19.7 | 15.6 | 1.20 | 183 | 194 | 1.036 | 0.33 |
+| fast_cold | 14.8 | 13.7 | 0.95 | 149 | 160 | 1.080 | 0.30 |
+| fast_low | 15.3 | 13.8 | 0.95 | 148 | 161 | 1.076 | 0.37 |
+| tt, 0 C, 1.08 V | 17.0 | 14.5 | 1.06 | 166 | 177 | 1.077 | 0.33 |
+| tt, 70 C, 1.08 V | 17.6 | 14.7 | 1.08 | 166 | 177 | 1.069 | 0.32 |
+
+Every run completes. Copies of the deck with an ideal 1 uA sink in place of the supply-scaled one, at a 2 us and at a 1 us step limit, also complete at these eight conditions. rstb rises more slowly here than in the block deck because it also drives the gates of AMP1's reset switches.
 
 ## Known limits
 
