@@ -42,7 +42,7 @@ thd-long:
 	done; wait
 	@for case in $(LONG_CASES); do \
 	    corner=$${case%%:*}; temp=$${case##*:}; folder=build/thd-long/$${corner}_$${temp}C; \
-	    echo "== $$corner, $$temp C, 1.08 V"; grep -E "^(vout_dc_v|vout_shift_mv) =" $$folder/run.log || exit 1; \
+	    echo "== $$corner, $$temp C, 1.08 V"; grep -E "^vout_shift_mv =" $$folder/run.log || exit 1; \
 	    SIGNOFF_DIR=$$folder $(PYTHON) -m measure.thd || exit 1; \
 	done
 

@@ -81,7 +81,7 @@ was eased to answer any of them.
    * - V2
      - Pulling VPR to vss gives the units only VSG = VCM at the slow corner, so the fast settle speeds PR1 up 3 to 40 times and PR2 stays seconds long.
      - medium
-     - Reset switches across C1, from AMP1's reference input to vcm, across PR2 and from PR2's gate to vpr, driven by rst and rstb from the rails and released over about 180 us. At ss, 0 C the switches on AMP1's inputs still do not finish the reset (design note 18).
+     - Reset switches across C1 and from AMP1's reference input to vcm (a thick-oxide PMOS and NMOS pair each), across PR2, and from PR2's gate to a follower of vpr, driven by rst and rstb from the rails and released over about 180 us.
      - startup bench at every corner, rows release_out1 and release_vout; make startup-mc (30 samples at fast and at slow).
    * - V3
      - A 400/5 um thick-oxide input device needs VSG = 0.71 V at ss, 0 C, leaving vcm at 0.22 V; its 4.1 pF is twice 0.1 C0 with C0 = 11 pF.

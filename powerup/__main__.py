@@ -57,7 +57,7 @@ def run_from_settled(folder, args, header, netlist, title, body, code):
         raise SettleError(f"{args.deck} has no control section")
     run_deck = folder / "bench.sp"
     run_deck.write_text("\n".join([title, header, netlist, head, "* settled levels", settled,
-                                    ".option itl1=1000 abstol=1e-15"]) + marker + control)
+                                    ".option itl1=1000 abstol=1e-15 gminsteps=0 srcsteps=0"]) + marker + control)
     out = run_ngspice(run_deck)
     check_operating_point(folder / "bench.log")
     return out

@@ -13,7 +13,7 @@ POWERUP_S = 3e-3
 FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 # The solver falls back to stepping and then to a short transient when Newton
 # fails from the settled levels; such a point is not a DC solution.
-FALLBACK = re.compile(r"gmin stepping|source stepping", re.I)
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
 class SettleError(RuntimeError):

@@ -114,7 +114,7 @@ class Channel:
             f".include {ROOT}/benches/fixture.sp",
             "* settled levels",
             settled,
-            ".option itl1=1000",
+            ".option itl1=1000 abstol=1e-15 gminsteps=0 srcsteps=0",
             ".end",
             ""])
 

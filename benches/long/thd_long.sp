@@ -5,24 +5,20 @@ ilotrimfrontend distortion after 2 s of the tone
 .include circuits/stage2.sp
 .include circuits/channel.sp
 .param code=96
-vsup vdd 0 {vdd}
-.include benches/sink.sp
-vsig sig 0 dc 0 sin(0 1.5m 1k)
-.include benches/fixture.sp
-.option method=gear
-.control
-* level before the tone
-op
-let vout_dc_v = v(vout)
-echo "vout_dc_v = $&vout_dc_v"
 
-* last 10 ms of 2 s of the tone
+* power-up, then 2 s of the tone from the end of the fast settle
+vsup vdd 0 pwl(0 0 10u {vdd})
+.include benches/sink.sp
+vsig sig 0 dc 0 sin(0 1.5m 1k 2m)
+.include benches/fixture.sp
+.option method=gear reltol=1e-4
+.control
 save v(vout)
-tran 20u 2.01 2.0 10u
-linearize v(vout)
-wrdata thd_vout.txt v(vout)
-meas tran vout_mean avg v(vout) from=2.0 to=2.01
-let shift_mv = 1000 * (vout_mean - vout_dc_v)
+tran 0.5u 2.012 1.5m 10u uic
+meas tran vout_before avg v(vout) from=1.5m to=2m
+meas tran vout_mean avg v(vout) from=2.002 to=2.012
+let shift_mv = 1000 * (vout_mean - vout_before)
 echo "vout_shift_mv = $&shift_mv"
+wrdata thd_vout.txt v(vout)
 .endc
 .end

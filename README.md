@@ -1,25 +1,29 @@
 # ilotrimfrontend
 
-ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording channel for wearable and implantable recording chips. It amplifies an electrode signal by 139 V/V (42.9 dB) from a low corner near 1 Hz to an upper corner of 12 kHz and drives a 2 pF sampling load from a 1.08 to 1.32 V supply. The low corner is set per die by an 8-bit trim code. The code sets the gate of a PMOS pseudo-resistor through a diode-connected replica fed by a binary current DAC, so the pseudo-resistance follows Ut/I_DAC rather than the threshold voltage.
+ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording channel for wearable and implantable recording chips. It amplifies an electrode signal by 139 V/V (42.9 dB) from a low corner trimmed to 1 Hz up to an upper corner near 12 kHz, and drives a 2 pF sampling load from a 1.08 to 1.32 V supply. The low corner is set per die by an 8-bit trim code. The code sets the gate of every pseudo-resistor through a diode-connected replica fed by a binary current DAC, so the pseudo-resistance follows Ut/I_DAC rather than the threshold voltage.
 
-This is a first cut at schematic level. The mid-band gain, upper corner, power, transient function and the stability of both amplifiers meet the specification at every corner. The trimmed low corner, noise and THD do not yet, for the reasons given below and in doc/design_review.rst.
+The circuits use sg13_lv MOS, cap_cmim and rppd, as the specification lists, except that every gate touching a pseudo-resistor node is a thick-oxide sg13_hv_pmos (both input pairs, every pseudo-resistor unit and the replica), because the thin-oxide gate tunnelling current is larger than the picoamperes the pseudo-resistors carry. A few more thick-oxide devices stand where a row cannot be met with thin oxide, each with its reason beside it in the netlist: the reset switches on pseudo-resistor nodes and the follower that drives PR2's gate during the fast settle (thin-oxide switches leak through their gate overlap), AMP1's NMOS cascodes (output resistance), the trim DAC's divider (a thin-oxide NMOS conducts nanoamperes at VGS = 0 at ff, 70 C) and the input pairs of the vcm buffer and the timer comparator (they sit on a ladder tap of about 1 GOhm).
+
+This is the schematic of revision 2. No block is drawn yet.
 
 ```
- vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-- vout (2 pF)
-           |  C1, PR1 |        | C2fb,PR2 |
- vref --C0-+ (mirror) |        +----------+
+ vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-------------- vout (2 pF)
+           | C1, PR1  |        | C2fb     |
+ vref --C0-+ (mirror) |        +-PR2--vfb-[follower]-+
            |          |
- trim7..0 -> [trimdac: 8-bit DAC -> replica PMOS] -> vpr (gates of PR1, PR2)
- ibias ----> [bias: cascode mirrors, vcm, fast settle] -> every block
+ trim7..0 -> [trimdac: 8-bit DAC -> 64:1 divider -> hv replica at vcm] -> vpr (PR gates)
+ ibias ----> [bias: cascode mirrors, vcm = 3/8 vdd, fast settle with reset switches] -> every block
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| stage1 | circuits/stage1.sp | AMP1, a folded-cascode OTA with a PMOS input pair, C0 = 44 and C1 = 4 cap_cmim units per side, PR1 of two pseudo-resistor units across each C1 |
-| stage2 | circuits/stage2.sp | AMP2, a folded-cascode OTA with C2in/C2fb = 38/3 and a bootstrapped PR2 |
-| trimdac | circuits/trimdac.sp | 8-bit binary current DAC, 100:1 divider and the replica of 150 pseudo-resistor units |
-| bias | circuits/bias.sp | Cascode mirrors from ibias, the common level vcm and the power-on fast settle |
+| stage1 | circuits/stage1.sp | AMP1, a folded-cascode OTA with a 3000/0.6 um thick-oxide PMOS pair at 6.5 uA per side and rppd folding sinks; C0 = 44 pF and C1 = 4 pF per side in 1 pF cap_cmim units; one PR unit across each C1; complementary reset switches |
+| stage2 | circuits/stage2.sp | AMP2, a folded-cascode OTA with a thick-oxide pair; C2in/C2fb = 6.3/0.5 pF; PR2, a chain of 192 PR units from the inverting input to vfb with a bootstrapped common gate; the vout follower; AMP2's reference input at vcm through its own filter |
+| trimdac | circuits/trimdac.sp | 8-bit binary current DAC with a 52 pA LSB, 64:1 divider and the replica of 128 PR units |
+| bias | circuits/bias.sp | Cascode mirrors from ibias, vcm at 3/8 of the supply from a buffered diode ladder, and the power-on fast settle (about 1.1 ms, released over about 180 us) |
 | channel | circuits/channel.sp | The macro: the four blocks and nothing else |
+
+The PR unit is a 0.3/1.5 um sg13_hv_pmos with its well on vcm. At the trimmed code it conducts 25 pS at VDS = 0 (40 GOhm, 1 Hz with C1 = 4 pF).
 
 ## Ports
 
@@ -32,44 +36,58 @@ The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 
 | vin | input | Electrode, AC-coupled through C0 |
 | vref | input | Reference electrode, AC-coupled through its own C0 |
 | trim7 .. trim0 | input | Trim code at CMOS levels, trim7 is the MSB; static during operation |
-| vout | output | Drives the 2 pF sampling load at the common level vcm |
+| vout | output | Drives the 2 pF sampling load, at vcm plus the follower's VGS (0.61 to 0.67 V) |
+
+After power-up the macro holds its pseudo-resistor nodes in reset for about 1.1 ms and releases them over about 180 us; vout is within 10 mV of its final level about 0.5 ms after that at every corner.
+
+## How the benches find the operating point
+
+ngspice does not find the channel's DC operating point by itself: the nodes held only by pseudo-resistors carry picoamperes next to blocks that carry nanoamperes, and gmin and source stepping fail at gmin = 1e-15. Every small-signal bench therefore first simulates a 3 ms power-up through the fast settle (powerup/), then starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor. The inductor is open at every frequency the benches analyse (over 2e17 Ohm at 0.04 Hz), and the current it carries at DC is the node's leakage, which the ac bench prints as a share of the pseudo-resistor's forward current. PR2's inner nodes are held on the straight line between the chain's ends, their zero-current level, because they take about a second to relax. A bench whose solver still falls back to stepping fails. Transient benches power the channel up in their own transient and start the tone after the release. The trim procedure powers the channel up once for each code it reads.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-22 on the committed netlists. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs); THD is run at 1.08 V and at 0 and 70 C for each process corner.
+Every figure below comes from the schematic (no block is drawn yet, estimated wire loads), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists; the datasheet gives more of them. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
 
-| Figure | Limit | Worst over corners | Status |
-|---|---|---|---|
-| Mid-band gain at 1 kHz | 42.9 dB within 1 dB | 42.59 dB (fast) | met |
-| Upper -3 dB corner | 9 to 15 kHz | 10.29 kHz (fast) | met |
-| Transient gain, whole channel on transistors | 41.9 to 43.9 dB | 42.71 dB (typical) | met |
-| Power | 45 uW at typical | 16.1 uW | met |
-| AMP1 and AMP2 phase margins | 60 deg or more | 76.7 and 90.4 deg | met |
-| Bias start-up | 100 us or less | 625 us (fast), 19 us elsewhere | missed at fast |
-| Trimmed low corner | 1 Hz within 15 % | trim does not complete | not met |
-| Input-referred noise, 100 Hz to 12 kHz | 7 uVrms or less | 21.0 uVrms (fast) | missed |
-| THD at 1.5 mV, 1 kHz, 1.08 V | 1 % or less | 19.7 % (fast, 0 C) | missed |
+| Figure | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.63 | 42.64 | 42.58 | met |
+| Upper -3 dB corner (kHz) | 9 to 15 | 11.21 | 11.70 | 10.20 | met |
+| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 1.005, 101 | 1.001, 106 | 1.000, 63 | met |
+| Trim yield, 30 samples at slow | 95 % or more | | 20 of 30 ran, all in range | | not measured, see pending |
+| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 3.98 | 3.60 | 4.71 | met |
+| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.091 / 0.104 | 0.078 / 0.069 | 0.107 / 0.157 | met |
+| Power (uW) | 45 at typical | 25.1 | | | met |
+| Transient gain of a 1 mV, 1 kHz tone (dB) | 41.9 to 43.9 | 42.64 | 42.64 | 42.59 | met |
+| AMP1 / AMP2 phase margin (deg) | 60 or more | 81.6 / 95.3 | 81.4 / 95.1 | 82.7 / 95.6 | met |
+| Bias start-up after a 10 us ramp (us) | 100 or less | 31.5 | 35.5 | 26.5 | met |
+| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.8 / 0.5 | 0.6 / 0.3 | 0.5 / 2.8 | met |
+| Leakage into AMP2's inverting input (% of PR2's forward current) | 10 or less | 0.04 | 0.02 | 1.6 | met |
+| PR1's corner over PR2's | 20 or more | 32.9 | 30.9 | 616 | met |
+| NEF (stretch) | 6 or less | 6.43 | | | missed |
+| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.10 / 0.93 | 1.07 / 0.90 | 1.08 / 1.22 | met |
+| Output offset sigma, 30 samples (stretch, mV) | reported | 3.9 | | | |
+| Model against transistors | 10 % or less | | | | not built |
 
-doc/datasheet.md gives the figures per corner and the open items.
+The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.667 / 0.608 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast). At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. Noise shares at typical are 2.41 uVrms from stage1 and 3.07 uVrms from stage2, with a total supply current of 20.9 uA. vout's cycle mean moves by 9 to 324 mV/s over the 10 ms of the THD runs; the 2 s runs of `make thd-long` that would show where it settles have not been run.
+
+signoff/pending lists what is not built or not met, each with its reason: the trim yield, the Python model and its row, the stage1 layout and its extracted-netlist row, the planted faults, and the runs outside CI (`make thd-long`, `startup-mc`, `trim-hot`, `crossings`).
 
 ## Commands
 
 You need the IHP SG13G2 kit in $PDK_ROOT, ngspice, Python 3 with numpy and scipy, and the `signoff` command, which this project needs for its sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
 
-Trim the channel at the typical corner. This runs the production trim procedure in trim/ against the simulated channel and prints each measurement, the chosen code and its residual:
+| Command | What it does |
+|---|---|
+| `make test` | Unit tests, then `signoff run` on every configuration in signoff/ (the test command of this project) |
+| `make trim` | The production trim at the typical corner, printing each reading, the code and its residual |
+| `make trim-mc` | The trim of 200 fixed-seed mismatch samples at the slow corner (seeds from 1001) |
+| `make thd-long` | THD and vout's shift after 2 s of the tone at slow and fast, 1.08 V, 0 and 70 C |
+| `make startup-mc` | Power-up with 30 fixed-seed samples at fast and at slow |
+| `make trim-hot` | The trim at 70 C for every process at 1.08 and 1.32 V |
+| `make crossings` | The ac and loop benches at slow and 70 C, and at fast and 0 C, both at 1.08 V |
 
-```
-make trim
-```
-
-Run the tests and the whole sign-off (the test command of this project):
-
-```
-make test
-```
-
-`make trim-mc` trims 200 fixed-seed mismatch samples at the slow corner and prints each code, residual and miss.
+`python3 -m blocksim DECK --corner slow` runs a block deck of benches/blocks/ at a corner or crossing.
 
 ## Trim procedure
 
-The trim applies a 1 kHz tone and a 1 Hz tone through the tester's 1 kOhm source and compares the 1 Hz response with the 1 kHz one. It sets the code MSB first and keeps each bit while the 1 Hz response stays above 3.01 dB below mid-band, so it uses nine measurements (one at mid-band and eight codes). It reports the nearer of the two codes around the crossing and the residual of its corner in percent, estimated from a first-order high-pass. A missing or garbled reading, a reading of the wrong tone, or a 1 Hz response above mid-band stops the trim with an error. In simulation each measurement is one .ac point on the whole channel.
+The trim applies a 1 kHz and a 1 Hz tone through the tester's 1 kOhm source and compares the 1 Hz response with the 1 kHz one. It sets the code MSB first and keeps each bit while the 1 Hz response stays above 3.01 dB below mid-band, so it uses nine measurements (one at mid-band and eight codes). It reports the nearer of the two codes around the crossing and the residual of its corner in percent, estimated from a first-order high-pass. A missing or garbled reading, a reading of the wrong tone, or a 1 Hz response above mid-band stops the trim with an error. In simulation each measurement is one .ac point on the whole channel, after a simulated power-up at that code.

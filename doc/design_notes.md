@@ -20,6 +20,14 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 14 | The whole channel's DC operating point was not found at any corner: gmin and source stepping failed and ngspice fell back to a 10 us transient, whose state it reported as the operating point. | Nodes held only by pseudo-resistors (pS) next to blocks with nA currents leave Newton's matrix too badly scaled; from a poor start the solver either diverges or lands on a non-physical solution (negative supply current). | Every small-signal bench first simulates a 3 ms power-up through the fast settle and starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor (open at every analysed frequency). A bench whose solver falls back to stepping fails. |
 | 15 | The first revision-2 stage2 seemed to drift by 0.2 V/s after the release. | Its block decks took their operating point from the solver's 10 us transient fallback, not from a DC solution. | Block and channel transients start from a power-up with uic; operating points come from the settled levels. |
 | 16 | Channel transients stopped with 'timestep too small' at the release of the fast settle, at some corners and not others. | The release event is numerically marginal with a 2 us maximum step and an ideal PWL bias sink. | The tester's sink scales with the supply (benches/sink.sp) and transients take a 1 us maximum step. |
-| 17 | PR2's gate node (gpr) ended the power-up 67 mV (typical) to 197 mV (slow) above vpr. | After the release vfb still moves and kicks gpr through its 1 pF; the hold diodes at VSG = 0 conduct only about 1e-14 S at ss, 0 C, so gpr never returns. | Open in the schematic; small-signal benches hold gpr on vpr at DC, which is the level its hold diodes reach. |
-| 18 | At the slow corner stage1's input nodes ended the power-up at 0.09 V instead of vcm. | The thick-oxide PMOS reset switches have VSG = vcm = 0.405 V at ss, 0 C and conduct only subthreshold current, too little to charge 48 pF within the fast settle. | Open. |
+| 17 | PR2's gate node (gpr) ended the power-up 67 mV (typical) to 197 mV (slow) above vpr. | After the release vfb still moves and kicks gpr through its 1 pF; the hold diodes at VSG = 0 conduct only about 1e-14 S at ss, 0 C, so gpr never returns. | XSG no longer ties gpr to vpr during the fast settle: a small follower of vpr (gdrv) drives it, so vpr only sees one thick-oxide gate; after the release a diode-connected PR unit from vfb, fed one unit current copied from vpr, holds gpr at vpr with about 18 pS. |
+| 18 | At the slow corner stage1's input nodes ended the power-up at 0.09 V instead of vcm. | The thick-oxide PMOS reset switches have VSG = vcm = 0.405 V at ss, 0 C and conduct only subthreshold current, too little to charge 48 pF within the fast settle. | A thick-oxide NMOS of 1/0.45 um on rst in parallel with each PMOS switch; it leaks 1.3 fA off at ff, 70 C, where a minimum thin-oxide NMOS leaks 59 fA. |
 | 19 | stage2's hold diodes of PR2's gate had their wells on vcm; gpr rose 213 mV above vpr at the slow corner. | The diodes' drain junctions to a well 0.33 V above them leaked into gpr. | Each hold diode sits in a well tied to its own source. |
+| 20 | AMP1's noise with thin-oxide NMOS folding sinks and the pair at 2 uA per side was 5.4 uVrms. | Strong-inversion sinks add thermal and flicker noise as large as the pair's, and the pair at 2 uA alone gives about 3 uVrms. | rppd folding sinks with a replica leg that sets the folding voltage, and a 3000/0.6 um thick-oxide pair at 6.5 uA per side. |
+| 21 | AMP1's closed-loop gain was 10.40 with thin-oxide NMOS cascodes. | 2.5 MOhm of output resistance left 25 dB of loop gain. | Thick-oxide NMOS cascodes of 160/16 um; 38 dB of loop gain at 1 kHz. |
+| 22 | The replica of the timer's reference ib1 was 9 % high at the fast corner. | 1/4 um NMOS fingers sat at a VGS under 4 Ut, so each copy gained from its drain voltage. | 0.3/12 um fingers. |
+| 23 | A plain diode ladder could not give vcm. | Its current spreads about 1000 times between the slow and fast corners, so at slow the tap is near 1 GOhm. | The 3/8 tap is buffered by a symmetrical OTA with a small thick-oxide input pair, whose gate draws no tunnelling current from the tap. |
+| 24 | The trim divider passed 84 pA at code 0 at typical. | A thin-oxide NMOS at VGS = 0 conducts about 7 nA per square at ff, 70 C. | A thick-oxide NMOS 64:1 divider. |
+| 25 | The release of the fast settle still stalled the transient solver after note 16. | doneb, with a few fF and a gain of thousands, fell in about 1 us inside one step. | 0.16 pF from doneb to vdd, 60 fF on release and a 12.5 nA limiter in doneb's pull-down, so both edges take about 15 us. |
+| 26 | PR2's inner nodes ended the power-up 11 to 87 mV below its ends. | They relax only through the whole chain, in about a second. | The benches hold them on the straight line between the chain's ends, their zero-current level; the schematic still starts from the power-up levels. |
+| 27 | Whole-channel transients from the settled levels (.ic with uic) ran for tens of minutes. | Not found. | Transient benches power the channel up in their own transient and start their stimulus after the release. |
