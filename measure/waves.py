@@ -10,6 +10,42 @@ class MeasureError(RuntimeError):
     pass
 
 
+def read_ascii_raw(path):
+    """Names and columns of an ngspice ASCII raw file with one real plot."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    head, marker, body = path.read_text().partition("\nValues:\n")
+    if not marker:
+        raise MeasureError(f"{path} has no values")
+    names, count = [], None
+    in_variables = False
+    for line in head.split("\n"):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "real" not in line:
+            raise MeasureError(f"{path} is not a real plot: {line!r}")
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables:
+            fields = line.split()
+            if len(fields) < 2:
+                raise MeasureError(f"{path}: unreadable variable line {line!r}")
+            names.append(fields[1])
+    if count is None or len(names) != count:
+        raise MeasureError(f"{path} lists {len(names)} variables, expected {count}")
+    try:
+        values = np.array([float(token) for token in body.split()])
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if values.size == 0 or values.size % (count + 1):
+        raise MeasureError(f"{path} holds {values.size} values, not whole points of {count}")
+    table = values.reshape(-1, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return names, table
+
+
 def read_columns(path, count):
     """Read an ngspice wrdata file as one time axis and count signals."""
     path = Path(path)

@@ -7,8 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from trim.spice import signoff_header, write_spiceinit
-from .settle import ROOT, SettleError, check_operating_point, hold_lines, nodeset_lines, run_ngspice, settle
+from sim.corners import write_spiceinit
+from trim.spice import signoff_header
+from .settle import (NO_TRANSIENT_OP, ROOT, SettleError, check_operating_point, operating_point_start,
+                     run_halving_step, run_ngspice, settle)
 
 FIGURE = re.compile(r"^\s*\w+\s*=\s*\S+\s*$")
 
@@ -19,22 +21,15 @@ def in_loop_fixture(node):
 
 
 def run_powerup_deck(folder, text):
-    """Run a deck whose transient starts at power-up, halving its step once if the solver stalls."""
+    """Run a deck whose transient starts at power-up."""
     write_spiceinit(folder)
     tran = re.search(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+uic\s*$", text, re.M)
     if not tran:
         raise SettleError("the deck has no power-up transient (tran STEP STOP START MAXSTEP uic)")
-    step = tran.group(1)
-    for attempt in range(2):
-        deck = folder / f"bench{attempt or ''}.sp"
-        line = f"tran {step} {tran.group(2)} {tran.group(3)} {step} uic"
-        deck.write_text(text.replace(tran.group(0), line))
-        try:
-            return run_ngspice(deck)
-        except SettleError as error:
-            if "timestep too small" not in str(error).lower() or attempt:
-                raise
-        step = f"{float(re.sub('u$', '', step)) / 2:g}u"
+    return run_halving_step(
+        folder, "bench",
+        lambda step: text.replace(tran.group(0), f"tran {step} {tran.group(2)} {tran.group(3)} {step} uic"),
+        tran.group(1))
 
 
 def run_from_settled(folder, args, header, netlist, title, body, code):
@@ -51,13 +46,13 @@ def run_from_settled(folder, args, header, netlist, title, body, code):
 
     # the bench itself, its operating point started from the settled levels
     write_spiceinit(folder)
-    settled = nodeset_lines(levels, rename) + hold_lines(levels, rename)
     head, marker, control = body.partition("\n.control")
     if not marker:
         raise SettleError(f"{args.deck} has no control section")
     run_deck = folder / "bench.sp"
-    run_deck.write_text("\n".join([title, header, netlist, head, "* settled levels", settled,
-                                    ".option itl1=1000 abstol=1e-15 gminsteps=0 srcsteps=0"]) + marker + control)
+    run_deck.write_text("\n".join([title, header, netlist, head, "* settled levels",
+                                    operating_point_start(levels, rename)])
+                        + marker + "\n" + NO_TRANSIENT_OP + control)
     out = run_ngspice(run_deck)
     check_operating_point(folder / "bench.log")
     return out

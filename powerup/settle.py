@@ -4,8 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure.noise import read_ascii_raw
-from measure.waves import MeasureError
+from measure.waves import MeasureError, read_ascii_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE_NODES = {"vdd", "sig", "refsig", "0"}
@@ -14,6 +13,12 @@ FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", 
 # The solver falls back to stepping and then to a short transient when Newton
 # fails from the settled levels; such a point is not a DC solution.
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+
+# Newton from the settled levels, bounded by its iteration count
+OP_OPTIONS = ".option itl1=1000 abstol=1e-15 gminsteps=0 srcsteps=0"
+# ngspice runs a transient operating point after a failed Newton by default, which
+# can stall for the rest of the run; a step of 0 turns it off.
+NO_TRANSIENT_OP = "optran 1 0 0 0 1u 0"
 
 
 class SettleError(RuntimeError):
@@ -43,22 +48,27 @@ def powerup_deck(header, netlist, code, step="0.5u"):
 
 
 def settle(folder, header, netlist, code):
-    """Levels of every node at the end of a power-up, run in folder.
+    """Levels of every node at the end of a power-up, run in folder."""
+    folder = Path(folder)
+    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step), "0.5u")
+    return node_levels(folder / "settled.raw")
+
+
+def run_halving_step(folder, name, deck_for_step, step):
+    """Run a transient deck, and once more with half the step if the solver stalls.
 
     The release of the fast settle and the supply ramp are hard on the transient
-    solver; a run that stops there is repeated once with half the step.
+    solver; a second stall is a failure.
     """
-    folder = Path(folder)
-    steps = ("0.5u", "0.25u")
-    for step in steps:
-        deck = folder / f"powerup_{step}.sp"
-        deck.write_text(powerup_deck(header, netlist, code, step))
+    for attempt in range(2):
+        deck = Path(folder) / f"{name}_{step}.sp"
+        deck.write_text(deck_for_step(step))
         try:
-            run_ngspice(deck)
-            return node_levels(folder / "settled.raw")
+            return run_ngspice(deck)
         except SettleError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+            if "timestep too small" not in str(error).lower() or attempt:
                 raise
+        step = f"{float(step.rstrip('u')) / 2:g}u"
 
 
 def run_ngspice(deck_path):
@@ -138,6 +148,28 @@ def hold_lines(levels, rename=lambda node: node):
     if not lines:
         raise SettleError("no pseudo-resistor node in the settled levels")
     return "\n".join(lines) + "\n"
+
+
+def initial_guess(levels):
+    """Settled levels, mended where the power-up ends far from DC.
+
+    hn charges from one PR unit's current, under a pA at slow, 0 C, and is still
+    rising when the power-up ends; Newton started there overshoots on the
+    sub-threshold diode and diverges, so hn starts from 0 V. gpr would follow
+    hn for several ms more; it starts at its DC level, one replica VSG below vfb.
+    """
+    guess = dict(levels)
+    for node in [node for node in guess if node.endswith("xs2.hn")]:
+        del guess[node]
+    for node in [node for node in guess if node.endswith("xs2.gpr")]:
+        prefix = node[:-len("xs2.gpr")]
+        guess[node] = guess[prefix + "xs2.vfb"] - (guess[prefix + "vcm"] - guess[prefix + "vpr"])
+    return guess
+
+
+def operating_point_start(levels, rename=lambda node: node):
+    """Nodesets, holds and options that start a bench's operating point from the settled levels."""
+    return nodeset_lines(initial_guess(levels), rename) + hold_lines(levels, rename) + OP_OPTIONS + "\n"
 
 
 def nodeset_lines(levels, rename=lambda node: node, card=".nodeset"):

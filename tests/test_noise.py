@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure import noise
-from measure.noise import block_shares, device_totals, read_ascii_raw
+from measure.noise import block_shares, device_totals
+from measure.waves import read_ascii_raw
 from measure.waves import MeasureError
 
 GAIN = 139.0

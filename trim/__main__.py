@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .procedure import TrimError, search
-from .spice import ROOT, Channel, signoff_header, standalone_header, with_supply, with_temperature
+from .spice import ROOT, Channel, signoff_header, standalone_header, with_temperature
 from .sweep import low_corner
 
 LOW_MIN_HZ = 0.85
@@ -38,11 +38,7 @@ def report(channel, result, flo):
 
 
 def run(args):
-    header, netlist = standalone_header(args.corner)
-    if args.temp is not None:
-        header = with_temperature(header, args.temp)
-    if args.vdd is not None:
-        header = with_supply(header, args.vdd)
+    header, netlist = standalone_header(args.corner, args.temp, args.vdd)
     folder = ROOT / "build" / "trim" / f"{args.corner}_{args.temp}_{args.vdd}"
     progress(f"trimming the channel at the {args.corner} corner in {folder}")
     with Channel(header, netlist, folder, log=progress) as channel:
@@ -72,11 +68,10 @@ def drift(args):
 
 
 def monte_carlo(args):
-    header, netlist = standalone_header("slow", mismatch=True)
     misses = 0
     first = args.first_seed
     for seed in range(first, first + args.samples):
-        seeded = header.replace(".option gmin=1e-15", f".option gmin=1e-15 seed={seed}")
+        seeded, netlist = standalone_header("slow", seed=seed)
         folder = ROOT / "build" / "trim-mc" / f"seed{seed:04d}"
         try:
             with Channel(seeded, netlist, folder, log=lambda line: None) as channel:

@@ -5,46 +5,22 @@ import re
 import subprocess
 from pathlib import Path
 
-from powerup.settle import FALLBACK, SettleError, hold_lines, nodeset_lines, settle
+from powerup.settle import FAILURE, FALLBACK, NO_TRANSIENT_OP, SettleError, operating_point_start, settle
+from sim.corners import ROOT, CornerError, header, write_spiceinit
 
 from .procedure import BITS, Tone, TrimError
 
-ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias", "trimdac", "stage1", "stage2"]
-FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|singular matrix|timestep too small", re.I | re.M)
-
-# corner name: MOS, passives, temperature, supply
-CORNERS = {
-    "typical": ("tt", "typ", 27, 1.2),
-    "slow": ("ss", "wcs", 0, 1.08),
-    "fast": ("ff", "bcs", 70, 1.32),
-}
 
 
-def kit_models():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise TrimError("PDK_ROOT is not set")
-    return Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
-def standalone_header(corner, mismatch=False, seed=None):
-    """Model lines for a corner, for runs outside the sign-off."""
-    if corner not in CORNERS:
-        raise TrimError(f"unknown corner {corner!r}")
-    process, passives, temp, vdd = CORNERS[corner]
-    suffix = "_mismatch" if mismatch else ""
-    models = kit_models() / "models"
-    lines = [f"* corner {corner}",
-             f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
-             f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
-             f".lib {models}/cornerRES.lib res_{passives}{suffix}",
-             f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
-             ".option gmin=1e-15" + (f" seed={seed}" if seed is not None else ""),
-             f".temp {temp}",
-             f".param vdd={vdd}"]
+def standalone_header(corner, temp=None, vdd=None, seed=None):
+    """Model lines and leaf netlist for a corner, for runs outside the sign-off."""
+    try:
+        lines = header(corner, temp, vdd, seed)
+    except CornerError as error:
+        raise TrimError(str(error)) from None
     netlist = "\n".join(f".include {ROOT}/circuits/{leaf}.sp" for leaf in LEAVES)
-    return "\n".join(lines) + "\n", netlist + "\n"
+    return lines, netlist + "\n"
 
 
 def signoff_header():
@@ -58,20 +34,6 @@ def with_temperature(header, temp):
     if not re.search(r"^\.temp\s", header, re.M):
         raise TrimError("header has no .temp line")
     return re.sub(r"^\.temp\s.*$", f".temp {temp:g}", header, flags=re.M)
-
-
-def with_supply(header, vdd):
-    if not re.search(r"^\.param\s+vdd\s*=", header, re.M):
-        raise TrimError("header has no supply parameter")
-    return re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header, flags=re.M)
-
-
-def write_spiceinit(folder):
-    osdi = kit_models() / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def bits(code):
@@ -114,7 +76,6 @@ class Channel:
             f".include {ROOT}/benches/fixture.sp",
             "* settled levels",
             settled,
-            ".option itl1=1000 abstol=1e-15 gminsteps=0 srcsteps=0",
             ".end",
             ""])
 
@@ -130,13 +91,13 @@ class Channel:
         except SettleError as error:
             raise TrimError(f"power-up at code {code} failed: {error}") from None
         (folder / "channel.sp").write_text(
-            self.deck(self.header, self.netlist, code, nodeset_lines(levels) + hold_lines(levels)))
+            self.deck(self.header, self.netlist, code, operating_point_start(levels)))
         self.transcript = open(folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "channel.sp"], cwd=folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.code = code
-        self.command("echo loaded")
+        self.command(NO_TRANSIENT_OP)
 
     def command(self, text):
         """Send lines to ngspice and return what it printed for them."""

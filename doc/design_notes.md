@@ -31,3 +31,4 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 25 | The release of the fast settle still stalled the transient solver after note 16. | doneb, with a few fF and a gain of thousands, fell in about 1 us inside one step. | 0.16 pF from doneb to vdd, 60 fF on release and a 12.5 nA limiter in doneb's pull-down, so both edges take about 15 us. |
 | 26 | PR2's inner nodes ended the power-up 11 to 87 mV below its ends. | They relax only through the whole chain, in about a second. | The benches hold them on the straight line between the chain's ends, their zero-current level; the schematic still starts from the power-up levels. |
 | 27 | Whole-channel transients from the settled levels (.ic with uic) ran for tens of minutes. | Not found. | Transient benches power the channel up in their own transient and start their stimulus after the release. |
+| 28 | At the slow corner, 10 of 30 mismatch samples failed the operating point at trim code 64, and two of them hung for 30 min. | stage2's hn charges from one PR unit's current (0.44 pA at ss, 0 C) and is still 0.15 V below its DC level when the 3 ms power-up ends. Newton started there overshoots on the sub-threshold diode XHN and diverges, and ngspice then falls back to a transient operating point that can stall. | The operating point starts hn from 0 V and gpr from its DC level, one replica VSG below vfb. The transient fallback is turned off (optran with a step of 0), so a Newton failure ends after its 1000 iterations. |
