@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff trim trim-mc thd-long startup-mc trim-hot crossings lock clean
+.PHONY: test unit signoff layout trim trim-mc thd-long startup-mc trim-hot crossings lock clean
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -15,6 +15,14 @@ signoff:
 	@echo "== pending items"
 	@cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+# stage1 drawn with the kit's PCells
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/stage1.gds
+
+build/stage1.gds: layout/stage1.py
+	@mkdir -p build
+	$(KLAYOUT_ENV) klayout -zz -r layout/stage1.py
 
 # production trim at the typical corner
 trim:
