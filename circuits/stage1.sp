@@ -195,19 +195,4 @@ XRP inp rstb vcm vcm sg13_hv_pmos w=30u l=0.45u ng=3
 XRNN inn rst fb1 vss sg13_hv_nmos w=1u l=0.45u ng=1  $ thick oxide, 1 fA off at ff 70 C where a minimum lv NMOS leaks 59 fA (8 % of PR1)
 XRPN inp rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* wire loads
-CW_inn inn vss 20f
-CW_inp inp vss 20f
-CW_tail tail vss 10f
-CW_fold_a fold_a vss 5f
-CW_fold_b fold_b vss 5f
-CW_mirror mirror vss 3f
-CW_out1 out1 vss 10f
-CW_fb1 fb1 vss 5f
-CW_ib1 ib1 vss 5f
-CW_vcn vcn vss 5f
-CW_rep rep vss 2f
-CW_src_a src_a vss 3f
-CW_src_b src_b vss 3f
-
 .ends stage1

@@ -36,6 +36,8 @@ def rect(name, x1, y1, x2, y2):
 
 def pad(level, x, y, half_x, half_y):
     half_x, half_y = max(half_x, MIN_WIDTH[level] / 2), max(half_y, MIN_WIDTH[level] / 2)
+    if level != M1:
+        half_x = max(half_x, 0.04 / half_y)
     rect(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
 
 
@@ -289,18 +291,18 @@ for pattern in ["DABBAD", "DBAABD"]:
     tap(row, "ntap1", X0, end, "tail")
     well_top = row.height
     y = row.finish() + 0.8
-well(X0 - 1.0, start - 0.6, end + 0.8, well_top + 0.7, thick=True)
+well(X0 - 1.0, start - 1.0, end + 1.0, well_top + 0.7, thick=True)
 
 # PR1 units and reset switches, PMOS in the vcm well
 row = Row(y, ["vss", "vcm", "fb1", "vpr", "rstb", "rst", "inn", "inp"])
 end = devices(row, [("pmosHV", 0.3, 1.5, 1, "vpr", "inn", "fb1"), ("pmosHV", 30, 0.45, 3, "rstb", "inn", "fb1"),
                     ("pmosHV", 30, 0.45, 3, "rstb", "inp", "vcm"), ("pmosHV", 0.3, 1.5, 1, "vpr", "inp", "vcm")], X0)
 tap(row, "ntap1", X0, end, "vcm")
-well(X0 - 1.0, y - 0.6, end + 0.4, row.height + 0.7)
-start_n = end + 4.0
+well(X0 - 1.0, y - 1.0, end + 1.0, row.height + 0.7)
+start_n = end + 5.0
 end_n = devices(row, [("nmosHV", 1, 0.45, 1, "rst", "inn", "fb1"), ("nmosHV", 1, 0.45, 1, "rst", "inp", "vcm")], start_n)
 tap(row, "ptap1", start_n, end_n, "vss")
-well(X0 - 1.0, y - 0.6, end_n + 1.0, row.height + 0.7, thick=True, nwell=False)
+well(X0 - 1.0, y - 1.0, end_n + 1.0, row.height + 0.7, thick=True, nwell=False)
 y = row.finish()
 
 # capacitor array: rows N P P N N P P N inside a ring of dummy units
