@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff layout trim trim-mc thd-long startup-mc trim-hot crossings lock clean
+.PHONY: test unit signoff layout picture trim trim-mc thd-long startup-mc trim-hot crossings lock clean
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -23,6 +23,10 @@ layout: build/stage1.gds
 build/stage1.gds: layout/stage1.py
 	@mkdir -p build
 	$(KLAYOUT_ENV) klayout -zz -r layout/stage1.py
+
+# the committed picture of the layout
+picture: build/stage1.gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/render.py
 
 # production trim at the typical corner
 trim:

@@ -1,4 +1,4 @@
-# stage1 layout picture
+# doc/stage1_layout.png from the stage1 GDS
 
 import os
 

@@ -36,6 +36,7 @@ def rect(name, x1, y1, x2, y2):
 
 def pad(level, x, y, half_x, half_y):
     half_x, half_y = max(half_x, MIN_WIDTH[level] / 2), max(half_y, MIN_WIDTH[level] / 2)
+    # stretch landings above Metal1 to the 0.144 um2 minimum area (M2.d and up)
     if level != M1:
         half_x = max(half_x, 0.04 / half_y)
     rect(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
@@ -64,10 +65,10 @@ def label(level, x, y, net, port):
 
 
 def place(name, x, y, rotate=False, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
-    turn = db.DTrans.R90 if rotate else db.DTrans.R0
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, snap(x), snap(y))))
-    return cell, db.DTrans(turn, snap(x), snap(y))
+    cell = layout.create_cell(name, "SG13_dev", dict(params))
+    trans = db.DTrans(db.DTrans.R90 if rotate else db.DTrans.R0, snap(x), snap(y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
 
 
 def boxes(cell, name, trans):
@@ -77,7 +78,7 @@ def boxes(cell, name, trans):
 
 
 PORTS = ["vdd", "vss", "vin", "vref", "vcm", "vpr", "ib1", "rst", "rstb", "out1", "fb1"]
-# left trunks on Metal5, outermost first
+# order the left Metal5 trunks, outermost first
 TRUNK_NETS = ["vin", "fb1", "vdd", "ib1", "tail", "vcn", "fold_a", "fold_b", "rep", "mirror", "out1",
               "src_a", "src_b", "vss"]
 trunk_x = {net: 2.0 + 2.0 * index for index, net in enumerate(TRUNK_NETS)}
@@ -100,12 +101,11 @@ class Row:
         self.device_y = base + 2.4
         self.height = self.device_y
         self.stubs = []
-        self.spans = []
 
     def stub(self, x, y, net):
         self.stubs.append((x, y, net))
 
-    def finish(self, extend=None):
+    def finish(self):
         first = self.height + 1.2
         lines = {net: first + LINE_PITCH * index for index, net in enumerate(self.nets)}
         reach = {net: [] for net in self.nets}
@@ -117,17 +117,12 @@ class Row:
             xs = reach[net]
             if net in trunk_x:
                 xs.append(trunk_x[net] + 0.5)
-            if extend and net in extend:
-                xs.append(extend[net])
+                trunk_tap(net, trunk_x[net] + 0.5, y)
             if not xs:
                 continue
             rect("Metal4", min(xs) - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
-            if net in trunk_x or (extend and net in extend):
-                x = trunk_x[net] + 0.5 if net in trunk_x else extend[net]
-                trunk_tap(net, x, y)
             if net in PORTS and net not in trunk_x:
                 label(M4, max(xs), y, net, True)
-        self.lines = lines
         return first + LINE_PITCH * (len(self.nets) - 1) + 0.3
 
 
@@ -136,11 +131,11 @@ def mos(row, kind, x, w, l, ng, gate, drain, source):
     y = row.device_y
     cell, trans = place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
     finger = w / ng
-    stripes = [box for box in boxes(cell, "Metal1", trans)]
+    stripes = boxes(cell, "Metal1", trans)
     fingers = boxes(cell, "GatPoly", trans)
     left, right = fingers[0].left, fingers[-1].right
 
-    # gate bar
+    # join the gates with a poly bar
     rect("GatPoly", left, y + finger + 0.1, right, y + finger + 0.6)
     for poly in fingers:
         centre = (poly.left + poly.right) / 2
@@ -150,7 +145,7 @@ def mos(row, kind, x, w, l, ng, gate, drain, source):
     vias(gate_x, y + finger + 0.4, M1, M3)
     row.stub(gate_x, y + finger + 0.4, gate)
 
-    # sources
+    # join the sources below the fingers
     sources = stripes[0::2]
     for stripe in sources:
         rect("Metal1", stripe.left, y - 0.6, stripe.right, stripe.bottom + 0.1)
@@ -159,7 +154,7 @@ def mos(row, kind, x, w, l, ng, gate, drain, source):
     vias(source_x, y - 0.6, M1, M3)
     row.stub(source_x, y - 0.6, source)
 
-    # drains
+    # collect the drains on Metal2
     drains = stripes[1::2]
     middle = y + finger / 2
     for stripe in drains:
@@ -199,7 +194,7 @@ def well(x1, y1, x2, y2, thick=False, nwell=True):
 
 
 
-# capacitor array geometry
+# set the capacitor array grid
 COLUMN_PITCH, ROW_PITCH, EDGE = 29.0, 31.0, 2.5
 
 
@@ -212,7 +207,7 @@ X_INP = column_x(12) + 28.65
 X_VREF = column_x(13) + 31.0
 trunk_x["inn"], trunk_x["inp"], trunk_x["vref"] = X_INN - 0.5, X_INP - 0.5, X_VREF - 0.5
 
-# NMOS cascodes and the cascode-gate diode, in quarters
+# place the NMOS cascodes and the cascode-gate diode in quarters
 CASCODE = {"A": ("vcn", "mirror", "fold_a"), "B": ("vcn", "out1", "fold_b"), "V": ("vcn", "vcn", "rep")}
 y = 2.0
 start = y
@@ -232,7 +227,7 @@ def chain_end(row, head, net, jog):
     row.stub(x + jog, y, net)
 
 
-# folding sinks, replica leg and mirror degeneration, as serpentine chains
+# chain the folding sinks, replica leg and mirror degeneration
 CHAINS = [("fold_a", "vss", 4, 13.4), ("fold_b", "vss", 4, 13.4), ("rep", "vss", 15, 13.4),
           ("vdd", "src_a", 5, 80.0), ("vdd", "src_b", 5, 80.0)]
 row = Row(y, ["fold_a", "fold_b", "rep", "vss", "vdd", "src_a", "src_b"])
@@ -256,7 +251,7 @@ for first, last, units, length in CHAINS:
     x += length + 6.0
 y = row.finish() + 0.8
 
-# PMOS mirror, each side in its own well at its source
+# place the PMOS mirror, each side in a well at its source
 row = Row(y, ["src_a", "src_b", "mirror", "out1"])
 end_a = devices(row, [("pmos", 64, 8, 8, "mirror", "mirror", "src_a")], X0)
 tap(row, "ntap1", X0, end_a, "src_a")
@@ -267,7 +262,7 @@ well(X0 - 0.6, y - 0.5, end_a + 0.4, row.height + 0.5)
 well(start_b - 0.6, y - 0.5, end_b + 0.4, row.height + 0.5)
 y = row.finish() + 0.8
 
-# bias diode, tail sources and cascode-gate sources
+# place the bias diode, tail and cascode-gate sources
 UNITS = [["XMT1", "XMT2", "XMT3", "XMT4"], ["XMT5", "XMB", "XMV1", "XMT6"],
          ["XMT7", "XMV2", "XMT8", "XMT9"], ["XMT10", "XMT11", "XMT12", "XMT13"]]
 start = y
@@ -280,7 +275,7 @@ for names in UNITS:
     y = row.finish() + 0.8
 well(X0 - 0.6, start - 0.5, end + 0.4, well_top + 0.5)
 
-# input pair, common centroid with dummies at the row ends
+# place the input pair as quarters, dummies at the row ends
 PAIR = {"A": ("pmosHV", 750, 0.6, 75, "inp", "fold_a", "tail"),
         "B": ("pmosHV", 750, 0.6, 75, "inn", "fold_b", "tail"),
         "D": ("pmosHV", 20, 0.6, 2, "tail", "tail", "tail")}
@@ -293,7 +288,7 @@ for pattern in ["DABBAD", "DBAABD"]:
     y = row.finish() + 0.8
 well(X0 - 1.0, start - 1.0, end + 1.0, well_top + 0.7, thick=True)
 
-# PR1 units and reset switches, PMOS in the vcm well
+# place PR1 and the reset switches, PMOS in the vcm well
 row = Row(y, ["vss", "vcm", "fb1", "vpr", "rstb", "rst", "inn", "inp"])
 end = devices(row, [("pmosHV", 0.3, 1.5, 1, "vpr", "inn", "fb1"), ("pmosHV", 30, 0.45, 3, "rstb", "inn", "fb1"),
                     ("pmosHV", 30, 0.45, 3, "rstb", "inp", "vcm"), ("pmosHV", 0.3, 1.5, 1, "vpr", "inp", "vcm")], X0)
@@ -305,7 +300,7 @@ tap(row, "ptap1", start_n, end_n, "vss")
 well(X0 - 1.0, y - 1.0, end_n + 1.0, row.height + 0.7, thick=True, nwell=False)
 y = row.finish()
 
-# capacitor array: rows N P P N N P P N inside a ring of dummy units
+# place the capacitor array, rows N P P N N P P N in a dummy ring
 ARRAY_Y = y + 9.0
 PATTERN = "NPPNNPPN"
 
@@ -338,14 +333,14 @@ for row in range(10):
         vias(x + 12.9, track, M4, M5, cols=5, rows=2)
         track_reach.setdefault((row, bottom), []).append(x + 12.9)
 
-# bottom plate tracks
+# run the bottom plate tracks to their trunks
 for (row, net), xs in track_reach.items():
     y = row_y(row) - (3.5 if net in ("vin", "vref") else 1.7)
     xs = xs + [trunk_x[net] + 0.5]
     rect("Metal4", min(xs) - 1.3, y - 0.5, max(xs) + 1.3, y + 0.5)
     trunk_tap(net, trunk_x[net] + 0.5, y)
 
-# top plates joined along each row to the inn or inp bus
+# join the top plates of each row to the inn or inp bus
 for row in range(1, 9):
     y = row_y(row)
     for column in range(1, 12):
@@ -361,7 +356,7 @@ for x in (X_INN, X_INP):
     rect("Metal5", x - 0.5, BUS_Y, x + 0.5, BUS_Y + 0.7)
     trunk_taps["inn" if x == X_INN else "inp"].append(BUS_Y + 0.5)
 
-# dummy units: both plates on vss through a tab outside the MIM, ring joined on Metal5
+# tie both plates of each dummy to vss through a tab outside the MIM
 for row in range(10):
     for column in range(14):
         if unit_nets(row, column) is not None:
@@ -389,7 +384,7 @@ ring_y = row_y(1) + 10.0
 rect("Metal5", trunk_x["vss"] + 0.5, ring_y, column_x(0) - 2.5, ring_y + 3.0)
 trunk_taps["vss"].append(ring_y + 1.5)
 
-# trunks and labels
+# draw the trunks and their labels
 for net, heights in trunk_taps.items():
     x = trunk_x[net] + 0.5
     low, high = min(heights) - 0.6, max(heights) + 0.6

@@ -4,7 +4,7 @@ ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording c
 
 The circuits use sg13_lv MOS, cap_cmim and rppd, as the specification lists, except that every gate touching a pseudo-resistor node is a thick-oxide sg13_hv_pmos (both input pairs, every pseudo-resistor unit and the replica), because the thin-oxide gate tunnelling current is larger than the picoamperes the pseudo-resistors carry. A few more thick-oxide devices stand where a row cannot be met with thin oxide, each with its reason beside it in the netlist: the reset switches on pseudo-resistor nodes and the follower that drives PR2's gate during the fast settle (thin-oxide switches leak through their gate overlap), AMP1's NMOS cascodes (output resistance), the trim DAC's divider (a thin-oxide NMOS conducts nanoamperes at VGS = 0 at ff, 70 C) and the input pairs of the vcm buffer and the timer comparator (they sit on a ladder tap of about 1 GOhm).
 
-This is the schematic of revision 2. No block is drawn yet.
+This is revision 2. stage1 is drawn (layout/stage1.py, `make layout`), and the other blocks are schematics.
 
 ```
  vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-------------- vout (2 pF)
@@ -46,7 +46,7 @@ ngspice does not find the channel's DC operating point by itself: the nodes held
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet, estimated wire loads), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists; the datasheet gives more of them. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
+Every figure below comes from the schematic (before stage1 was drawn, with estimated wire loads), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists; the datasheet gives more of them. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
 
 | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Every figure below comes from the schematic (no block is drawn yet, estimated wi
 
 The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.667 / 0.608 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast). At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. Noise shares at typical are 2.41 uVrms from stage1 and 3.07 uVrms from stage2, with a total supply current of 20.9 uA. vout's cycle mean moves by 9 to 324 mV/s over the 10 ms of the THD runs; the 2 s runs of `make thd-long` that would show where it settles have not been run.
 
-signoff/pending lists what is not built or not met, each with its reason: the trim yield, the Python model and its row, the stage1 layout and its extracted-netlist row, the planted faults, and the runs outside CI (`make thd-long`, `startup-mc`, `trim-hot`, `crossings`).
+signoff/pending lists what is not built or not met, each with its reason: the trim yield, the leakage rows on the extracted stage1, the Python model and its row, the frontend benches not yet run on the extracted stage1, the planted faults in circuits, and the runs outside CI (`make thd-long`, `startup-mc`, `trim-hot`, `crossings`).
 
 ## Commands
 

@@ -31,3 +31,7 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 25 | The release of the fast settle still stalled the transient solver after note 16. | doneb, with a few fF and a gain of thousands, fell in about 1 us inside one step. | 0.16 pF from doneb to vdd, 60 fF on release and a 12.5 nA limiter in doneb's pull-down, so both edges take about 15 us. |
 | 26 | PR2's inner nodes ended the power-up 11 to 87 mV below its ends. | They relax only through the whole chain, in about a second. | The benches hold them on the straight line between the chain's ends, their zero-current level; the schematic still starts from the power-up levels. |
 | 27 | Whole-channel transients from the settled levels (.ic with uic) ran for tens of minutes. | Not found. | Transient benches power the channel up in their own transient and start their stimulus after the release. |
+| 28 | The first stage1 layout had three NW.e1 violations at the well ties of the input pair and of the PR units. | The NWell was drawn 0.6 um around those tie rows, and inside ThickGateOx the rule asks for 0.62 um. | The NWell is drawn 1.0 um around every tie row. |
+| 29 | The same layout had 126 M2.d violations. | A Metal2 landing of 0.31 by 0.31 um between Via1 and Via2 covers 0.096 um2, under the 0.144 um2 minimum. | Every landing pad from Metal2 to Metal5 is stretched to 0.16 um2. |
+| 30 | LVS refused stage1's schematic. | The estimated wire loads (CW_*) are ideal capacitors, which no layout holds. | They are removed, and the extracted netlist carries the wiring instead. |
+| 31 | With the extracted stage1 in the channel, the ac bench read 847 % and 842 % of PR1's forward current as leakage into inn and inp at typical. | The reading is the hold inductor's current, 5.3 pA, which is a residual of the operating point once 300 extracted gate fingers share each input node. The device currents into inn add up to 9 fA (1.4 %). | Not mended. Both rows stand on the pending list until the bench reads the leakage another way. |

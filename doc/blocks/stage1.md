@@ -1,6 +1,6 @@
 # stage1 (AMP1) run record
 
-stage1 holds AMP1, its input capacitors C0, its feedback capacitors C1, the PR1 units and the reset switches, for both the vin and the vref side. Every figure below is from the schematic in circuits/stage1.sp, simulated alone with ideal sources around it (block decks in benches/blocks/, run with `python3 -m blocksim`), on 2026-12-22. The reset switches were revised on 2026-12-23, and the figures of the reset, the leakage and the power-up sections are from that date. No layout exists yet, so the wire loads in the netlist are estimates.
+stage1 holds AMP1, its input capacitors C0, its feedback capacitors C1, the PR1 units and the reset switches, for both the vin and the vref side. Every figure from the Design section to the Offset section is from the schematic in circuits/stage1.sp, simulated alone with ideal sources around it (block decks in benches/blocks/, run with `python3 -m blocksim`), on 2026-12-22. The reset switches were revised on 2026-12-23, and the figures of the reset, the leakage and the power-up sections are from that date. Those runs still had estimated wire loads in the netlist. The Layout section describes the drawn block, and its figures come from the netlist extracted from that layout.
 
 ## Design
 
@@ -157,6 +157,76 @@ Both input nodes are within 0.05 mV of their reset level before the release at e
 ### Offset
 
 A 30-sample mismatch run (stage1_op.sp, typical, seeds 1 to 30) gives out1 - vcm with a mean of 0.36 mV and a sigma of 1.47 mV (from -2.85 to 3.34 mV). At DC, AMP1 follows vcm with unity gain through PR1, so this is also its input-referred offset. C2in blocks it from AMP2. A run on the previous sizing with every rppd unit twice as wide gave 1.54 mV, so the resistors do not dominate it. The noise was not run with mismatch.
+
+## Layout
+
+You build the layout with `make layout`, which runs layout/stage1.py in KLayout and writes build/stage1.gds. Every device is a PCell of the kit's SG13_dev library, placed and wired by the script. `make picture` redraws doc/stage1_layout.png from the GDS.
+
+![stage1 layout](../stage1_layout.png)
+
+### Floorplan
+
+The block is 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2 of the sign-off run). The capacitor array takes the top 310 um. Below it, from top to bottom, lie the PR1 units with the reset switches, the input pair, the 16 PMOS units of the bias diode, the tail and the cascode-gate sources, the PMOS mirror, the rppd chains and four rows of NMOS cascodes.
+
+Each device row has its taps along its lower edge and a channel of Metal4 lines above its gates, one line for each net of the row. Metal3 stubs rise from the devices to their lines: drains are joined on Metal2 across the fingers, sources on Metal1 below them, gates on a poly bar above them. The lines end on vertical Metal5 trunks at the left edge, one for each net shared between rows. inn and inp run down from the array on Metal5 trunks of their own, near the array's left and right edges, and vref has its trunk at the right edge.
+
+| well | net | devices |
+|---|---|---|
+| input pair | tail | XM1, XM2 and their dummies |
+| PR1 and reset PMOS | vcm | XPRN, XPRP, XRN, XRP |
+| mirror, vin side | src_a | XMPA |
+| mirror, vref side | src_b | XMPB |
+| PMOS units | vdd | XMB, XMT1..XMT13, XMV1, XMV2 |
+
+The NMOS devices and the rppd units sit in the substrate, which is vss. Only vss taps the substrate.
+
+The ports vdd, vss, vin, ib1, out1 and fb1 are labelled on their trunks, vref on its trunk at the right edge, and vcm, vpr, rst and rstb on their Metal4 lines in the channel of the switch row. The internal nets inn, inp, tail, fold_a, fold_b, vcn, rep, mirror, src_a and src_b are labelled too, so the extracted netlist keeps the schematic's names and the benches' holds and nodesets on xs1.inn and xs1.inp find their nodes.
+
+### Matched structures
+
+The input pair is drawn in two rows of quarters, each quarter a 750/0.6 um PCell of 75 fingers. The rows read DABBAD and DBAABD, where A is a quarter of XM1, B a quarter of XM2 and D a dummy of 20/0.6 um (two fingers) with gate, source and drain on tail. Each device therefore has its halves on the diagonals of a common-centroid quad.
+
+The NMOS cascodes are quarters of 40/16 um (four fingers) in rows ABVV, VVBA, ABVV and VVBA, where A is a quarter of XMCA, B a quarter of XMCB and V an eighth of the diode XMV0.
+
+The capacitor array holds the 96 units of both sides, 12 columns by 8 rows, inside a ring of 44 dummy units whose two plates are tied to vss. The rows read N P P N N P P N from the top, where an N row holds inn units (C0 from vin, C1 from fb1) and a P row inp units (C0 from vref, C1 from vss). The C1 units of each side sit in the two middle columns of the middle rows, so every group has its centroid at the centre of the array. Top plates are joined on TopMetal1 along each row to a bus at the array's edge. Each bottom plate drops through a Metal5 tab onto a Metal4 track in the gap below its row, and the tracks end on the trunks of vin, fb1 and vss at the left and of vref at the right.
+
+### Sign-off of the layout
+
+The run `signoff run -j 2 signoff/stage1.toml` on the committed layout gives the results below. It took 6 minutes.
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout decks | no violation |
+| LVS against circuits/stage1.sp | match, every size within 1 % after parallel devices and series resistors are merged |
+| wiring capacitance, extracted (C only) | 6.70 pF in all, 0.76 pF on inn and 0.76 pF on inp |
+| planted fault c0_unit_on_vref | caught by LVS |
+
+The planted fault moves the bottom plate of one C0 unit of the vin side onto a vref track. Of the wiring on inn, 0.29 pF goes to tail, 0.13 pF to vin, 0.12 pF to vss and 0.11 pF to fold_b. Added to the 2.65 pF that the devices put on the node, it raises the noise gain (C0 + C1 + Cin)/C0 from 1.15 to about 1.17.
+
+AMP1's loop on the extracted netlist, from the bench amp1_loop of the same run:
+
+| corner | phase margin (deg) | unity-gain frequency (kHz) | loop gain at 1 kHz (dB) |
+|---|---|---|---|
+| typical | 80.8 | 187.5 | 38.3 |
+| slow | 80.4 | 198.5 | 38.5 |
+| fast | 82.2 | 164.5 | 37.3 |
+
+On the schematic the phase margin was 81 deg or more at every corner.
+
+### The extracted block in the channel
+
+`signoff sim signoff/frontend.toml ac --corner typical` simulates the channel with the extracted stage1 and the other blocks as schematics, at code 96. The schematic figures are from the frontend sign-off run of 2026-12-23.
+
+| figure | extracted stage1 | schematic |
+|---|---|---|
+| mid-band gain at 1 kHz (dB) | 42.61 | 42.63 |
+| upper -3 dB corner (kHz) | 11.23 | 11.21 |
+| low -3 dB corner at code 96 (Hz) | 0.962 | |
+| PR1's corner over PR2's | 32.7 | 32.9 |
+| supply current (uA) | 20.91 | |
+| leakage into inn / inp, from the hold current (% of PR1's forward current) | 847 / 842 | 1.8 / 0.5 |
+
+The leakage rows fail on the extracted netlist, but the figure is not a current that any device draws. It is the current in the 1e18 H hold inductor at the operating point, 5.3 pA on each side. The same deck with a 0 V source in series with every device terminal on inn and inp reads the device currents themselves, and they add up to 9 fA on inn (1.4 % of PR1's 0.63 pA), while the hold current then reads 1.4 pA. Kirchhoff's current law at the input node is therefore met only to a few picoamperes when 300 separately extracted gate fingers share the node. With XM1 and XM2 put back as single devices in the extracted netlist, the hold current falls to 12 fA and 43 fA. The measurement of the leakage rows needs a method that does not rest on that residual, and until then the two rows stand on the pending list.
 
 ## Known weaknesses
 
