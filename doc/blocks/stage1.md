@@ -192,7 +192,7 @@ The capacitor array holds the 96 units of both sides, 12 columns by 8 rows, insi
 
 ### Sign-off of the layout
 
-The run `signoff run -j 2 signoff/stage1.toml` on the committed layout gives the results below. It took 6 minutes.
+The run `signoff run -j 2 signoff/stage1.toml` on the committed layout gives the results below and ends in SIGNOFF PASS. It took 6 min 23 s of wall time on two cores.
 
 | check | result |
 |---|---|
