@@ -11,7 +11,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
-signoff:
+signoff: layout
 	@echo "== pending items"
 	@cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done

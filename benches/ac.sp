@@ -51,22 +51,5 @@ echo "out1_v = $&out1_v"
 echo "vout_v = $&vout_v"
 echo "tail_headroom_v = $&tail_headroom_v"
 echo "idd_ua = $&idd_ua"
-
-* leakage into each pseudo-resistor node
-* The bench holds these nodes at their settled levels through DC-only paths, so
-* the current each hold carries is the node's leakage. A unit's forward current
-* is g Ut, with g from the corner of its stage: one PR1 unit across C1 = 4 pF,
-* and PR2 a chain of 192 units across C2fb = 0.5 pF.
-let ut = 8.617333e-5 * (op1.v(temp) + 273.15)
-let pr1_forward = 2 * pi * flo1 * 4p * ut
-let pr2_forward = 2 * pi * flo2 * 192 * 0.5p * ut
-let leak_inn_pct = 100 * abs(op1.i(vhold_xdut_xs1_inn)) / pr1_forward
-let leak_inp_pct = 100 * abs(op1.i(vhold_xdut_xs1_inp)) / pr1_forward
-let leak_pr2_pct = 100 * abs(op1.i(vhold_xdut_xs2_inn)) / pr2_forward
-let pr1_forward_pa = pr1_forward * 1e12
-echo "pr1_forward_pa = $&pr1_forward_pa"
-echo "leak_inn_pct = $&leak_inn_pct"
-echo "leak_inp_pct = $&leak_inp_pct"
-echo "leak_pr2_pct = $&leak_pr2_pct"
 .endc
 .end

@@ -34,5 +34,5 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 28 | The first stage1 layout had three NW.e1 violations at the well ties of the input pair and of the PR units. | The NWell was drawn 0.6 um around those tie rows, and inside ThickGateOx the rule asks for 0.62 um. | The NWell is drawn 1.0 um around every tie row. |
 | 29 | The same layout had 126 M2.d violations. | A Metal2 landing of 0.31 by 0.31 um between Via1 and Via2 covers 0.096 um2, under the 0.144 um2 minimum. | Every landing pad from Metal2 to Metal5 is stretched to 0.16 um2. |
 | 30 | LVS refused stage1's schematic. | The estimated wire loads (CW_*) are ideal capacitors, which no layout holds. | They are removed, and the extracted netlist carries the wiring instead. |
-| 31 | With the extracted stage1 in the channel, the ac bench read 847 % and 842 % of PR1's forward current as leakage into inn and inp at typical. | The reading is the hold inductor's current, 5.3 pA, which is a residual of the operating point once 300 extracted gate fingers share each input node. The device currents into inn add up to 9 fA (1.4 %). | Not mended. Both rows stand on the pending list until the bench reads the leakage another way. |
+| 31 | With the extracted stage1 in the channel, the ac bench read 847 % and 842 % of PR1's forward current as leakage into inn and inp at typical. | The reading is the hold's current, 5.3 pA, and it is rounding. Each cap_cmim unit has 55 mOhm in series, so the current balance at an input node sums terms of amperes (18 S times the node voltage) and keeps only about 1e-16 of them. The schematic with its pair split into 300 instances reads 4.8 pA, the same split with plain capacitors 1 to 4 fA, and a 0 V source between the node and the gate fingers 15 fA. The device currents into inn add up to 9 fA (1.4 %). | The leakage rows are read by their own bench (benches/leakage.sp) on the schematic of stage1, whose balance holds to a few fA; gain, corners, noise and every other row use the extracted stage1. |
 | 32 | At the slow corner, 10 of 30 mismatch samples failed the operating point at trim code 64, and two of them hung for 30 min. | stage2's hn charges from one PR unit's current (0.44 pA at ss, 0 C) and is still 0.15 V below its DC level when the 3 ms power-up ends. Newton started there overshoots on the sub-threshold diode XHN and diverges, and ngspice then falls back to a transient operating point that can stall. | The operating point starts hn from 0 V and gpr from its DC level, one replica VSG below vfb. The transient fallback is turned off (optran with a step of 0), so a Newton failure ends after its 1000 iterations. |
