@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff layout picture trim trim-mc thd-long startup-mc trim-hot crossings lock clean
+.PHONY: test unit signoff layout extract picture trim trim-mc thd-long startup-mc trim-hot crossings lock clean
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -11,7 +11,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
-signoff: layout
+signoff: extract
 	@echo "== pending items"
 	@cat signoff/pending
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
@@ -23,6 +23,16 @@ layout: build/stage1.gds
 build/stage1.gds: layout/stage1.py
 	@mkdir -p build
 	$(KLAYOUT_ENV) klayout -zz -r layout/stage1.py
+
+# Magic's extraction with each transistor's fingers merged, which simulates
+# about six times faster than 600 separate fingers of AMP1's pair
+extract: build/stage1_merged.spice
+
+build/extracted/stage1.spice: build/stage1.gds
+	signoff extract signoff/stage1.toml stage1 -D merged=
+
+build/stage1_merged.spice: build/extracted/stage1.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # the committed picture of the layout
 picture: build/stage1.gds
