@@ -36,3 +36,4 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 30 | LVS refused stage1's schematic. | The estimated wire loads (CW_*) are ideal capacitors, which no layout holds. | They are removed, and the extracted netlist carries the wiring instead. |
 | 31 | With the extracted stage1 in the channel, the ac bench read 847 % and 842 % of PR1's forward current as leakage into inn and inp at typical. | The reading is the hold's current, 5.3 pA, and it is rounding. Each cap_cmim unit has 55 mOhm in series, so the current balance at an input node sums terms of amperes (18 S times the node voltage) and keeps only about 1e-16 of them. The schematic with its pair split into 300 instances reads 4.8 pA, the same split with plain capacitors 1 to 4 fA, and a 0 V source between the node and the gate fingers 15 fA. The device currents into inn add up to 9 fA (1.4 %). | The leakage rows are read by their own bench (benches/leakage.sp) on the schematic of stage1, whose balance holds to a few fA; gain, corners, noise and every other row use the extracted stage1. |
 | 32 | At the slow corner, 10 of 30 mismatch samples failed the operating point at trim code 64, and two of them hung for 30 min. | stage2's hn charges from one PR unit's current (0.44 pA at ss, 0 C) and is still 0.15 V below its DC level when the 3 ms power-up ends. Newton started there overshoots on the sub-threshold diode XHN and diverges, and ngspice then falls back to a transient operating point that can stall. | The operating point starts hn from 0 V and gpr from its DC level, one replica VSG below vfb. The transient fallback is turned off (optran with a step of 0), so a Newton failure ends after its 1000 iterations. |
+| 33 | The channel with the extracted stage1 took six times longer to simulate (the ac bench 3 min 14 s at typical against 32 s), which would have put CI far over its 30 minutes. | Magic writes every gate stripe as its own transistor, so AMP1's pair alone became 600 PSP instances. | layout/merge_fingers.py joins the fingers of each transistor (same gate, bulk, diffusions, model and length) into one device with their summed width, fingers, areas and perimeters, and keeps every wiring capacitor; the sign-off checks the merged netlist against the schematic. The ac bench takes 36 s. |

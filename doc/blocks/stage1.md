@@ -192,41 +192,34 @@ The capacitor array holds the 96 units of both sides, 12 columns by 8 rows, insi
 
 ### Sign-off of the layout
 
-The run `signoff run -j 2 signoff/stage1.toml` on the committed layout gives the results below and ends in SIGNOFF PASS. It took 6 min 23 s of wall time on two cores.
+`make extract` runs Magic's extraction through `signoff extract` and then layout/merge_fingers.py, which joins the fingers of each transistor into one device with ng fingers and the summed junction areas and perimeters. Magic writes every gate stripe as its own device, 826 in all, and the channel with 600 separate fingers of AMP1's pair took six times longer to simulate (3 min 14 s against 36 s for the ac bench at typical). The 17 merged devices carry the same widths, lengths and areas, and every wiring capacitor of Magic's netlist is kept. Both configurations name the merged netlist as stage1's extracted view, and the sign-off checks it against the schematic.
+
+The run `signoff run -j 2 signoff/stage1.toml` on the committed layout gives the results below and ends in SIGNOFF PASS in 50 s of wall time on two cores.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS against circuits/stage1.sp | match, every size within 1 % after parallel devices and series resistors are merged |
+| extracted netlist used by the benches | the merged netlist, checked against the schematic |
 | wiring capacitance, extracted (C only) | 6.70 pF in all, 0.76 pF on inn and 0.76 pF on inp |
 | planted fault c0_unit_on_vref | caught by LVS |
 
 The planted fault moves the bottom plate of one C0 unit of the vin side onto a vref track. Of the wiring on inn, 0.29 pF goes to tail, 0.13 pF to vin, 0.12 pF to vss and 0.11 pF to fold_b. Added to the 2.65 pF that the devices put on the node, it raises the noise gain (C0 + C1 + Cin)/C0 from 1.15 to about 1.17.
 
-AMP1's loop on the extracted netlist, from the bench amp1_loop of the same run:
-
-| corner | phase margin (deg) | unity-gain frequency (kHz) | loop gain at 1 kHz (dB) |
-|---|---|---|---|
-| typical | 80.8 | 187.5 | 38.3 |
-| slow | 80.4 | 198.5 | 38.5 |
-| fast | 82.2 | 164.5 | 37.3 |
-
-On the schematic the phase margin was 81 deg or more at every corner.
+AMP1's phase margin on the extracted netlist is the row amp1_phase_margin_extracted of that run; the README gives it for every corner from the CI run. On the schematic it was 81 deg or more at every corner.
 
 ### The extracted block in the channel
 
-`signoff sim signoff/frontend.toml ac --corner typical` simulates the channel with the extracted stage1 and the other blocks as schematics, at code 96. The schematic figures are from the frontend sign-off run of 2026-12-23.
+Every frontend bench simulates the channel with the merged extracted stage1 and the other blocks as schematics, except the leakage bench below. `signoff sim signoff/frontend.toml ac --corner typical` at code 96 gives:
 
-| figure | extracted stage1 | schematic |
-|---|---|---|
-| mid-band gain at 1 kHz (dB) | 42.61 | 42.63 |
-| upper -3 dB corner (kHz) | 11.23 | 11.21 |
-| low -3 dB corner at code 96 (Hz) | 0.962 | |
-| PR1's corner over PR2's | 32.7 | 32.9 |
-| supply current (uA) | 20.91 | |
-| leakage into inn / inp, from the hold current (% of PR1's forward current) | 847 / 842 | 1.8 / 0.5 |
+| figure | extracted stage1, fingers merged | extracted stage1, 600 fingers | schematic |
+|---|---|---|---|
+| mid-band gain at 1 kHz (dB) | 42.61 | 42.61 | 42.63 |
+| upper -3 dB corner (kHz) | 11.23 | 11.23 | 11.21 |
+| low -3 dB corner at code 96 (Hz) | 0.956 | 0.961 | |
+| PR1's corner over PR2's | 32.3 | 32.7 | 32.9 |
 
-The leakage rows fail on the extracted netlist, but the figure is not a current that any device draws. It is the current in the 1e18 H hold inductor at the operating point, 5.3 pA on each side. The same deck with a 0 V source in series with every device terminal on inn and inp reads the device currents themselves, and they add up to 9 fA on inn (1.4 % of PR1's 0.63 pA), while the hold current then reads 1.4 pA. Kirchhoff's current law at the input node is therefore met only to a few picoamperes when 300 separately extracted gate fingers share the node. With XM1 and XM2 put back as single devices in the extracted netlist, the hold current falls to 12 fA and 43 fA. The measurement of the leakage rows needs a method that does not rest on that residual, and until then the two rows stand on the pending list.
+The leakage into AMP1's inputs is read as the current of the hold that keeps each input at its settled level, and that reading needs the node's current balance to about a femtoampere. Each cap_cmim unit of the kit has 55 mOhm in series with its plate, so the balance at inn sums terms of amperes and keeps only about 1e-16 of them. With the 600 separately extracted fingers the hold read 5.3 pA (847 % of PR1's forward current), although the devices on the node draw 9 fA. The schematic with its pair split into 300 instances reads 4.8 pA, the same split with plain capacitors reads 1 to 4 fA, and the schematic as drawn reads a few fA. The merged extracted netlist reads 36 fA and 20 fA (5.8 % and 3.2 %) at typical, but the share of rounding in that figure is not known. The leakage rows are therefore read by their own bench, benches/leakage.sp, on the schematic of stage1.
 
 ## Known weaknesses
 
