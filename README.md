@@ -4,7 +4,7 @@ ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording c
 
 The circuits use sg13_lv MOS, cap_cmim and rppd, as the specification lists, except that every gate touching a pseudo-resistor node is a thick-oxide sg13_hv_pmos (both input pairs, every pseudo-resistor unit and the replica), because the thin-oxide gate tunnelling current is larger than the picoamperes the pseudo-resistors carry. A few more thick-oxide devices stand where a row cannot be met with thin oxide, each with its reason beside it in the netlist: the reset switches on pseudo-resistor nodes and the follower that drives PR2's gate during the fast settle (thin-oxide switches leak through their gate overlap), AMP1's NMOS cascodes (output resistance), the trim DAC's divider (a thin-oxide NMOS conducts nanoamperes at VGS = 0 at ff, 70 C) and the input pairs of the vcm buffer and the timer comparator (they sit on a ladder tap of about 1 GOhm).
 
-This is revision 2. stage1 is drawn (layout/stage1.py, `make layout`), and the other blocks are schematics.
+This is revision 2. stage1 (AMP1 with its capacitors and pseudo-resistors) is drawn (layout/stage1.py, `make layout`), 453 by 604 um (0.273 mm2), and simulated as extracted; the other blocks are schematics with estimated wire loads.
 
 ```
  vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-------------- vout (2 pF)
@@ -42,7 +42,9 @@ After power-up the macro holds its pseudo-resistor nodes in reset for about 1.1 
 
 ## How the benches find the operating point
 
-ngspice does not find the channel's DC operating point by itself: the nodes held only by pseudo-resistors carry picoamperes next to blocks that carry nanoamperes, and gmin and source stepping fail at gmin = 1e-15. Every small-signal bench therefore first simulates a 3 ms power-up through the fast settle (powerup/), then starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor. The inductor is open at every frequency the benches analyse (over 2e17 Ohm at 0.04 Hz), and the current it carries at DC is the node's leakage, which the ac bench prints as a share of the pseudo-resistor's forward current. PR2's inner nodes are held on the straight line between the chain's ends, their zero-current level, because they take about a second to relax. A bench whose solver still falls back to stepping fails. Transient benches power the channel up in their own transient and start the tone after the release. The trim procedure powers the channel up once for each code it reads.
+ngspice does not find the channel's DC operating point by itself: the nodes held only by pseudo-resistors carry picoamperes next to blocks that carry nanoamperes, and gmin and source stepping fail at gmin = 1e-15. Every small-signal bench therefore first simulates a 3 ms power-up through the fast settle (powerup/), then starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor. The inductor is open at every frequency the benches analyse (over 2e17 Ohm at 0.04 Hz), and the current it carries at DC is the node's leakage, which the leakage bench prints as a share of the pseudo-resistor's forward current. PR2's inner nodes are held on the straight line between the chain's ends, their zero-current level, because they take about a second to relax. stage2's hn, which charges from one unit current and is still rising when the power-up ends, starts from 0 V, and PR2's gate from its DC level one replica VSG below vfb. Newton may take 1000 iterations; a bench whose solver falls back to stepping or to a transient operating point fails. Transient benches power the channel up in their own transient and start the tone after the release. The trim procedure powers the channel up once for each code it reads.
+
+The benches simulate stage1 as extracted from its layout (`make extract`), with the fingers of each transistor merged into one device. The leakage bench alone uses stage1's schematic: each cap_cmim unit has 55 mOhm in series, so the current balance at AMP1's inputs, which sums terms of amperes, rounds to picoamperes on the extracted netlist, where the schematic holds it to a few femtoamperes (design note 31).
 
 ## Results
 
@@ -74,11 +76,14 @@ signoff/pending lists what is not built or not met, each with its reason: the tr
 
 ## Commands
 
-You need the IHP SG13G2 kit in $PDK_ROOT, ngspice, Python 3 with numpy and scipy, and the `signoff` command, which this project needs for its sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
+You need the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout, Python 3 with numpy and scipy, and the `signoff` command, which this project needs for its sign-off. Only a run whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make test` | Unit tests, then `signoff run` on every configuration in signoff/ (the test command of this project) |
+| `make layout` | Draws stage1 with the kit's PCells into build/stage1.gds |
+| `make extract` | Extracts stage1 through `signoff extract` and merges each transistor's fingers into build/stage1_merged.spice |
+| `make picture` | Redraws doc/stage1_layout.png from the layout |
 | `make trim` | The production trim at the typical corner, printing each reading, the code and its residual |
 | `make trim-mc` | The trim of 200 fixed-seed mismatch samples at the slow corner (seeds from 1001) |
 | `make thd-long` | THD and vout's shift after 2 s of the tone at slow and fast, 1.08 V, 0 and 70 C |
