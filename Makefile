@@ -33,13 +33,12 @@ clean:
 
 # THD after 2 s of the tone at slow and fast, 1.08 V, 0 and 70 C (outside CI)
 LONG_CASES := slow:0 slow:70 fast:0 fast:70
+thd-long: JOBS ?= 4
 thd-long:
 	@mkdir -p build/thd-long
-	@for case in $(LONG_CASES); do \
-	    corner=$${case%%:*}; temp=$${case##*:}; \
-	    $(PYTHON) -m blocksim benches/long/thd_long.sp --corner $$corner --temp $$temp --vdd 1.08 \
-	        --out build/thd-long/$${corner}_$${temp}C > build/thd-long-$${corner}_$${temp}C.log 2>&1 & \
-	done; wait
+	@printf '%s\n' $(LONG_CASES) | tr : ' ' | xargs -P $(JOBS) -n 2 sh -c \
+	    '$(PYTHON) -m blocksim benches/long/thd_long.sp --corner $$0 --temp $$1 --vdd 1.08 \
+	        --out build/thd-long/$${0}_$${1}C > build/thd-long-$${0}_$${1}C.log 2>&1' || true
 	@for case in $(LONG_CASES); do \
 	    corner=$${case%%:*}; temp=$${case##*:}; folder=build/thd-long/$${corner}_$${temp}C; \
 	    echo "== $$corner, $$temp C, 1.08 V"; grep -E "^vout_shift_mv =" $$folder/run.log || exit 1; \
@@ -47,18 +46,18 @@ thd-long:
 	done
 
 # power-up with 30 fixed-seed mismatch samples at fast and at slow (outside CI)
+startup-mc: JOBS ?= 4
 startup-mc:
-	signoff sim $(CONFIG) startup --corner fast --samples 30 -j 4 --out build/startup-mc-fast
-	signoff sim $(CONFIG) startup --corner slow --samples 30 -j 4 --out build/startup-mc-slow
+	signoff sim $(CONFIG) startup --corner fast --samples 30 -j $(JOBS) --out build/startup-mc-fast
+	signoff sim $(CONFIG) startup --corner slow --samples 30 -j $(JOBS) --out build/startup-mc-slow
 
 # trim at 70 C for every process at 1.08 and 1.32 V (outside CI)
 HOT_CASES := typical:1.08 typical:1.32 slow:1.08 slow:1.32 fast:1.08 fast:1.32
+trim-hot: JOBS ?= 6
 trim-hot:
 	@mkdir -p build/trim-hot
-	@for case in $(HOT_CASES); do \
-	    corner=$${case%%:*}; vdd=$${case##*:}; \
-	    $(PYTHON) -m trim run --corner $$corner --temp 70 --vdd $$vdd > build/trim-hot/$${corner}_$${vdd}V.log 2>&1 & \
-	done; wait
+	@printf '%s\n' $(HOT_CASES) | tr : ' ' | xargs -P $(JOBS) -n 2 sh -c \
+	    '$(PYTHON) -m trim run --corner $$0 --temp 70 --vdd $$1 > build/trim-hot/$${0}_$${1}V.log 2>&1' || true
 	@for case in $(HOT_CASES); do \
 	    corner=$${case%%:*}; vdd=$${case##*:}; echo "== $$corner process, 70 C, $$vdd V"; \
 	    grep -E "^(flo_hz|code|vpr_v|vsg_replica_v) =" build/trim-hot/$${corner}_$${vdd}V.log || exit 1; \
@@ -66,6 +65,7 @@ trim-hot:
 
 # each block's shortest bench at slow and 70 C, and at fast and 0 C, both at 1.08 V (outside CI)
 CROSSING_BENCHES := ac amp1_loop amp2_loop
+crossings: JOBS ?= 3
 crossings:
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=70 --at vdd=1.08 -j 3 --out build/crossing-slow-hot
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at temp=0 --at vdd=1.08 -j 3 --out build/crossing-fast-cold
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=70 --at vdd=1.08 -j $(JOBS) --out build/crossing-slow-hot
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at temp=0 --at vdd=1.08 -j $(JOBS) --out build/crossing-fast-cold

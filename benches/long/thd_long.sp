@@ -14,7 +14,9 @@ vsig sig 0 dc 0 sin(0 1.5m 1k 2m)
 .option method=gear reltol=1e-4
 .control
 save v(vout)
-tran 0.5u 2.012 1.5m 10u uic
+* A 4 us step keeps each case under an hour. 5 us stalls at the release of the
+* fast settle at fast, 0 C, and 10 us moves the 12 ms THD by 10 %.
+tran 4u 2.012 1.5m 4u uic
 meas tran vout_before avg v(vout) from=1.5m to=2m
 meas tran vout_mean avg v(vout) from=2.002 to=2.012
 let shift_mv = 1000 * (vout_mean - vout_before)
