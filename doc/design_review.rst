@@ -22,7 +22,7 @@ was eased to answer any of them.
      - AMP2 sized by f = gm2/(2 pi 12.6 C_L) closes its loop at beta gm2/(2 pi C_Leff) with 1/beta of 13.6 or more, so 1.9 uS gives 9.97 kHz at typical and 8.9 kHz at the fast corner.
      - high
      - gm2 = 2 pi f_hi C_Leff / beta, counting C2fb, C2in, the input gate and the output wiring; the typical corner is centred near 11.6 kHz.
-     - ac bench, row f_high at every corner; crossing runs (slow and 70 C, fast and 0 C at 1.08 V) before the corners close.
+     - ac bench, row f_high at every corner; crossing runs (slow and 70 C, fast and 0 C at 1.08 V) before the corners close. In ``make crossings`` of 2026-12-23 on the schematic the upper corner was 9.36 kHz at slow, 70 C and 12.74 kHz at fast, 0 C.
    * - B2
      - A noise budget of 4 uVrms at 30 uA gives NEF 7.8, so the NEF stretch row of 6 cannot be met by the plan's own numbers.
      - medium
@@ -42,7 +42,7 @@ was eased to answer any of them.
      - Pulling VPR to vss makes the replica (source at VCM) conduct from VCM to vss during the fast settle; VCM sags and AMP1's inputs recover at pA rates, so mismatch in PR1 drifts the output into clipping.
      - high
      - The replica reaches vpr through an NMOS held off while settle is high. At fast, vcm then moves 2.3 mV instead of 205 mV.
-     - startup bench (VCM, out1 and vout records through the settle at every corner).
+     - startup bench (VCM, out1 and vout records through the settle at every corner). In ``make startup-mc`` of 2026-12-23 on the schematic, 30 samples each at fast and slow, vcm ended at 0.486 to 0.508 V (fast) and 0.394 to 0.416 V (slow), and no sample's out1 left its settled level by more than 10 mV after 80 us (fast) or 240 us (slow).
    * - R2
      - Ending the fast settle lifts VPR by about 0.4 V and couples the pseudo-resistors' gate charge into the AMP1 and AMP2 input nodes, after the start-up times were already taken.
      - high
@@ -77,12 +77,12 @@ was eased to answer any of them.
      - A diode-connected replica cannot give a negative VSG. The 3/0.45 um thick-oxide unit first proposed needs -0.16 V at ff, 70 C for 80 GOhm, so no code brings the corner under about 8 Hz; at ss, 0 C the same unit leaves VPR under 40 mV.
      - high
      - The unit is 0.3/1.5 um, which needs +39 mV at ff, 70 C and +327 mV at ss, 0 C for 25 pS; vcm is 3/8 of the supply, so VPR stays about 79 mV above vss at ss, 0 C, 1.08 V. The replica is 128 units behind a 64:1 divider.
-     - trim bench at every corner, with vpr_v and vsg_replica_v printed; make trim-hot (70 C, every process, 1.08 and 1.32 V).
+     - trim bench at every corner, with vpr_v and vsg_replica_v printed; make trim-hot (70 C, every process, 1.08 and 1.32 V). In ``make trim-hot`` of 2026-12-23 on the schematic every case trimmed to 0.997 to 1.004 Hz with codes 63 to 126. The replica's VSG was +33 mV at ff (vpr 0.374 / 0.464 V at 1.08 / 1.32 V), +89 mV at tt and +145 mV at ss (vpr 0.261 / 0.351 V).
    * - V2
      - Pulling VPR to vss gives the units only VSG = VCM at the slow corner, so the fast settle speeds PR1 up 3 to 40 times and PR2 stays seconds long.
      - medium
      - Reset switches across C1 and from AMP1's reference input to vcm (a thick-oxide PMOS and NMOS pair each), across PR2, and from PR2's gate to a follower of vpr, driven by rst and rstb from the rails and released over about 180 us.
-     - startup bench at every corner, rows release_out1 and release_vout; make startup-mc (30 samples at fast and at slow).
+     - startup bench at every corner, rows release_out1 and release_vout; make startup-mc (30 samples at fast and at slow). In ``make startup-mc`` of 2026-12-23 on the schematic the latest release was 80 us for out1 and 79 us for vout at fast (both sample 26), and 240 us (sample 10) and 1138 us (sample 17) at slow, all within the 2000 us rows.
    * - V3
      - A 400/5 um thick-oxide input device needs VSG = 0.71 V at ss, 0 C, leaving vcm at 0.22 V; its 4.1 pF is twice 0.1 C0 with C0 = 11 pF.
      - medium

@@ -68,9 +68,9 @@ Every figure below comes from the schematic (no block is drawn yet, estimated wi
 | Output offset sigma, 30 samples (stretch, mV) | reported | 3.9 | | | |
 | Model against transistors | 10 % or less | | | | not built |
 
-The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.667 / 0.608 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast). At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. Noise shares at typical are 2.41 uVrms from stage1 and 3.07 uVrms from stage2, with a total supply current of 20.9 uA. vout's cycle mean moves by 9 to 324 mV/s over the 10 ms of the THD runs; the 2 s runs of `make thd-long` that would show where it settles have not been run.
+The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.667 / 0.608 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast). At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. Noise shares at typical are 2.41 uVrms from stage1 and 3.07 uVrms from stage2, with a total supply current of 20.9 uA. vout's cycle mean moves by 9 to 324 mV/s over the 10 ms of the THD runs. After 2 s of the tone (`make thd-long` of 2026-12-23, schematic) THD is 0.068 to 0.233 % and vout has moved by -28 to +110 mV, and at 70 C it is still rising by about 30 mV/s, so where it settles there is not known. The datasheet gives these figures and those of the other runs outside CI (`make trim-hot`, `crossings`, `startup-mc`).
 
-signoff/pending lists what is not built or not met, each with its reason: the trim yield, the Python model and its row, the stage1 layout and its extracted-netlist row, the planted faults, and the runs outside CI (`make thd-long`, `startup-mc`, `trim-hot`, `crossings`).
+signoff/pending lists what is not built or not met, each with its reason: the trim yield, the Python model and its row, the stage1 layout and its extracted-netlist row, and the planted faults.
 
 ## Commands
 
@@ -87,6 +87,8 @@ You need the IHP SG13G2 kit in $PDK_ROOT, ngspice, Python 3 with numpy and scipy
 | `make crossings` | The ac and loop benches at slow and 70 C, and at fast and 0 C, both at 1.08 V |
 
 `python3 -m blocksim DECK --corner slow` runs a block deck of benches/blocks/ at a corner or crossing.
+
+The last four targets run outside CI and start several simulations at once, six for `trim-hot`, four for `thd-long` and `startup-mc` and three for `crossings`. Set `JOBS=N` to run fewer on a shared machine. On the runs of 2026-12-23 each case of `thd-long` took about 34 minutes of one core, `trim-hot` 9 minutes at `JOBS=3`, `startup-mc` 13 minutes at `JOBS=2` and `crossings` about a minute.
 
 ## Trim procedure
 

@@ -32,3 +32,6 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 26 | PR2's inner nodes ended the power-up 11 to 87 mV below its ends. | They relax only through the whole chain, in about a second. | The benches hold them on the straight line between the chain's ends, their zero-current level; the schematic still starts from the power-up levels. |
 | 27 | Whole-channel transients from the settled levels (.ic with uic) ran for tens of minutes. | Not found. | Transient benches power the channel up in their own transient and start their stimulus after the release. |
 | 28 | At the slow corner, 10 of 30 mismatch samples failed the operating point at trim code 64, and two of them hung for 30 min. | stage2's hn charges from one PR unit's current (0.44 pA at ss, 0 C) and is still 0.15 V below its DC level when the 3 ms power-up ends. Newton started there overshoots on the sub-threshold diode XHN and diverges, and ngspice then falls back to a transient operating point that can stall. | The operating point starts hn from 0 V and gpr from its DC level, one replica VSG below vfb. The transient fallback is turned off (optran with a step of 0), so a Newton failure ends after its 1000 iterations. |
+| 29 | The 2 s THD deck stopped with 'timestep too small' at ibias, 0.916 ms into the power-up, at fast, 0 C with a 5 us maximum step. | The release of the fast settle is still marginal for the transient solver at large steps (notes 16 and 25). 4 us passed at every case, and 10 us moved the 12 ms THD by 10 %. | The 2 s deck steps at 4 us, which changes the 12 ms THD by under 1 % against 0.5 us once vout's ramp is fitted out. |
+| 30 | vout's drift depends on the maximum step: 162 against 294 mV/s over the 12 ms THD run at slow, 0 C (4 and 0.5 us), and 16.6 against 12.6 mV over the first 100 ms of the tone at slow, 70 C. | Not found. | Open. The shifts after 2 s in the datasheet are stated as uncertain by about a third. |
+| 31 | At 70 C vout is still rising by about 30 mV/s after 2 s of the tone, and at slow, 70 C THD grows with it from 0.070 % at 12 ms to 0.233 % at 2 s. | Not established. PR2's corner at slow, 70 C is 0.0012 Hz, 638 times below PR1's where the design intends 24, so whatever moves vout's level settles over minutes. | Open. |
