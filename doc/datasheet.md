@@ -1,6 +1,6 @@
 # ilotrimfrontend datasheet
 
-Every figure on this page comes from the schematic of revision 2 (estimated wire loads, no block drawn yet), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists. None comes from the model, which is not built, or from an extracted layout. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the schematic as well, from the runs outside CI named in each, all of 2026-12-23.
+Every figure on this page comes from the schematic of revision 2 (estimated wire loads, no block drawn yet). The figures per corner come from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists. None comes from the model, which is not built, or from an extracted layout. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the runs outside CI that each names, all of 2026-12-23.
 
 ## Operating conditions
 
