@@ -51,26 +51,26 @@ def settle(folder, header, netlist, code):
     """Levels of every node at the end of a power-up, run in folder.
 
     A 1 us step settles every corner in about 60 % of the time that 0.5 us takes;
-    a stalled run falls back to 0.5 us.
+    a stalled run falls back to 0.5 us, then to 0.25 us.
     """
     folder = Path(folder)
-    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step), "1u")
+    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step), "1u", halvings=2)
     return node_levels(folder / "settled.raw")
 
 
-def run_halving_step(folder, name, deck_for_step, step):
-    """Run a transient deck, and once more with half the step if the solver stalls.
+def run_halving_step(folder, name, deck_for_step, step, halvings=1):
+    """Run a transient deck, and again with half the step each time the solver stalls.
 
-    The release of the fast settle and the supply ramp are hard on the transient
-    solver; a second stall is a failure.
+    The supply ramp and the release of the fast settle are hard on the transient
+    solver; a stall after the last halving is a failure.
     """
-    for attempt in range(2):
+    for attempt in range(halvings + 1):
         deck = Path(folder) / f"{name}_{step}.sp"
         deck.write_text(deck_for_step(step))
         try:
             return run_ngspice(deck)
         except SettleError as error:
-            if "timestep too small" not in str(error).lower() or attempt:
+            if "timestep too small" not in str(error).lower() or attempt == halvings:
                 raise
         step = f"{float(step.rstrip('u')) / 2:g}u"
 

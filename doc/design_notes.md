@@ -40,3 +40,4 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 34 | The 2 s THD deck stopped with 'timestep too small' at ibias, 0.916 ms into the power-up, at fast, 0 C with a 5 us maximum step. | The release of the fast settle is still marginal for the transient solver at large steps (notes 16 and 25). 4 us passed at every case, and 10 us moved the 12 ms THD by 10 %. | The 2 s deck steps at 4 us, which changes the 12 ms THD by under 1 % against 0.5 us once vout's ramp is fitted out. |
 | 35 | vout's drift depends on the maximum step: 162 against 294 mV/s over the 12 ms THD run at slow, 0 C (4 and 0.5 us), and 16.6 against 12.6 mV over the first 100 ms of the tone at slow, 70 C. | Not found. | Open. The shifts after 2 s in the datasheet are stated as uncertain by about a third. |
 | 36 | At 70 C vout is still rising by about 30 mV/s after 2 s of the tone, and at slow, 70 C THD grows with it from 0.070 % at 12 ms to 0.233 % at 2 s. | Not established. PR2's corner at slow, 70 C is 0.0012 Hz, 638 times below PR1's where the design intends 24, so whatever moves vout's level settles over minutes. | Open. |
+| 37 | Three of 30 mismatch power-ups of the offset bench and one of the drift bench at fast stopped with 'timestep too small' about 8 us into the supply ramp, at both the 1 us and the 0.5 us step. | The tester's ideal 1 uA sink pulled ibias below ground while the bias was not yet up. | The sink loses its current as ibias falls to vss (tanh of v(ibias)/25 mV, 1.000 at the working level), and a power-up that stalls twice gets a third try at 0.25 us. The four cases then run. |
