@@ -48,29 +48,33 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the schematic (before stage1 was drawn, with estimated wire loads), from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists; the datasheet gives more of them. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 2d0cea9, which runs `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
 
-| Figure | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.63 | 42.64 | 42.58 | met |
-| Upper -3 dB corner (kHz) | 9 to 15 | 11.21 | 11.70 | 10.20 | met |
-| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 1.005, 101 | 1.001, 106 | 1.000, 63 | met |
-| Trim yield, 30 samples at slow | 95 % or more | | 20 of 30 ran, all in range | | not measured, see pending |
-| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 3.98 | 3.60 | 4.71 | met |
-| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.091 / 0.104 | 0.078 / 0.069 | 0.107 / 0.157 | met |
-| Power (uW) | 45 at typical | 25.1 | | | met |
-| Transient gain of a 1 mV, 1 kHz tone (dB) | 41.9 to 43.9 | 42.64 | 42.64 | 42.59 | met |
-| AMP1 / AMP2 phase margin (deg) | 60 or more | 81.6 / 95.3 | 81.4 / 95.1 | 82.7 / 95.6 | met |
-| Bias start-up after a 10 us ramp (us) | 100 or less | 31.5 | 35.5 | 26.5 | met |
-| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.8 / 0.5 | 0.6 / 0.3 | 0.5 / 2.8 | met |
-| Leakage into AMP2's inverting input (% of PR2's forward current) | 10 or less | 0.04 | 0.02 | 1.6 | met |
-| PR1's corner over PR2's | 20 or more | 32.9 | 30.9 | 616 | met |
-| NEF (stretch) | 6 or less | 6.43 | | | missed |
-| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.10 / 0.93 | 1.07 / 0.90 | 1.08 / 1.22 | met |
-| Output offset sigma, 30 samples (stretch, mV) | reported | 3.9 | | | |
-| Model against transistors | 10 % or less | | | | not built |
+| Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
+|---|---|---|---|---|---|---|
+| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.56 | extracted | met |
+| Upper -3 dB corner (kHz) | 9 to 15 | 11.23 | 11.72 | 10.22 | extracted | met |
+| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 1.003, 101 | 1.001, 106 | 1.000, 63 | extracted | met |
+| Trim yield, 30 samples at slow | 95 % or more | | 30 of 30 | | extracted | met |
+| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 3.97 | 3.59 | 4.69 | extracted | met |
+| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.092 / 0.110 | 0.081 / 0.068 | 0.110 / 0.164 | extracted | met |
+| Power (uW) | 45 at typical | 25.1 | | | extracted | met |
+| Transient gain of a 1 mV, 1 kHz tone (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.57 | extracted | met |
+| AMP1 / AMP2 phase margin in the channel (deg) | 60 or more | 80.8 / 95.2 | 80.4 / 95.0 | 82.2 / 95.5 | extracted | met |
+| AMP1 phase margin, stage1 configuration (deg) | 60 or more | 80.8 | 80.4 | 82.2 | extracted | met |
+| Bias start-up after a 10 us ramp (us) | 100 or less | 32.5 | 36.5 | 27.5 | extracted | met |
+| Release of the fast settle, out1 / vout (us) | 2000 or less | 74 / 73 | 131 / 526 | 72 / 70 | extracted | met |
+| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.8 / 0.5 | 0.03 / 1.0 | 3.5 / 1.0 | schematic | met |
+| Leakage into AMP2's inverting input (% of PR2's forward current) | 10 or less | 0.04 | 0.02 | 1.4 | schematic | met |
+| PR1's corner over PR2's | 20 or more | 32.8 | 30.6 | 331 | extracted | met |
+| NEF (stretch) | 6 or less | 6.41 | | | extracted | missed |
+| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.10 / 0.93 | 1.07 / 0.90 | 1.08 / 1.22 | extracted | met |
+| Output offset sigma, 30 samples (stretch, mV) | reported | 4.7 | | | extracted | |
+| Model against transistors | 10 % or less | | | | | not built |
 
-The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.667 / 0.608 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast). At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. Noise shares at typical are 2.41 uVrms from stage1 and 3.07 uVrms from stage2, with a total supply current of 20.9 uA. vout's cycle mean moves by 9 to 324 mV/s over the 10 ms of the THD runs. After 2 s of the tone (`make thd-long` of 2026-12-23, schematic) THD is 0.068 to 0.233 % and vout has moved by -28 to +110 mV, and at 70 C it is still rising by about 30 mV/s, so where it settles there is not known. The datasheet gives these figures and those of the other runs outside CI (`make trim-hot`, `crossings`, `startup-mc`).
+stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2), with 6.70 pF of extracted wiring capacitance. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.666 / 0.606 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast), with 20.9 / 20.4 / 21.5 uA from the supply. At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. The drift bench, trimming at 27 C, chose codes 101, 114 and 88. Noise shares at typical are 2.38 uVrms from stage1 and 3.08 uVrms from stage2.
+
+The runs outside CI (`make thd-long`, `trim-hot`, `crossings` and `startup-mc`, all of 2026-12-23 on the schematic before stage1 was drawn) are in the datasheet. After 2 s of the tone THD is 0.068 to 0.233 % and vout has moved by -28 to +110 mV, and at 70 C it is still rising by about 30 mV/s, so where it settles there is not known.
 
 signoff/pending lists what is not built or not met, each with its reason: the Python model and its row, the planted faults in circuits that come with it, and where vout settles under a long full-swing tone at 70 C.
 

@@ -1,6 +1,6 @@
 # ilotrimfrontend datasheet
 
-Every figure on this page comes from the schematic of revision 2 (estimated wire loads, no block drawn yet). The figures per corner come from the sign-off run `signoff run signoff/frontend.toml` of 2026-12-23 on the committed netlists. None comes from the model, which is not built, or from an extracted layout. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the runs outside CI that each names, all of 2026-12-23.
+The figures per corner come from the CI run of 2026-12-23 (`signoff run signoff/frontend.toml` on commit 2d0cea9), with stage1 simulated as extracted from its layout and the other blocks as schematics; the leakage rows alone use stage1's schematic. None comes from the model, which is not built. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the runs outside CI that each names, all of 2026-12-23 and all on the schematic, before stage1 was drawn.
 
 ## Operating conditions
 
@@ -14,7 +14,11 @@ Every figure on this page comes from the schematic of revision 2 (estimated wire
 
 ## Figures per corner
 
-The README's results table gives every row at typical, slow and fast from that run. The untrimmed low corner at code 96 is 0.96 / 0.91 / 1.30 Hz and PR2's corner 0.029 / 0.030 / 0.0021 Hz (typical / slow / fast, ac bench). The trim chose codes 101, 106 and 63; the drift bench, trimming at 27 C, chose 101, 114 and 88.
+The README's results table gives every row at typical, slow and fast from that run. The untrimmed low corner at code 96 is 0.96 / 0.91 / 1.30 Hz and PR1's corner is 32.8 / 30.6 / 331 times PR2's (typical / slow / fast, ac bench). The trim chose codes 101, 106 and 63; the drift bench, trimming at 27 C, chose 101, 114 and 88. The output offset (vout against vcm) has a sigma of 4.7 mV over 30 samples at typical.
+
+## Area
+
+stage1 is 453.1 by 603.5 um (0.273 mm2) as drawn; the capacitor array with its ring of dummies takes the top 310 um. bias, trimdac and stage2 are not drawn, so the area of the whole macro is not reported yet.
 
 ## Trim at 70 C
 
@@ -74,4 +78,4 @@ The 4 us step was checked against the 0.5 us step of the sign-off THD bench on i
 
 ## Open items
 
-The 30-sample trim yield at slow is not measured: 10 samples stop when the solver does not converge from the settled power-up levels at one of the codes read, and the 20 that ran all trimmed into range. The model, the stage1 layout and the planted faults are not built. signoff/pending lists each with its reason. Area is not reported until stage1 is drawn.
+The Python model and its row, and the planted faults in circuits that come with it, are not built. vout's level under a long full-swing tone at 70 C is not shown (distortion after 2 s, above). signoff/pending lists each with its reason.

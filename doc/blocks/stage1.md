@@ -227,4 +227,4 @@ The leakage into AMP1's inputs is read as the current of the hold that keeps eac
 - The tail units have only 10 mV above VDSAT at ss, 0 C. Their current is 2 % low there, which moves into the cascode branch.
 - The operating point of the leakage deck converges only with the nodesets in the deck. With other nodesets it fails at one corner or another (typical at 70 C, slow_hot or fast).
 - The channel's power-up transient stops with "timestep too small" near the comparator edge of the fast settle (0.9 to 1.1 ms) at some corners when the maximum step is 2 us. With this netlist it failed at typical, slow_hot and fast_cold and ran at slow, fast and fast_low. The previous netlist failed at fast_cold too, and so does the bias block with stage2 alone, without stage1. With a maximum step of 0.5 us every corner runs.
-- No transient, THD or start-up run was made on this block.
+- The transient, THD and start-up benches of the channel run on the extracted block; no block-level transient was made on it.
