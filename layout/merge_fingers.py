@@ -29,7 +29,6 @@ def merge(lines):
     drawn with drain and source the other way round gives its areas crosswise.
     """
     groups = {}
-    order = []
     kept = []
     for line in lines:
         found = MOS.match(line)
@@ -45,7 +44,6 @@ def merge(lines):
         key = (model, gate, bulk, ends, values["l"], values.get("pre_layout", "1"))
         if key not in groups:
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             kept.append(("device", key))
         group = groups[key]
         swapped = (drain, source) != ends
@@ -66,7 +64,7 @@ def merge(lines):
         out.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} w={group['w']:.6g} l={length} "
                    f"ng={group['ng']} ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} "
                    f"ps={group['ps']:.6g} pre_layout={pre_layout}")
-    return out, len(order)
+    return out, len(groups)
 
 
 def main():

@@ -35,10 +35,7 @@ def run_powerup_deck(folder, text):
 def run_from_settled(folder, args, header, netlist, title, body, code):
     """Power up at the deck's code, then run the deck from the settled levels."""
     print("settling the channel from a power-up", flush=True)
-    settle_folder = folder / "powerup"
-    settle_folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(settle_folder)
-    levels = settle(settle_folder, header, netlist, code)
+    levels = settle(folder / "powerup", header, netlist, code)
     if args.loop:
         levels["xdut.fb1"] = levels["xdut.out1"]
         levels["fb2"] = levels["vout"]

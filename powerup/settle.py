@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from measure.waves import MeasureError, read_ascii_raw
+from sim.corners import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE_NODES = {"vdd", "sig", "refsig", "0"}
@@ -13,6 +14,8 @@ FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", 
 # The solver falls back to stepping and then to a short transient when Newton
 # fails from the settled levels; such a point is not a DC solution.
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+# A reading's operating point also fails on a singular matrix, even where ngspice goes on.
+OP_FAILURE = re.compile(FAILURE.pattern + r"|singular matrix", re.I | re.M)
 
 # Newton from the settled levels, bounded by its iteration count
 OP_OPTIONS = ".option itl1=1000 abstol=1e-15 gminsteps=0 srcsteps=0"
@@ -48,12 +51,14 @@ def powerup_deck(header, netlist, code, step):
 
 
 def settle(folder, header, netlist, code):
-    """Levels of every node at the end of a power-up, run in folder.
+    """Levels of every node at the end of a power-up, run in its own folder.
 
     A 1 us step settles every corner in about 60 % of the time that 0.5 us takes;
     a stalled run falls back to 0.5 us, then to 0.25 us.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step), "1u", halvings=2)
     return node_levels(folder / "settled.raw")
 

@@ -5,8 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from powerup.settle import FAILURE, FALLBACK, NO_TRANSIENT_OP, SettleError, operating_point_start, settle
-from sim.corners import ROOT, CornerError, header, write_spiceinit
+from powerup.settle import FALLBACK, NO_TRANSIENT_OP, OP_FAILURE, SettleError, operating_point_start, settle
+from sim.corners import ROOT, CornerError, header
 
 from .procedure import BITS, Tone, TrimError
 
@@ -84,8 +84,6 @@ class Channel:
         bits(code)
         self.close()
         folder = self.folder / f"code{code:03d}"
-        folder.mkdir(exist_ok=True)
-        write_spiceinit(folder)
         try:
             levels = settle(folder, self.header, self.netlist, code)
         except SettleError as error:
@@ -122,8 +120,8 @@ class Channel:
         if FALLBACK.search(out):
             raise TrimError(f"the operating point was not found from the settled levels during "
                             f"'{text.splitlines()[0]}' (see {log_path})")
-        if FAILURE.search(out):
-            raise TrimError(f"ngspice failed on '{text.splitlines()[0]}': {FAILURE.search(out).group(0)} "
+        if OP_FAILURE.search(out):
+            raise TrimError(f"ngspice failed on '{text.splitlines()[0]}': {OP_FAILURE.search(out).group(0)} "
                             f"(see {log_path})")
         return out
 
