@@ -48,7 +48,7 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 2d0cea9, which runs `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit d5ec0b7, which runs `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
 |---|---|---|---|---|---|---|

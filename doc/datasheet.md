@@ -1,6 +1,6 @@
 # ilotrimfrontend datasheet
 
-The figures per corner come from the CI run of 2026-12-23 (`signoff run signoff/frontend.toml` on commit 2d0cea9), with stage1 simulated as extracted from its layout and the other blocks as schematics; the leakage rows alone use stage1's schematic. None comes from the model, which is not built. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the runs outside CI that each names, all of 2026-12-23 and all on the schematic, before stage1 was drawn.
+The figures per corner come from the CI run of 2026-12-23 (`signoff run signoff/frontend.toml` on commit d5ec0b7), with stage1 simulated as extracted from its layout and the other blocks as schematics; the leakage rows alone use stage1's schematic. None comes from the model, which is not built. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the runs outside CI that each names, all of 2026-12-23 and all on the schematic, before stage1 was drawn.
 
 ## Operating conditions
 
