@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff layout extract picture trim trim-mc thd-long startup-mc trim-hot crossings lock clean
+.PHONY: test unit signoff layout extract picture datasheet model model-yield trim trim-mc thd-long startup-mc trim-hot crossings lock clean
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -38,13 +38,29 @@ build/stage1_merged.spice: build/extracted/stage1.spice layout/merge_fingers.py
 picture: build/stage1.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/render.py
 
+# the datasheet's plots and results table from the last sign-off run, and the area
+datasheet: picture
+	$(PYTHON) doc/plots.py
+	$(PYTHON) layout/area.py
+
+# the channel model against the transistors at one corner (CORNER=typical, slow or fast)
+CORNER ?= typical
+model:
+	$(PYTHON) -m model run --corner $(CORNER)
+
+# trim yield at the slow corner predicted by the model from 100 seeded block runs
+model-yield: JOBS ?= 8
+model-yield:
+	$(PYTHON) -m model yield --seeds 100 --first-seed 3001 --dies 20000 --jobs $(JOBS)
+
 # production trim at the typical corner
 trim:
 	$(PYTHON) -m trim run --corner typical
 
-# trim of 200 fixed-seed mismatch samples at the slow corner
+# trim of 200 fixed-seed mismatch samples at the slow corner, seeds 1001 to 1200
+trim-mc: JOBS ?= 8
 trim-mc:
-	$(PYTHON) -m trim mc --samples 200
+	$(PYTHON) -m trim mc --samples 200 --first-seed 1001 --jobs $(JOBS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

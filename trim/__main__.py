@@ -1,8 +1,10 @@
 """Command line of the trim: run, bench, drift and mc"""
 
 import argparse
+import csv
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .procedure import TrimError, search
@@ -60,32 +62,78 @@ def drift(args):
     folder = Path(os.environ["SIGNOFF_DIR"])
     with Channel(with_temperature(header, TRIM_TEMP), netlist, folder / "trim", log=progress) as trimmed:
         result = search(trimmed.measure, log=progress)
+        freqs, mags = trimmed.sweep(result.code)
     print(f"code = {result.code}")
+    print(f"flo_27c_hz = {low_corner(freqs, mags):.5g}")
     for temp, name in ((0, "flo_0c_hz"), (70, "flo_70c_hz")):
         with Channel(with_temperature(header, temp), netlist, folder / f"t{temp}", log=progress) as swept:
             freqs, mags = swept.sweep(result.code)
         print(f"{name} = {low_corner(freqs, mags):.5g}")
 
 
+def trim_sample(seed):
+    """Trim one mismatch sample at the slow corner; returns its line of the record."""
+    seeded, netlist = standalone_header("slow", seed=seed)
+    folder = ROOT / "build" / "trim-mc" / f"seed{seed:04d}"
+    try:
+        with Channel(seeded, netlist, folder, log=lambda line: None) as channel:
+            result, flo = trim_and_sweep(channel, lambda line: None)
+    except TrimError as error:
+        return {"seed": seed, "code": "", "residual_pct": "", "flo_hz": "", "in_range": 0,
+                "failure": str(error)}
+    return {"seed": seed, "code": result.code, "residual_pct": f"{result.residual_pct:.4g}",
+            "flo_hz": f"{flo:.5g}", "in_range": int(LOW_MIN_HZ <= flo <= LOW_MAX_HZ), "failure": ""}
+
+
+def sample_line(row):
+    if row["failure"]:
+        return f"seed {row['seed']:4d}: MISS, trim failed: {row['failure']}"
+    miss = "" if row["in_range"] else "  MISS"
+    return (f"seed {row['seed']:4d}: code {row['code']:3d}, residual {float(row['residual_pct']):+6.2f} %, "
+            f"corner {float(row['flo_hz']):.4g} Hz{miss}")
+
+
 def monte_carlo(args):
-    misses = 0
-    first = args.first_seed
-    for seed in range(first, first + args.samples):
-        seeded, netlist = standalone_header("slow", seed=seed)
-        folder = ROOT / "build" / "trim-mc" / f"seed{seed:04d}"
-        try:
-            with Channel(seeded, netlist, folder, log=lambda line: None) as channel:
-                result, flo = trim_and_sweep(channel, lambda line: None)
-        except TrimError as error:
-            misses += 1
-            progress(f"seed {seed:4d}: failed, {error}")
-            continue
-        hit = LOW_MIN_HZ <= flo <= LOW_MAX_HZ
-        misses += not hit
-        progress(f"seed {seed:4d}: code {result.code:3d}, residual {result.residual_pct:+6.2f} %, "
-                 f"corner {flo:.4g} Hz{'' if hit else '  MISS'}")
-    progress(f"{args.samples - misses} of {args.samples} samples trimmed into "
-             f"{LOW_MIN_HZ} to {LOW_MAX_HZ} Hz; {misses} misses")
+    seeds = list(range(args.first_seed, args.first_seed + args.samples))
+    folder = ROOT / "build" / "trim-mc"
+    folder.mkdir(parents=True, exist_ok=True)
+    report = open(folder / "report.txt", "w")
+
+    def progress(line):
+        print(line, flush=True)
+        report.write(line + "\n")
+        report.flush()
+
+    progress(f"trimming {len(seeds)} mismatch samples at the slow corner, seeds {seeds[0]} to {seeds[-1]}, "
+             f"{args.jobs} at a time")
+
+    # run the samples in parallel, one ngspice each
+    rows = []
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        for row in pool.map(trim_sample, seeds):
+            rows.append(row)
+            progress(f"[{len(rows):3d}/{len(seeds)}] {sample_line(row)}")
+
+    # record every sample, then the yield
+    record = folder / "samples.csv"
+    with open(record, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    misses = [row for row in rows if not row["in_range"]]
+    progress(f"== {len(rows)} samples, seeds {seeds[0]} to {seeds[-1]}, recorded in {record}")
+    for row in misses:
+        progress(f"miss: {sample_line(row)}")
+    trimmed = len(rows) - len(misses)
+    progress(f"trim yield {trimmed} of {len(rows)} ({100 * trimmed / len(rows):.1f} %) into "
+             f"{LOW_MIN_HZ} to {LOW_MAX_HZ} Hz; {len(misses)} misses")
+
+    # a sample whose simulation failed counts as a miss, and the run fails
+    failed = sum(1 for row in misses if row["failure"])
+    if failed:
+        progress(f"{failed} samples failed to simulate; they are counted as misses above")
+    report.close()
+    return 1 if failed else 0
 
 
 def main():
@@ -100,13 +148,13 @@ def main():
     verb = verbs.add_parser("mc", help="trim fixed-seed mismatch samples at the slow corner")
     verb.add_argument("--samples", type=int, default=200)
     verb.add_argument("--first-seed", type=int, default=1001)
+    verb.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args()
     try:
-        {"run": run, "bench": bench, "drift": drift, "mc": monte_carlo}[args.verb](args)
+        return {"run": run, "bench": bench, "drift": drift, "mc": monte_carlo}[args.verb](args) or 0
     except TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -146,6 +146,20 @@ class Channel:
         self.command(f"ac dec {points} {start_hz:g} {stop_hz:g}\nwrdata {data.name} vm(vout)")
         return read_sweep(data)
 
+    def noise(self, code, start_hz=100.0, stop_hz=12e3, points=20):
+        """Input-referred density and its rms over the band, from .noise at the settled levels."""
+        self.set_code(code)
+        data = Path(self.transcript.name).parent / "noise.txt"
+        data.unlink(missing_ok=True)
+        out = self.command(f"noise v(vout) vsig dec {points} {start_hz:g} {stop_hz:g}\n"
+                           "print inoise_total\nsetplot previous\n"
+                           f"wrdata {data.name} inoise_spectrum")
+        found = re.search(r"^inoise_total\s*=\s*(\S+)", out, re.M)
+        if not found:
+            raise TrimError(f"no input noise total at code {code}")
+        freqs, density = read_sweep(data)
+        return float(found.group(1)), freqs, density
+
     def operating_point(self, code, nodes):
         """DC levels of the named nodes at a code."""
         self.set_code(code)

@@ -1,0 +1,1 @@
+"""Channel model: gain, poles, noise and low corner against trim code"""

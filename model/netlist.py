@@ -1,0 +1,81 @@
+"""Capacitor and pseudo-resistor counts read from the cells' netlist"""
+
+import re
+from collections import Counter
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Instance lines of each subcircuit, by name."""
+    cells, current = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1]
+            cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            cells[current].append(fields)
+    return cells
+
+
+def parameter(fields, name):
+    for field in fields:
+        key, _, value = field.partition("=")
+        if key.lower() == name:
+            return value
+    raise NetlistError(f"instance {fields[0]} has no {name}")
+
+
+def capacitor_units(cells, cell, net_a, net_b):
+    """Count of cap_cmim units between two nets of a cell, by (w, l)."""
+    if cell not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    units = Counter()
+    for fields in cells[cell]:
+        if len(fields) < 4 or fields[3] != "cap_cmim":
+            continue
+        if {fields[1], fields[2]} == {net_a, net_b}:
+            units[(parameter(fields, "w"), parameter(fields, "l"))] += 1
+    if not units:
+        raise NetlistError(f"no cap_cmim between {net_a} and {net_b} in {cell}")
+    return dict(units)
+
+
+def gate_count(cells, cell, gate, model):
+    """Devices of one model in a cell whose gate is the given net."""
+    if cell not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    count = sum(1 for fields in cells[cell] if len(fields) > 5 and fields[2] == gate and fields[5] == model)
+    if count == 0:
+        raise NetlistError(f"no {model} with its gate on {gate} in {cell}")
+    return count
+
+
+def si_value(text):
+    """A SPICE number with an optional scale suffix, such as 25.8u."""
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip(), re.I)
+    if not found:
+        raise NetlistError(f"unreadable number {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * scale.get(suffix, 1.0)

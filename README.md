@@ -4,7 +4,9 @@ ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording c
 
 The circuits use sg13_lv MOS, cap_cmim and rppd, as the specification lists, except that every gate touching a pseudo-resistor node is a thick-oxide sg13_hv_pmos (both input pairs, every pseudo-resistor unit and the replica), because the thin-oxide gate tunnelling current is larger than the picoamperes the pseudo-resistors carry. A few more thick-oxide devices stand where a row cannot be met with thin oxide, each with its reason beside it in the netlist: the reset switches on pseudo-resistor nodes and the follower that drives PR2's gate during the fast settle (thin-oxide switches leak through their gate overlap), AMP1's NMOS cascodes (output resistance), the trim DAC's divider (a thin-oxide NMOS conducts nanoamperes at VGS = 0 at ff, 70 C) and the input pairs of the vcm buffer and the timer comparator (they sit on a ladder tap of about 1 GOhm).
 
-This is revision 2. stage1 (AMP1 with its capacitors and pseudo-resistors) is drawn (layout/stage1.py, `make layout`), 453 by 604 um (0.273 mm2), and simulated as extracted; the other blocks are schematics with estimated wire loads.
+This is revision 2. stage1 (AMP1 with its capacitors and pseudo-resistors) is drawn (layout/stage1.py, `make layout`), 453 by 604 um (0.273 mm2), and simulated as extracted; the other blocks are schematics with estimated wire loads. The macro has no logic (the trim code is a pin), so no logic bench or OpenROAD flow applies to it.
+
+The ilotrimfrontend datasheet is the user guide: ports, biasing, the trim procedure, every figure at each corner, and the plots.
 
 ```
  vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-------------- vout (2 pF)
@@ -88,8 +90,11 @@ You need the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout, Python 3 with numpy 
 | `make layout` | Draws stage1 with the kit's PCells into build/stage1.gds |
 | `make extract` | Extracts stage1 through `signoff extract` and merges each transistor's fingers into build/stage1_merged.spice |
 | `make picture` | Redraws doc/stage1_layout.png from the layout |
+| `make datasheet` | Redraws the datasheet's plots in doc/ from the last sign-off run, prints its results table and the area estimate |
+| `make model CORNER=slow` | The channel model from block runs at one corner, its code for 1 Hz, and the channel simulated there |
+| `make model-yield` | The trim yield at slow predicted by the model from 100 seeded block runs (seeds from 3001) and 20000 drawn dies |
 | `make trim` | The production trim at the typical corner, printing each reading, the code and its residual |
-| `make trim-mc` | The trim of 200 fixed-seed mismatch samples at the slow corner (seeds from 1001) |
+| `make trim-mc` | The trim of 200 fixed-seed mismatch samples at the slow corner (seeds 1001 to 1200), eight at a time; prints each code, residual and miss, then the yield |
 | `make thd-long` | THD and vout's shift after 2 s of the tone at slow and fast, 1.08 V, 0 and 70 C |
 | `make startup-mc` | Power-up with 30 fixed-seed samples at fast and at slow |
 | `make trim-hot` | The trim at 70 C for every process at 1.08 and 1.32 V |

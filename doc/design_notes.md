@@ -41,3 +41,7 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 35 | vout's drift depends on the maximum step: 162 against 294 mV/s over the 12 ms THD run at slow, 0 C (4 and 0.5 us), and 16.6 against 12.6 mV over the first 100 ms of the tone at slow, 70 C. | Not found. | Open. The shifts after 2 s in the datasheet are stated as uncertain by about a third. |
 | 36 | At 70 C vout is still rising by about 30 mV/s after 2 s of the tone, and at slow, 70 C THD grows with it from 0.070 % at 12 ms to 0.233 % at 2 s. | Not established. PR2's corner at slow, 70 C is 0.0012 Hz, 638 times below PR1's where the design intends 24, so whatever moves vout's level settles over minutes. | Open. |
 | 37 | Three of 30 mismatch power-ups of the offset bench and one of the drift bench at fast stopped with 'timestep too small' about 8 us into the supply ramp, at both the 1 us and the 0.5 us step. | The tester's ideal 1 uA sink pulled ibias below ground while the bias was not yet up. | The sink loses its current as ibias falls to vss (tanh of v(ibias)/25 mV, 1.000 at the working level), and a power-up that stalls twice gets a third try at 0.25 us. The four cases then run. |
+| 38 | The model's stage2 block run at slow, 0 C went on for over five minutes, and source stepping failed once PR2's chain nodes were given nodesets. | PR2's gate hold (XHS, XHN, XHM, XHD) works at a fraction of a pA there, and the solver cannot find its levels from scratch. | The model deck holds gpr at its design level (vpr, one replica VSG below vfb at DC) through a 1e18 H inductor, as it holds PR2 and the input filter. The hold's own offset is then not part of the model's PR2 corner. The deck takes about a minute at slow. |
+| 39 | At slow the model read the channel's corner at code 208 7.7 % above the transistors, while it agreed within 2 % at codes 52 and 104. | The model summed the single bits' replica currents. At high codes vpr nears vss and the divider's output device leaves saturation, so the DAC compresses and the sum overstates the current. | The references deck also reads codes 160, 192, 224 and 255, and the model scales the bits' sum by the compression those show. At code 208 the model then agrees within 0.3 %. |
+| 40 | The model's upper corner reads 6 to 7 % above the transistors' at every corner (11.97 against 11.23 kHz at typical), while its gain agrees within 0.03 dB. | stage1 is characterised with C2in into an AC ground, and the stages are multiplied. In the channel at 12 kHz AMP2's inverting input carries 66 % of out1's swing, and out1 over vin has drooped 0.37 dB at 12 kHz against the model's 0.07 dB. | Open. The interaction between the stages is not modelled; only the low corner is held to the transistors by a row. |
+| 41 | The model puts PR2's corner at 24 times below PR1's at every corner, where the ac bench reads 32.8, 30.6 and 331 (typical, slow, fast, code 96). | The model gives PR2's units the replica's VSG. In the channel PR2's gate comes from the hold, whose unit current and mirror set a VSG that differs from the replica's by a few mV, and by more at fast, 70 C. | Open, because the effect on the channel's corner is under 0.2 % at a ratio of 24 or more. The row pr2_corner_below_pr1 holds the transistors to 20. |
