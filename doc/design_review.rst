@@ -37,7 +37,7 @@ was eased to answer any of them.
      - The pseudo-resistor law n Ut/I puts 1 Hz at code 74, outside the 80 to 120 window.
      - medium
      - PR1 = 2 Ut/(k I_DAC), replica about 15,000 times one PR1 unit.
-     - trim bench prints the code at every corner; window checked by ``make trim-mc``.
+     - trim bench prints the code at every corner (row trim_code, 16 to 250); model bench, row model_code_typical (80 to 120). In ``make trim-mc`` of 2026-12-23 on the schematic, 200 samples at slow, 1.08 V, 0 C all trimmed into range with codes 60 to 239.
    * - R1
      - Pulling VPR to vss makes the replica (source at VCM) conduct from VCM to vss during the fast settle; VCM sags and AMP1's inputs recover at pA rates, so mismatch in PR1 drifts the output into clipping.
      - high
@@ -77,7 +77,7 @@ was eased to answer any of them.
      - A diode-connected replica cannot give a negative VSG. The 3/0.45 um thick-oxide unit first proposed needs -0.16 V at ff, 70 C for 80 GOhm, so no code brings the corner under about 8 Hz; at ss, 0 C the same unit leaves VPR under 40 mV.
      - high
      - The unit is 0.3/1.5 um, which needs +39 mV at ff, 70 C and +327 mV at ss, 0 C for 25 pS; vcm is 3/8 of the supply, so VPR stays about 79 mV above vss at ss, 0 C, 1.08 V. The replica is 128 units behind a 64:1 divider.
-     - trim bench at every corner, with vpr_v and vsg_replica_v printed; make trim-hot (70 C, every process, 1.08 and 1.32 V). In ``make trim-hot`` of 2026-12-23 on the schematic every case trimmed to 0.997 to 1.004 Hz with codes 63 to 126. The replica's VSG was +33 mV at ff (vpr 0.374 / 0.464 V at 1.08 / 1.32 V), +89 mV at tt and +145 mV at ss (vpr 0.261 / 0.351 V).
+     - trim bench at every corner, with vpr_v and vsg_replica_v printed; make trim-hot (70 C, every process, 1.08 and 1.32 V). In ``make trim-hot`` of 2026-12-23 on the schematic every case trimmed to 0.997 to 1.004 Hz with codes 63 to 126. The replica's VSG was +33 mV at ff (vpr 0.374 / 0.464 V at 1.08 / 1.32 V), +89 mV at tt and +145 mV at ss (vpr 0.261 / 0.351 V). ``make trim-mc`` (200 samples at ss, 0 C, 1.08 V) reached code 239 at most, with every sample in range.
    * - V2
      - Pulling VPR to vss gives the units only VSG = VCM at the slow corner, so the fast settle speeds PR1 up 3 to 40 times and PR2 stays seconds long.
      - medium

@@ -139,7 +139,7 @@ def results_table():
         cells, worst = [], []
         for corner in CORNERS:
             at = [v for where, vs in found.items() if where.split(",")[0].split()[0] == corner for v in vs]
-            cells.append(", ".join(f"{v:.4g}" for v in dict.fromkeys(round(v, 6) for v in at)) if at else "")
+            cells.append(", ".join(dict.fromkeys(f"{v:.4g}" for v in at)))
             worst += [margin(v, row) for v in at]
         least = min((float(m) for m in worst if m), default=None)
         kind = " (stretch)" if row.get("stretch") else ""

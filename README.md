@@ -50,7 +50,7 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit d5ec0b7, which runs `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose.
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit a456894, 1220 s on 8 cores, which runs `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
 |---|---|---|---|---|---|---|
@@ -72,13 +72,19 @@ Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clo
 | NEF (stretch) | 6 or less | 6.41 | | | extracted | missed |
 | Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.10 / 0.93 | 1.07 / 0.90 | 1.08 / 1.22 | extracted | met |
 | Output offset sigma, 30 samples (stretch, mV) | reported | 4.7 | | | extracted | |
-| Model against transistors | 10 % or less | | | | | not built |
+| Model's low corner against the transistors' at the model's code (%) | 10 or less | 0.08 | 1.99 | 1.26 | extracted and model | met |
+| Model's code for 1 Hz at typical | 80 to 120 | 101 | | | model | met |
+| Code chosen by the trim | 16 to 250 | 101 | 106 | 63 | extracted | met |
 
-stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2), with 6.70 pF of extracted wiring capacitance. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.666 / 0.606 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast), with 20.9 / 20.4 / 21.5 uA from the supply. At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. The drift bench, trimming at 27 C, chose codes 101, 114 and 88. Noise shares at typical are 2.38 uVrms from stage1 and 3.08 uVrms from stage2.
+stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2), with 6.70 pF of extracted wiring capacitance. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.666 / 0.606 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast), with 20.9 / 20.4 / 21.5 uA from the supply. At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. The drift bench, trimming at 27 C, chose codes 101, 114 and 88, with corners of 1.003, 1.003 and 0.997 Hz at 27 C. Noise shares at typical are 2.38 uVrms from stage1 and 3.08 uVrms from stage2.
 
 The runs outside CI (`make thd-long`, `trim-hot`, `crossings` and `startup-mc`, all of 2026-12-23 on the schematic before stage1 was drawn) are in the datasheet. After 2 s of the tone THD is 0.068 to 0.233 % and vout has moved by -28 to +110 mV, and at 70 C it is still rising by about 30 mV/s, so where it settles there is not known.
 
-signoff/pending lists what is not built or not met, each with its reason: the Python model and its row, the planted faults in circuits that come with it, and where vout settles under a long full-swing tone at 70 C.
+Both configurations end in SIGNOFF PASS. The planted faults are caught in the same run: six C2fb units instead of five (gain 41.02 dB at fast, row gain), a replica of 64 units instead of 128 (the model's code 50 at typical, row model_code_typical), and one C0 unit of the layout on a vref track (LVS). The model's gain agrees with the transistors within 0.03 dB and its noise within 1.2 %; its upper corner reads 6 to 7 % high (design note 40).
+
+`make trim-mc` trimmed 200 samples at slow (seeds 1001 to 1200, schematic, 2026-12-23) with a yield of 200 of 200 and codes 60 to 239. The model, from 100 seeded block runs (`make model-yield`), predicts 100 % with codes 63 to 174 between the 1st and 99th percentile, against 65 to 188 on the transistors.
+
+signoff/pending lists what is not met, with its reason: where vout settles under a long full-swing tone at 70 C. The stretch row NEF is missed at 6.41.
 
 ## Commands
 
@@ -107,3 +113,7 @@ The last four targets run outside CI and start several simulations at once, six 
 ## Trim procedure
 
 The trim applies a 1 kHz and a 1 Hz tone through the tester's 1 kOhm source and compares the 1 Hz response with the 1 kHz one. It sets the code MSB first and keeps each bit while the 1 Hz response stays above 3.01 dB below mid-band, so it uses nine measurements (one at mid-band and eight codes). It reports the nearer of the two codes around the crossing and the residual of its corner in percent, estimated from a first-order high-pass. A missing or garbled reading, a reading of the wrong tone, or a 1 Hz response above mid-band stops the trim with an error. In simulation each measurement is one .ac point on the whole channel, after a simulated power-up at that code.
+
+## Channel model
+
+The model (model/, Python with numpy and scipy) gives the gain, both corners of each stage, the input-referred noise and the low corner against code from five block decks (benches/model/) run at the corner: the bias with the trim DAC at 13 codes, one PR unit swept in VSG, the capacitor units of the netlist, and each stage alone with its loop gain and its .noise. The model bench (`python3 -m model bench`, row model_error) picks the code for 1 Hz and simulates the channel there, at half and at twice that code, printing both sides. `make model-yield` predicts the trim yield from the same decks run at 100 mismatch seeds.

@@ -1,26 +1,185 @@
 # ilotrimfrontend datasheet
 
-The figures per corner come from the CI run of 2026-12-23 (`signoff run signoff/frontend.toml` on commit d5ec0b7), with stage1 simulated as extracted from its layout and the other blocks as schematics; the leakage rows alone use stage1's schematic. None comes from the model, which is not built. The trim code is 96 wherever no trim was run. The sections on the trim at 70 C, the crossings, the start-up over mismatch and the distortion after 2 s come from the runs outside CI that each names, all of 2026-12-23 and all on the schematic, before stage1 was drawn.
+ilotrimfrontend is one low-noise neural-recording channel for IHP SG13G2, delivered as a hard macro. You connect an electrode to vin and a reference electrode to vref, sink a 1 uA bias current from ibias, set an 8-bit trim code, and read the amplified signal on vout with your sampler. The channel amplifies by 139 V/V (42.9 dB) from a low corner of 1 Hz to an upper corner near 12 kHz. The low corner is set per die by the trim code, which you find once with the production trim below and then hold static.
+
+The macro has two capacitive-feedback stages. AMP1 (C0/C1 = 44 pF/4 pF) has a large thick-oxide PMOS input pair and carries most of the gain and all of the noise budget. AMP2 (C2in/C2fb = 6.3 pF/0.5 pF) drives the 2 pF load through a follower that keeps vout near mid-supply. The low corner comes from a pseudo-resistor across C1, whose gate is set by a diode-connected replica fed from the trim DAC, so its resistance follows Ut/I_DAC and not the threshold voltage.
+
+Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-23 on commit a456894 (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
+
+## Ports
+
+The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout`.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | Supply, 1.2 V nominal |
+| vss | supply | 0 V | Ground and substrate |
+| ibias | input | one diode drop below vdd | Sink 1.00 uA from this pin; the macro draws it from vdd |
+| vin | input | AC-coupled | Recording electrode, through C0 (44 pF) |
+| vref | input | AC-coupled | Reference electrode, through its own C0 |
+| trim7 to trim0 | input | CMOS levels, static | Trim code, trim7 is the MSB |
+| vout | output | 0.61 to 0.67 V at rest | Drives up to 2 pF; 0.21 V peak at full signal |
 
 ## Operating conditions
 
 | Quantity | Value |
 |---|---|
-| Supply | 1.08 to 1.32 V, 1.2 V nominal |
+| Supply | 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
-| Bias input | 1.00 uA sunk from ibias |
-| Load | 2 pF on vout |
-| Source | 1 kOhm on vin and vref |
+| Bias current | 1.00 uA sunk from ibias |
+| Load on vout | 2 pF |
+| Source impedance | 1 kOhm on vin and on vref (its noise is counted) |
+| Signal | up to 1.5 mV peak at vin |
 
-## Figures per corner
+## Bias and power-up
 
-The README's results table gives every row at typical, slow and fast from that run. The untrimmed low corner at code 96 is 0.96 / 0.91 / 1.30 Hz and PR1's corner is 32.8 / 30.6 / 331 times PR2's (typical / slow / fast, ac bench). The trim chose codes 101, 106 and 63; the drift bench, trimming at 27 C, chose 101, 114 and 88. The output offset (vout against vcm) has a sigma of 4.7 mV over 30 samples at typical.
+Sink 1.00 uA from ibias with a current source that works down to about 0.3 V below vdd. The macro copies this current to every block through cascode mirrors and sets its common level vcm at 3/8 of the supply. Nothing else needs to be biased.
 
-## Area
+At power-up the macro holds every pseudo-resistor node in reset for about 1.1 ms, then releases the reset switches over about 180 us. The bias currents are within 5 % of final 27 to 37 us after a 10 us supply ramp (row bias_startup). AMP1's output and vout are within 10 mV of their settled levels 70 to 530 us after the start of the ramp (rows release_out1 and release_vout). Wait 2 ms after the supply is up before you record or trim.
 
-stage1 is 453.1 by 603.5 um (0.273 mm2) as drawn; the capacitor array with its ring of dummies takes the top 310 um. bias, trimdac and stage2 are not drawn, so the area of the whole macro is not reported yet.
+## Trimming the low corner
 
-## Trim at 70 C
+The trim code sets the low corner. The required code differs from die to die and from corner to corner (about 100 at typical, 60 to 180 over the corners and mismatch), so you trim each die once at test and store its code. The production procedure is Python product code (trim/) and runs as follows:
+
+1. Power the channel up and wait 2 ms.
+2. Apply a 1 kHz tone to vin through the tester's 1 kOhm source at code 128, and read the amplitude on vout. This is the mid-band reference.
+3. Set bit 7 and apply a 1 Hz tone of the same amplitude. Read vout and divide by the mid-band reading.
+4. Keep the bit if the ratio is above 0.7071 (3.01 dB below mid-band), which means the corner is still below 1 Hz and more DAC current is needed; otherwise clear it.
+5. Repeat steps 3 and 4 for bits 6 down to 0.
+6. Of the final code and the next code up, keep the one whose 1 Hz ratio puts the corner nearer 1 Hz, estimated as a first-order high-pass (corner = 1 Hz x sqrt(1/ratio^2 - 1)).
+7. Store the code. The procedure reports it with its residual, the estimated corner's error in percent.
+
+The procedure takes nine readings (one at 1 kHz and eight at 1 Hz). It stops with an error on a missing or garbled reading, on a reading of the wrong tone, or on a 1 Hz response above mid-band. `make trim` runs it on the simulated channel at the typical corner, where each reading is one .ac point after a simulated power-up at that code.
+
+## Performance
+
+Every row at the three corners. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C with passives wcs; fast is ff, 1.32 V, 70 C with passives bcs. The margin is the least distance to the nearest limit over the corners, in the row's unit. The table was written by `make datasheet` from the CI run named above.
+
+| row | limit | unit | typical | slow | fast | least margin |
+|---|---|---|---|---|---|---|
+| gain | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.56 | 0.664 |
+| f_high | 9 to 15 | kHz | 11.23 | 11.72 | 10.22 | 1.22 |
+| f_low_trimmed | 0.85 to 1.15 | Hz | 1.003 | 1.001 | 0.9997 | 0.147 |
+| trim_yield | at least 0.95 |  |  | 1 |  | 0.05 |
+| noise | at most 7 | uV | 3.967 | 3.594 | 4.693 | 2.31 |
+| thd | at most 1 | % | 0.09152, 0.11 | 0.08056, 0.06841 | 0.1095, 0.1642 | 0.836 |
+| power | at most 45 | uW | 25.09 |  |  | 19.9 |
+| function_typical | 41.9 to 43.9 | dB | 42.61 |  |  | 0.713 |
+| function | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.57 | 0.668 |
+| amp1_phase_margin | at least 60 | deg | 80.8 | 80.42 | 82.2 | 20.4 |
+| amp2_phase_margin | at least 60 | deg | 95.17 | 95 | 95.49 | 35 |
+| bias_startup | at most 100 | us | 32.5 | 36.5 | 27.5 | 63.5 |
+| model_error | at most 10 | % | 0.07856 | 1.991 | 1.264 | 8.01 |
+| nef (stretch) | at most 6 |  | 6.407 |  |  | -0.407 |
+| f_low_drift_cold (stretch) | 0.5 to 2 | Hz | 1.096 | 1.071 | 1.079 | 0.571 |
+| f_low_drift_hot (stretch) | 0.5 to 2 | Hz | 0.9318 | 0.9019 | 1.222 | 0.402 |
+| output_offset_sigma (stretch) | reported | mV | 4.738 |  |  |  |
+| release_out1 | at most 2000 | us | 74.25 | 131 | 71.5 | 1.87e+03 |
+| release_vout | at most 2000 | us | 73.25 | 526 | 70 | 1.47e+03 |
+| leakage_pr1_vin_side | at most 10 | % | 1.791 | 0.02664 | 3.458 | 6.54 |
+| leakage_pr1_vref_side | at most 10 | % | 0.4794 | 1.002 | 0.9766 | 9 |
+| leakage_pr2 | at most 10 | % | 0.04423 | 0.01815 | 1.421 | 8.58 |
+| pr2_corner_below_pr1 | at least 20 |  | 32.81 | 30.55 | 331.4 | 10.6 |
+| model_code_typical | 80 to 120 |  | 101 |  |  | 19 |
+| trim_code | 16 to 250 |  | 101 | 106 | 63 | 47 |
+
+Notes on the table:
+- The gain, upper corner, noise, THD, power, transient gain, phase margin, start-up, release and PR1/PR2 rows are extracted. The three leakage rows use stage1's schematic, because the 55 mOhm in series with each cap_cmim unit rounds the current balance of the extracted input nodes to picoamperes.
+- The ac, noise and loop benches run at code 96; the trim rows run at the code the trim chose at each corner. The model rows run at the model's own code for 1 Hz.
+- trim_yield is the share of 30 fixed-seed mismatch samples (seeds 1 to 30) at slow that trim into 0.85 to 1.15 Hz.
+- output_offset_sigma is the sigma of vout against its nominal level over 30 samples at typical, untrimmed.
+
+## The channel model
+
+The model (model/, Python) describes the channel as two capacitive-feedback stages. Each stage's gain is its capacitor ratio with the high-pass of its pseudo-resistor, times T/(1 + T) with T the stage's loop gain. The low corner against code comes from the DAC's bit currents, the replica's VSG against its current, and the PR unit's conductance at VDS = 0 against its VSG. The input-referred noise is stage1's own plus stage2's divided by stage1's gain. Its parameters come from five block decks run at the same corner, through the same models and netlists as the sign-off: the bias with the trim DAC at 13 codes, one PR unit swept in VSG, the capacitor units in the netlist, and each stage alone with its loop gain (Tian probe) and its .noise. The model picks the code for 1 Hz, and the model bench then simulates the whole channel at that code and at half and twice it.
+
+| Figure | Typical, model | Typical, transistors | Slow, model | Slow, transistors | Fast, model | Fast, transistors |
+|---|---|---|---|---|---|---|
+| Model's code for 1 Hz | 101 | | 104 | | 65 | |
+| Low corner at that code (Hz) | 1.004 | 1.003 | 1.003 | 0.983 | 1.002 | 1.015 |
+| Error of the low corner (%) | 0.08 | | 1.99 | | 1.26 | |
+| Error at half and twice the code (%) | 0.35, 0.58 | | 0.02, 0.34 | | 0.89, 1.14 | |
+| Mid-band gain (dB) | 42.64 | 42.61 | 42.65 | 42.63 | 42.59 | 42.57 |
+| Upper corner (kHz) | 11.97 | 11.23 | 12.49 | 11.71 | 10.90 | 10.22 |
+| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 4.01 | 3.97 | 3.64 | 3.60 | 4.73 | 4.68 |
+| PR1's corner, stage1 alone (Hz) | 1.012 | | 1.012 | | 1.012 | |
+| PR2's corner, stage2 alone (Hz) | 0.042 | | 0.042 | | 0.042 | |
+| stage1's upper corner (kHz) | 96.2 | | 101.8 | | 83.8 | |
+| stage2's upper corner (kHz) | 12.1 | | 12.7 | | 11.1 | |
+
+The transistor columns are the whole channel with stage1 extracted, at the model's code; the model bench prints both sides.
+
+The low corner agrees within 2.0 % at the model's code at every corner (row model_error, at most 10 %). The model's upper corner reads 6 to 7 % above the transistors', because each stage is characterised alone and the loading of stage1 by AMP2's moving input near 12 kHz is not modelled. The model gives PR2's units the replica's VSG, so it places PR2's corner 24 times below PR1's, where the ac bench reads 31 to 331; the effect on the channel's corner is under 0.2 %.
+
+## Trim yield
+
+`make trim-mc` trimmed 200 fixed-seed mismatch samples (seeds 1001 to 1200, none of them among CI's) at slow, 1.08 V, 0 C with the production procedure on the schematic, on 2026-12-23 with six samples at a time (95 minutes). Every sample trimmed into 0.85 to 1.15 Hz: the yield is 200 of 200 (100 %) with no miss and no failed simulation. The swept corners lie between 0.981 and 1.022 Hz and the largest residual is 2.2 %. The codes run from 60 to 239 with a median of 110, 65 to 188 between the 1st and the 99th percentile, and a spread of 0.22 in ln(code). The run prints each sample's code, residual and corner as it goes and keeps them in build/trim-mc/samples.csv.
+
+The model predicts the yield from the characterised mismatch of the DAC, the replica, the PR unit and AMP1's offset (`make model-yield`, 2026-12-23, schematic). It ran the references, PR unit and stage1 decks at 100 seeds (3001 to 3100) at slow, took each term's sigma, drew 20000 dies with those sigmas, and trimmed each die on the model with the production procedure.
+
+| Term | Sigma over 100 seeds |
+|---|---|
+| DAC gain, common to every bit (replica current at code 255) | 9.7 % |
+| Each bit apart from the common term, bit 0 to bit 7 | 14, 9.2, 8.0, 6.2, 6.0, 5.6, 5.4, 3.8 % |
+| Replica VSG at a given current | 0.62 mV |
+| PR unit conductance at a given VSG | 17.8 % |
+| AMP1 input offset, which moves PR1's source | 0.54 mV |
+
+The model trims 20000 of the 20000 drawn dies into 0.85 to 1.15 Hz (predicted yield 100 %, corners 0.945 to 1.076 Hz). Their codes have a median of 104 and run from 63 to 174 between the 1st and the 99th percentile (43 to 255 in all, two dies at 255). The spread of the code is 0.22 in ln(code).
+
+| | Transistors, `make trim-mc` | Model, `make model-yield` |
+|---|---|---|
+| Samples or dies | 200 | 20000 |
+| Yield into 0.85 to 1.15 Hz | 100 % (200 of 200) | 100 % (20000 of 20000) |
+| Median code | 110 | 104 |
+| Codes, 1st to 99th percentile | 65 to 188 | 63 to 174 |
+| Spread of ln(code) | 0.22 | 0.22 |
+
+The model's median code sits 5 % below the transistors', as at the nominal slow corner, where the model picks 104 and the trim 106. In both, almost every code lies well inside the DAC's range (the model puts 2 of its 20000 dies at code 255, and they still trim into range), so the yield is set by the trim's resolution and not by its range.
+
+## Low corner against temperature
+
+The drift bench trims at 27 C and then reads the low corner at 0 and 70 C at the same code, at each process corner with that corner's supply (extracted).
+
+| Process corner | Code trimmed at 27 C | Low corner at 0 C (Hz) | at 27 C (Hz) | at 70 C (Hz) |
+|---|---|---|---|---|
+| typical (1.2 V) | 101 | 1.096 | 1.003 | 0.932 |
+| slow (1.08 V) | 114 | 1.071 | 1.003 | 0.902 |
+| fast (1.32 V) | 88 | 1.079 | 0.997 | 1.222 |
+
+The corner moves by at most 23 % over 0 to 70 C after a trim at 27 C, inside the 0.5 to 2 Hz of the stretch rows.
+
+## Output offset, power, noise efficiency and area
+
+The untrimmed output offset has a sigma of 4.7 mV over 30 samples at typical (extracted). The channel draws 20.9 uA (25.1 uW) at typical, bias reference included. The noise efficiency factor on that current is 6.41 at typical (100 Hz to 12 kHz, 3.97 uVrms), which misses the stretch target of 6.
+
+stage1 is drawn: 453.1 by 603.5 um, 0.273 mm2, with its capacitor array in the top 310 um. bias, trimdac and stage2 are not drawn. Their area is estimated at 0.030, 0.002 and 0.020 mm2 from their device areas at stage1's drawn density (3.05 times its device area), so the macro is estimated at 0.33 mm2 before top-level wiring (`make datasheet`, from the netlists and the drawn stage1).
+
+## Plots
+
+The plots are drawn by `make datasheet` from the CI run named above, from the model bench's records.
+
+![Response at three trim codes](response_codes.png)
+
+The channel's response at the model's code and at half and twice it, typical corner, transistors (solid, extracted) and model (dashed).
+
+![Low corner against trim code](corner_vs_code.png)
+
+The low corner against code at the three corners, model (lines) and transistors (points, extracted).
+
+![Input-referred noise density](noise_density.png)
+
+Input-referred noise density at the model's code, transistors (extracted) and model, 1 kOhm source included.
+
+![stage1 layout](stage1_layout.png)
+
+stage1 as drawn: the capacitor array with its ring of dummies at the top, the input pair in common-centroid quarters below it, PR1 and the reset switches under the array.
+
+## Runs outside CI
+
+The next four sections come from runs outside CI, each named with its date. All were made on the schematic, before stage1 was drawn, and were not repeated on the extracted stage1.
+
+### Trim at 70 C
 
 The production trim was run at 70 C for each process at both ends of the supply (`make trim-hot`, 2026-12-23, schematic). Each process takes its passives as in the corners above, typ at typical, wcs at slow and bcs at fast. Every case trimmed into 0.85 to 1.15 Hz with nine readings. The replica's VSG is set by the code and does not move with the supply, while vpr follows vcm at 3/8 of the supply.
 
@@ -33,7 +192,7 @@ The production trim was run at 70 C for each process at both ends of the supply 
 | fast | 1.08 | 64 | 0.999 | -0.10 | 0.374 | 33.1 |
 | fast | 1.32 | 63 | 1.001 | +0.04 | 0.464 | 33.1 |
 
-## Crossings
+### Crossings
 
 The ac bench and both loop benches were run at the slow process at 70 C and at the fast process at 0 C, both at 1.08 V and code 96 (`make crossings`, 2026-12-23, schematic). Every row holds at both. The upper corner at slow, 70 C is the figure nearest its limit, 4 % above 9 kHz.
 
@@ -49,7 +208,7 @@ The ac bench and both loop benches were run at the slow process at 70 C and at t
 | Untrimmed low corner (Hz) | | 0.76 | 1.17 |
 | PR2's corner (Hz) | | 0.0012 | 0.041 |
 
-## Start-up over mismatch
+### Start-up over mismatch
 
 The startup bench was run on 30 fixed-seed mismatch samples (seeds 1 to 30) at the fast and at the slow corner (`make startup-mc`, 2026-12-23, schematic). Every sample meets the rows release_out1, release_vout and bias_startup. In every sample at both corners the last excursion of out1 and of vout comes before the release of the fast settle starts, so the release moves neither output by more than 10 mV. The slow figures are vout still settling from the power-up.
 
@@ -61,7 +220,7 @@ The startup bench was run on 30 fixed-seed mismatch samples (seeds 1 to 30) at t
 | Start of the release of the fast settle (us) | | 1027 to 1285 | 1042 to 1400 |
 | vcm at the end of the power-up (V) | | 0.486 to 0.508 | 0.394 to 0.416 |
 
-## Distortion after 2 s
+### Distortion after 2 s
 
 The THD bench was run for 2 s of the 1.5 mV, 1 kHz tone at slow and fast, 1.08 V, 0 and 70 C (`make thd-long`, 2026-12-23, schematic, code 96), with a maximum step of 4 us. THD is taken over the last five cycles. vout's shift is its mean over the last 10 ms against its level from 1.5 to 2 ms, just before the tone starts.
 
@@ -78,4 +237,5 @@ The 4 us step was checked against the 0.5 us step of the sign-off THD bench on i
 
 ## Open items
 
-The Python model and its row, and the planted faults in circuits that come with it, are not built. vout's level under a long full-swing tone at 70 C is not shown (distortion after 2 s, above). signoff/pending lists each with its reason.
+signoff/pending lists what is not met, each with its reason. One item is open: vout's level under a long full-swing tone at 70 C is not shown (distortion after 2 s, above). The stretch row NEF is missed at 6.41, and the model's upper corner and PR2 corner are not held to the transistors (the channel model, above).
+
