@@ -12,15 +12,12 @@ import numpy as np
 
 from trim.procedure import TrimError
 from trim.spice import ROOT, Channel, signoff_header, standalone_header
-from trim.sweep import low_corner
+from trim.sweep import high_corner, low_corner
 
 from .blocks import BlockError, characterise, characterise_stages
 from .mismatch import predict_yield, seed_deviations, spread_of
-from .channel import CODES, MID_HZ, ModelError, ChannelModel
+from .channel import CODES, ModelError, ChannelModel
 from .netlist import NetlistError
-
-HALF_POWER = 10 ** (-3.0103 / 20)
-
 
 def progress(line):
     print(line, flush=True)
@@ -57,18 +54,6 @@ def build_model(header, netlist, folder):
     return model, model.pick_code()
 
 
-def upper_corner(freqs, mags):
-    """-3 dB point of a swept response above mid-band."""
-    freqs, mags = np.asarray(freqs), np.asarray(mags)
-    mid = np.exp(np.interp(math.log(MID_HZ), np.log(freqs), np.log(mags)))
-    above = np.nonzero((freqs > MID_HZ) & (mags < mid * HALF_POWER))[0]
-    if above.size == 0:
-        raise ModelError("the swept response never falls 3 dB above mid-band")
-    k = above[0]
-    t = (math.log(mid * HALF_POWER) - math.log(mags[k - 1])) / (math.log(mags[k]) - math.log(mags[k - 1]))
-    return math.exp(math.log(freqs[k - 1]) + t * (math.log(freqs[k]) - math.log(freqs[k - 1]))), mid
-
-
 def write_columns(path, names, columns):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -88,7 +73,7 @@ def compare(model, code, header, netlist, folder):
             results[trial] = (low_corner(low_freqs, low_mags), low_freqs, low_mags, high_freqs, high_mags)
             if trial == code:
                 noise_total, noise_freqs, noise_density = channel.noise(code)
-                fhi, mid = upper_corner(high_freqs, high_mags)
+                fhi, mid = high_corner(high_freqs, high_mags)
             progress(f"code {trial}: transistors {results[trial][0]:.4g} Hz, model {model.low_corner(trial):.4g} Hz")
 
     # the figures at the model's code

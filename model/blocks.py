@@ -166,11 +166,13 @@ def characterise(header, netlist, netlist_text, folder):
                         unit_vsg_v=unit_vsg, unit_g_ps=unit_g, pr2_units=pr2_units, **caps)
 
 
+def stage1_params(figures, vpr_v):
+    return {"vcmv": figures.vcm_v, "vprv": vpr_v, "ib1": 1e-9 * figures.ib1_na, "c2in": figures.c2in_f}
+
+
 def characterise_stages(figures, header, netlist, folder, vpr_v):
     """Both stages' loop gain and noise with the PR gates at the model's code."""
-    stage1, figures.loop1, figures.noise1 = stage(
-        "stage1", header, netlist, folder,
-        {"vcmv": figures.vcm_v, "vprv": vpr_v, "ib1": 1e-9 * figures.ib1_na, "c2in": figures.c2in_f})
+    stage1, figures.loop1, figures.noise1 = stage("stage1", header, netlist, folder, stage1_params(figures, vpr_v))
     figures.vos1_mv = need(stage1, "vos_mv", "stage1")
     _, figures.loop2, figures.noise2 = stage(
         "stage2", header, netlist, folder,

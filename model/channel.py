@@ -7,10 +7,11 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from trim.sweep import HALF_POWER
+
 BITS = 8
 CODES = np.arange(1, 1 << BITS)
 MID_HZ = 1000.0
-HALF_POWER = 10 ** (-3.0103 / 20)
 BAND_HZ = (100.0, 12e3)
 TARGET_HZ = 1.0
 

@@ -5,13 +5,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from trim.procedure import Tone, TrimError, search
+from trim.procedure import LOW_MAX_HZ, LOW_MIN_HZ, Tone, TrimError, search
 
-from .blocks import BIT_CODES, FULL_SCALE, need, pr_unit, references, run_deck
+from .blocks import BIT_CODES, FULL_SCALE, need, pr_unit, references, run_deck, stage1_params
 from .channel import BITS, ChannelModel, Mismatch
 
-LOW_MIN_HZ = 0.85
-LOW_MAX_HZ = 1.15
 REPLICA_CODES = [64, 128]
 
 
@@ -50,9 +48,7 @@ def seed_deviations(model, header, netlist, folder, vsg_at, vpr_v):
     _, _, _, irep, vsg = references(header, netlist, folder)
     unit_vsg, unit_g = pr_unit(header, netlist, folder, nominal.vcm_v)
     unit_g_at = math.exp(np.interp(vsg_at, unit_vsg, np.log(unit_g)))
-    stage1, _ = run_deck("stage1", header, netlist, folder,
-                         {"vcmv": nominal.vcm_v, "vprv": vpr_v, "ib1": 1e-9 * nominal.ib1_na,
-                          "c2in": nominal.c2in_f})
+    stage1, _ = run_deck("stage1", header, netlist, folder, stage1_params(nominal, vpr_v))
     return deviations(model, irep, vsg, vsg_at, unit_g_at, need(stage1, "vos_mv", "stage1"))
 
 

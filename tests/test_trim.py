@@ -5,7 +5,7 @@ import math
 import pytest
 
 from trim.procedure import LOW_HZ, MID_HZ, MAX_MEASUREMENTS, Tone, TrimError, corner_from_ratio, search
-from trim.sweep import low_corner
+from trim.sweep import high_corner, low_corner
 from trim.spice import read_sweep
 
 GAIN = 139.0
@@ -151,3 +151,13 @@ def test_read_sweep_rejects_garbled_file(tmp_path):
         read_sweep(path)
     with pytest.raises(FileNotFoundError):
         read_sweep(tmp_path / "missing.txt")
+
+
+def test_high_corner_of_known_low_pass():
+    freqs = [10 ** (2 + k / 50) for k in range(200)]
+    mags = [GAIN / math.sqrt(1 + (f / 10e3) ** 2) for f in freqs]
+    corner, mid = high_corner(freqs, mags)
+    assert corner == pytest.approx(10e3 * math.sqrt(2 * (1 + 0.01) - 1), rel=0.002)
+    assert mid == pytest.approx(GAIN / math.sqrt(1.01), rel=1e-4)
+    with pytest.raises(TrimError):
+        high_corner(freqs[:60], mags[:60])

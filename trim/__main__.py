@@ -7,12 +7,10 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .procedure import TrimError, search
+from .procedure import LOW_MAX_HZ, LOW_MIN_HZ, TrimError, search
 from .spice import ROOT, Channel, signoff_header, standalone_header, with_temperature
 from .sweep import low_corner
 
-LOW_MIN_HZ = 0.85
-LOW_MAX_HZ = 1.15
 TRIM_TEMP = 27
 
 

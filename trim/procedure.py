@@ -8,6 +8,8 @@ LOW_HZ = 1.0
 TARGET_RATIO = 10 ** (-3.0103 / 20)
 BITS = 8
 MAX_MEASUREMENTS = 1 + BITS
+LOW_MIN_HZ = 0.85
+LOW_MAX_HZ = 1.15
 
 
 class TrimError(RuntimeError):
