@@ -23,8 +23,13 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* settle pin through 1 kOhm, low unless a bench sets its pulse after this file
+.param settle_rise=1e3 settle_fall=2e3
+vsettle setsig 0 pwl(0 0 {settle_rise} 0 {settle_rise+1u} {vdd} {settle_fall} {vdd} {settle_fall+1u} 0)
+rsettle setsig settle 1k
+
 * sampling load
 cload vout 0 2p
 
-xdut vdd 0 ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout channel
+xdut vdd 0 ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle vout channel
 

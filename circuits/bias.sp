@@ -1,6 +1,6 @@
 * Bias, common level and fast settle
 
-.subckt bias vdd vss ibias vcm rst rstb ib1 ib2 idac
+.subckt bias vdd vss ibias settle vcm rst rstb ib1 ib2 idac
 
 * input diode
 XMP0 ibias ibias vdd vdd sg13_lv_pmos w=16u l=4u ng=8 ; 125 nA per 2 um finger, long L so the copies track over drain voltage

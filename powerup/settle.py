@@ -8,7 +8,7 @@ from measure.waves import MeasureError, read_ascii_raw
 from sim.corners import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE_NODES = {"vdd", "sig", "refsig", "0"}
+SOURCE_NODES = {"vdd", "sig", "refsig", "setsig", "0"}
 POWERUP_S = 3e-3
 FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 # The solver falls back to stepping and then to a short transient when Newton

@@ -13,7 +13,11 @@ xd1 ib1d ib1d vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xd2 ib2d ib2d vdd vdd sg13_lv_pmos w=2.5u l=1u
 xd3 idacd idacd vdd vdd sg13_lv_pmos w=36u l=4u ng=240
 
-xbias vdd 0 ibias vcm rst rstb ib1 ib2 idac bias
+* settle pin low through 1 kOhm
+vsettle setsig 0 0
+rsettle setsig settle 1k
+
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
 
 .control
 op

@@ -22,7 +22,11 @@ cinp inp 0 48p
 crst rst 0 5f
 crstb rstb 0 5f
 
-xbias vdd 0 ibias vcm rst rstb ib1 ib2 idac bias
+* settle pin low through 1 kOhm
+vsettle setsig 0 0
+rsettle setsig settle 1k
+
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
 
 .option method=gear reltol=1e-4
 .control

@@ -13,7 +13,11 @@ xd3 idac idac vdd vdd sg13_lv_pmos w=36u l=4u ng=240
 * test current into vcm
 itest 0 vcm dc 0 ac 1
 
-xbias vdd 0 ibias vcm rst rstb ib1 ib2 idac bias
+* settle pin low through 1 kOhm
+vsettle setsig 0 0
+rsettle setsig settle 1k
+
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
 
 .control
 ac dec 20 10 100meg

@@ -29,7 +29,11 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
-xbias vdd 0 ibias vcm rst rstb ib1 ib2 idac bias
+* settle pin low through 1 kOhm
+vsettle setsig 0 0
+rsettle setsig settle 1k
+
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
 xdac vdd 0 idac trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vpr trimdac
 
 .control
