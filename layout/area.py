@@ -8,7 +8,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.netlist import parameter, si_value, subcircuits  # noqa: E402
+from sim.netlist import parameter, si_value, subcircuits  # noqa: E402
 
 CELLS = ["bias", "trimdac", "stage1", "stage2"]
 DEVICES = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim", "rppd")

@@ -11,13 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from trim.procedure import TrimError
-from trim.spice import ROOT, Channel, signoff_header, standalone_header
+from sim.corners import CornerError
+from sim.headers import signoff_header, standalone_header
+from trim.spice import ROOT, Channel
 from trim.sweep import high_corner, low_corner
 
 from .blocks import BlockError, characterise, characterise_stages
 from .mismatch import predict_yield, seed_deviations, spread_of
 from .channel import CODES, ModelError, ChannelModel
-from .netlist import NetlistError
+from sim.netlist import NetlistError
 
 def progress(line):
     print(line, flush=True)
@@ -195,7 +197,7 @@ def main():
     args = parser.parse_args()
     try:
         {"bench": bench, "run": run, "yield": predicted_yield}[args.verb](args)
-    except (BlockError, ModelError, NetlistError, TrimError) as error:
+    except (BlockError, CornerError, ModelError, NetlistError, TrimError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     return 0

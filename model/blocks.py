@@ -10,7 +10,7 @@ import numpy as np
 from powerup.settle import OP_FAILURE
 from sim.corners import ROOT, write_spiceinit
 
-from . import netlist as cells_text
+from sim import netlist as cells_text
 
 DECKS = ROOT / "benches" / "model"
 BIT_CODES = [1, 2, 4, 8, 16, 32, 64, 128]

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from sim.corners import write_spiceinit
-from trim.spice import signoff_header
+from sim.headers import signoff_header
 from .settle import (NO_TRANSIENT_OP, ROOT, SettleError, check_operating_point, operating_point_start,
                      run_halving_step, run_ngspice, settle)
 

@@ -3,7 +3,7 @@
 import pytest
 
 from layout.area import device_area_um2
-from model.netlist import NetlistError, subcircuits
+from sim.netlist import NetlistError, subcircuits
 
 CELL = """.subckt blk a b
 XM1 a b a a sg13_lv_pmos w=10u l=2u ng=2

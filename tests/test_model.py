@@ -8,7 +8,7 @@ import pytest
 from model.blocks import BlockError, BlockFigures, read_figures, read_table
 from model.channel import ChannelModel, Mismatch, ModelError
 from model.mismatch import Spread, predict_yield
-from model.netlist import NetlistError, capacitor_units, gate_count, si_value, subcircuits
+from sim.netlist import NetlistError, capacitor_units, gate_count, si_value, subcircuits
 
 N_UT = 0.030
 PER_CODE_PA = 0.8

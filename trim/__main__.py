@@ -7,8 +7,11 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from sim.corners import CornerError
+from sim.headers import signoff_header, standalone_header, with_temperature
+
 from .procedure import LOW_MAX_HZ, LOW_MIN_HZ, TrimError, search
-from .spice import ROOT, Channel, signoff_header, standalone_header, with_temperature
+from .spice import ROOT, Channel
 from .sweep import low_corner
 
 TRIM_TEMP = 27
@@ -76,7 +79,7 @@ def trim_sample(seed):
     try:
         with Channel(seeded, netlist, folder, log=lambda line: None) as channel:
             result, flo = trim_and_sweep(channel, lambda line: None)
-    except TrimError as error:
+    except (CornerError, TrimError) as error:
         return {"seed": seed, "code": "", "residual_pct": "", "flo_hz": "", "in_range": 0,
                 "failure": str(error)}
     return {"seed": seed, "code": result.code, "residual_pct": f"{result.residual_pct:.4g}",
@@ -150,7 +153,7 @@ def main():
     args = parser.parse_args()
     try:
         return {"run": run, "bench": bench, "drift": drift, "mc": monte_carlo}[args.verb](args) or 0
-    except TrimError as error:
+    except (CornerError, TrimError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 

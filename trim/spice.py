@@ -1,39 +1,13 @@
 """ngspice readings of the channel for the trim"""
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
 from powerup.settle import FALLBACK, NO_TRANSIENT_OP, OP_FAILURE, SettleError, operating_point_start, settle
-from sim.corners import ROOT, CornerError, header
+from sim.corners import ROOT
 
 from .procedure import BITS, Tone, TrimError
-
-LEAVES = ["bias", "trimdac", "stage1", "stage2"]
-
-
-def standalone_header(corner, temp=None, vdd=None, seed=None):
-    """Model lines and leaf netlist for a corner, for runs outside the sign-off."""
-    try:
-        lines = header(corner, temp, vdd, seed)
-    except CornerError as error:
-        raise TrimError(str(error)) from None
-    netlist = "\n".join(f".include {ROOT}/circuits/{leaf}.sp" for leaf in LEAVES)
-    return lines, netlist + "\n"
-
-
-def signoff_header():
-    """Model lines and leaf netlist handed over by the sign-off run."""
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    return header, netlist
-
-
-def with_temperature(header, temp):
-    if not re.search(r"^\.temp\s", header, re.M):
-        raise TrimError("header has no .temp line")
-    return re.sub(r"^\.temp\s.*$", f".temp {temp:g}", header, flags=re.M)
 
 
 def bits(code):
