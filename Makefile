@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/frontend.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test unit signoff layout extract picture datasheet model model-yield trim trim-mc thd-long startup-mc trim-hot crossings lock clean
+.PHONY: test unit signoff layout extract picture datasheet model model-yield trim trim-mc thd-long startup-mc trim-hot crossings lock clean vout-hold
 
 # README's test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -107,3 +107,11 @@ crossings: JOBS ?= 3
 crossings:
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow --at temp=70 --at vdd=1.08 -j $(JOBS) --out build/crossing-slow-hot
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast --at temp=0 --at vdd=1.08 -j $(JOBS) --out build/crossing-fast-cold
+
+# vout over 20 s from the settled channel at fast and at ss, 70 C, 1.08 V (outside CI)
+vout-hold:
+	@mkdir -p build/vout-hold
+	$(PYTHON) -m powerup.hold --corner fast --out build/vout-hold/fast > build/vout-hold/fast.log 2>&1 & \
+	$(PYTHON) -m powerup.hold --corner slow_hot --out build/vout-hold/slow_hot > build/vout-hold/slow_hot.log 2>&1; \
+	wait
+	@for case in fast slow_hot; do echo "== $$case"; grep -E "^vout_" build/vout-hold/$$case.log || exit 1; done

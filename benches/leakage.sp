@@ -23,19 +23,23 @@ meas ac flo2 when stage2_db=$&stage2_half rise=1
 
 * leakage into each pseudo-resistor node
 * The bench holds these nodes at their settled levels through DC-only paths, so
-* the current each hold carries is the node's leakage. A unit's forward current
-* is g Ut, with g from the corner of its stage: one PR1 unit across C1 = 4 pF,
-* and PR2 a chain of 192 units across C2fb = 0.5 pF.
+* the current each hold carries is the node's leakage. PR1's share is taken of
+* one unit's forward current, g Ut, with g from the corner of stage1 across
+* C1 = 4 pF. PR2's share is taken of the chain's capacity n Ut/R2, with R2 from
+* the corner of stage2 across C2fb = 0.5 pF and n = 1. The slope factor of the
+* units is nearer 1.3, so the share reads about 30 % high.
 * Each cap_cmim unit has 55 mOhm in series, so the current balance at AMP1's
 * inputs sums terms of amperes and rounds to a few pA; with the 300 separate
 * gate fingers of the extracted pair that rounding reaches 5 pA. The bench runs
 * on the schematic of stage1, whose balance holds to a few fA.
 let ut = 8.617333e-5 * (op1.v(temp) + 273.15)
 let pr1_forward = 2 * pi * flo1 * 4p * ut
-let pr2_forward = 2 * pi * flo2 * 192 * 0.5p * ut
+let pr2_capacity = 2 * pi * flo2 * 0.5p * ut
 let leak_inn_pct = 100 * abs(op1.i(vhold_xdut_xs1_inn)) / pr1_forward
 let leak_inp_pct = 100 * abs(op1.i(vhold_xdut_xs1_inp)) / pr1_forward
-let leak_pr2_pct = 100 * abs(op1.i(vhold_xdut_xs2_inn)) / pr2_forward
+let leak_pr2_pct = 100 * abs(op1.i(vhold_xdut_xs2_inn)) / pr2_capacity
+let pr2_capacity_fa = pr2_capacity * 1e15
+echo "pr2_capacity_fa = $&pr2_capacity_fa"
 let pr1_forward_pa = pr1_forward * 1e12
 echo "pr1_forward_pa = $&pr1_forward_pa"
 echo "leak_inn_pct = $&leak_inn_pct"

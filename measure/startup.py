@@ -47,18 +47,46 @@ def bias_settling(time, supply, released):
     return last_outside(time[before], current[before], final, CURRENT_BAND * final), final
 
 
+def read_operating_point(path):
+    """Node levels of the free operating point, one 'node level' pair a line."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    levels = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            node, value = fields
+            levels[node] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
+    return levels
+
+
+def operating_level(levels, node):
+    if node not in levels:
+        raise MeasureError(f"the operating point has no level of {node}")
+    return levels[node]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, (supply, out1, vout, vcm, vpr, reset) = read_columns(folder / "startup.txt", 6)
+        levels = read_operating_point(folder / "operating_point.txt")
+        out1_op, vout_op = operating_level(levels, "xdut.out1"), operating_level(levels, "vout")
         released = release_start(time, reset)
         t_start, held_current = bias_settling(time, supply, released)
 
-        # outputs against their levels at the end of the record, through the release
+        # outputs against their operating-point levels, through the release
         tail = time >= time[-1] * (1 - FINAL_SHARE)
         print(f"t_start_us = {1e6 * t_start:.4g}")
-        print(f"t_out1_us = {1e6 * last_outside(time, out1, float(np.mean(out1[tail])), OUTPUT_BAND):.4g}")
-        print(f"t_vout_us = {1e6 * last_outside(time, vout, float(np.mean(vout[tail])), OUTPUT_BAND):.4g}")
+        print(f"t_out1_us = {1e6 * last_outside(time, out1, out1_op, OUTPUT_BAND):.4g}")
+        print(f"t_vout_us = {1e6 * last_outside(time, vout, vout_op, OUTPUT_BAND):.4g}")
+        print(f"out1_end_mv = {1e3 * (float(np.mean(out1[tail])) - out1_op):.4g}")
+        print(f"vout_end_mv = {1e3 * (float(np.mean(vout[tail])) - vout_op):.4g}")
         print(f"t_release_us = {1e6 * released:.4g}")
         print(f"idd_held_ua = {1e6 * held_current:.4g}")
         print(f"idd_final_ua = {-1e6 * float(np.mean(supply[tail])):.4g}")

@@ -10,7 +10,7 @@ from pathlib import Path
 from sim.corners import write_spiceinit
 from sim.headers import signoff_header
 from .settle import (NO_TRANSIENT_OP, ROOT, SettleError, check_operating_point, operating_point_start,
-                     run_halving_step, run_ngspice, settle)
+                     run_halving_step, run_ngspice, settle, solve_operating_point)
 
 FIGURE = re.compile(r"^\s*\w+\s*=\s*\S+\s*$")
 
@@ -39,20 +39,64 @@ def run_from_settled(folder, args, header, netlist, title, body, code):
     if args.loop:
         levels["xdut.fb1"] = levels["xdut.out1"]
         levels["fb2"] = levels["vout"]
-    rename = in_loop_fixture if args.loop else (lambda node: node)
+    if args.free:
+        print("solving the operating point held, then free", flush=True)
+        held = run_deck_from(folder, "held", args, header, netlist, title, body, levels, hold=True)
+        free = run_deck_from(folder, "free", args, header, netlist, title, body, levels, hold=False)
+        return free_against_held(held, free)
+    return run_deck_from(folder, "bench", args, header, netlist, title, body, levels, hold=True)
 
-    # the bench itself, its operating point started from the settled levels
+
+def run_deck_from(folder, name, args, header, netlist, title, body, levels, hold):
+    """The bench itself, its operating point started from the settled levels."""
+    rename = in_loop_fixture if args.loop else (lambda node: node)
     write_spiceinit(folder)
     head, marker, control = body.partition("\n.control")
     if not marker:
         raise SettleError(f"{args.deck} has no control section")
-    run_deck = folder / "bench.sp"
+    run_deck = folder / f"{name}.sp"
     run_deck.write_text("\n".join([title, header, netlist, head, "* settled levels",
-                                    operating_point_start(levels, rename)])
+                                    operating_point_start(levels, rename, hold=hold)])
                         + marker + "\n" + NO_TRANSIENT_OP + control)
     out = run_ngspice(run_deck)
-    check_operating_point(folder / "bench.log")
+    check_operating_point(folder / f"{name}.log")
     return out
+
+
+def write_operating_point(folder, header, netlist, code):
+    """The free operating point at the deck's code, as node and level lines."""
+    print("solving the operating point with every node free", flush=True)
+    levels = settle(folder / "powerup", header, netlist, code)
+    reference = solve_operating_point(folder / "op", header, netlist, code, levels)
+    (folder / "operating_point.txt").write_text("".join(f"{node} {value:.9g}\n" for node, value in reference.items()))
+
+
+def figures(out):
+    """The name = number lines of a run, by name."""
+    found = {}
+    for line in out.split("\n"):
+        if FIGURE.match(line) and not line.lstrip().startswith("*"):
+            name, _, value = line.partition("=")
+            found[name.strip()] = value.strip()
+    return found
+
+
+def free_against_held(held_out, free_out):
+    """Each node level free and held, and vout's distance between the two."""
+    held, free = figures(held_out), figures(free_out)
+    lines = []
+    for name, value in free.items():
+        if name.endswith("_v") and name in held and name != "vout_injected_v":
+            lines.append(f"{name[:-2]}_free_v = {value}")
+            lines.append(f"{name[:-2]}_held_v = {held[name]}")
+    try:
+        vout_free, vout_held = float(free["vout_v"]), float(held["vout_v"])
+        injected = float(free["vout_injected_v"])
+    except (KeyError, ValueError):
+        raise SettleError("the free or held run printed no vout") from None
+    lines.append(f"freedc_mv = {1e3 * abs(vout_free - vout_held):.4g}")
+    lines.append(f"dvout_per_fa_mv = {1e3 * (injected - vout_free):.4g}")
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -61,8 +105,12 @@ def main():
     parser.add_argument("--post", help="measurement module run on the deck's output folder")
     parser.add_argument("--loop", action="store_true", help="the deck opens the loops of the channel's blocks")
     parser.add_argument("--leaves", default="", help="leaf cells taken from circuits/ rather than from the run")
+    parser.add_argument("--free", action="store_true",
+                        help="run the deck held and with every pseudo-resistor node free, and compare")
     parser.add_argument("--transient", action="store_true",
                         help="the deck powers the channel up itself in its transient")
+    parser.add_argument("--operating-point", action="store_true",
+                        help="also solve the free operating point and write it to operating_point.txt")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = signoff_header()
@@ -77,6 +125,8 @@ def main():
     try:
         if args.transient:
             out = run_powerup_deck(folder, "\n".join([title, header, netlist, body]))
+            if args.operating_point:
+                write_operating_point(folder, header, netlist, code.group(1))
         else:
             out = run_from_settled(folder, args, header, netlist, title, body, code.group(1))
     except SettleError as error:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from measure.waves import MeasureError, read_ascii_raw
 from sim.corners import write_spiceinit
+from sim.netlist import si_value
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE_NODES = {"vdd", "sig", "refsig", "setsig", "0"}
@@ -28,29 +29,32 @@ class SettleError(RuntimeError):
     pass
 
 
-def powerup_deck(header, netlist, code, step):
-    """The channel in its fixture, from a 10 us supply ramp to the end of the fast settle."""
+def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
+    """The channel in its fixture, from a supply ramp to the end of the fast settle.
+
+    Only the last 10 us are kept, with every node, as the settled levels.
+    """
     return "\n".join([
         "* channel power-up",
         header,
         netlist,
         f".include {ROOT}/circuits/channel.sp",
         f".param code={code}",
-        "vsup vdd 0 pwl(0 0 10u {vdd})",
+        f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})",
         f".include {ROOT}/benches/sink.sp",
         "vsig sig 0 0",
         f".include {ROOT}/benches/fixture.sp",
         ".option method=gear reltol=1e-4",
         ".control",
         "set filetype=ascii",
-        f"tran {step} {POWERUP_S:g} {POWERUP_S - 10e-6:g} {step} uic",
+        f"tran {step} {stop:g} {stop - 10e-6:g} {step} uic",
         "write settled.raw",
         ".endc",
         ".end",
         ""])
 
 
-def settle(folder, header, netlist, code):
+def settle(folder, header, netlist, code, ramp="10u", stop=POWERUP_S):
     """Levels of every node at the end of a power-up, run in its own folder.
 
     A 1 us step settles every corner in about 60 % of the time that 0.5 us takes;
@@ -59,7 +63,8 @@ def settle(folder, header, netlist, code):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step), "1u", halvings=2)
+    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step, ramp, stop),
+                     "1u", halvings=2)
     return node_levels(folder / "settled.raw")
 
 
@@ -77,7 +82,7 @@ def run_halving_step(folder, name, deck_for_step, step, halvings=1):
         except SettleError as error:
             if "timestep too small" not in str(error).lower() or attempt == halvings:
                 raise
-        step = f"{float(step.rstrip('u')) / 2:g}u"
+        step = f"{si_value(step) / 2:g}"
 
 
 def run_ngspice(deck_path):
@@ -176,9 +181,57 @@ def initial_guess(levels):
     return guess
 
 
-def operating_point_start(levels, rename=lambda node: node):
-    """Nodesets, holds and options that start a bench's operating point from the settled levels."""
-    return nodeset_lines(initial_guess(levels), rename) + hold_lines(levels, rename) + OP_OPTIONS + "\n"
+def operating_point_start(levels, rename=lambda node: node, hold=True):
+    """Nodesets, holds and options that start a bench's operating point from the settled levels.
+
+    Without the holds the pseudo-resistor nodes are free, and the solution is
+    the channel's own DC point, or none.
+    """
+    holds = hold_lines(levels, rename) if hold else ""
+    return nodeset_lines(initial_guess(levels), rename) + holds + OP_OPTIONS + "\n"
+
+
+def operating_point_deck(header, netlist, code, start, extra=""):
+    """The channel in its fixture at DC, started from the given lines; writes op.raw."""
+    return "\n".join([
+        "* channel operating point",
+        header,
+        netlist,
+        f".include {ROOT}/circuits/channel.sp",
+        f".param code={code}",
+        "vsup vdd 0 {vdd}",
+        f".include {ROOT}/benches/sink.sp",
+        "vsig sig 0 0",
+        f".include {ROOT}/benches/fixture.sp",
+        extra,
+        "* settled levels",
+        start,
+        ".control",
+        NO_TRANSIENT_OP,
+        "set filetype=ascii",
+        "op",
+        "write op.raw",
+        ".endc",
+        ".end",
+        ""])
+
+
+def solve_operating_point(folder, header, netlist, code, levels, hold=False, extra=""):
+    """Levels of every node at the channel's DC point, solved from the settled levels.
+
+    With hold=False no node is held: a solver that does not converge from the
+    settled levels fails here and is never replaced by the held point.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / "op.sp"
+    deck.write_text(operating_point_deck(header, netlist, code, operating_point_start(levels, hold=hold), extra))
+    out = run_ngspice(deck)
+    check_operating_point(folder / "op.log")
+    if re.search(r"operating point could not|too many iterations|singular matrix", out + (folder / "op.log").read_text(), re.I):
+        raise SettleError(f"no operating point from the settled levels (see {folder / 'op.log'})")
+    return node_levels(folder / "op.raw")
 
 
 def nodeset_lines(levels, rename=lambda node: node, card=".nodeset"):

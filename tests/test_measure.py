@@ -85,6 +85,10 @@ def test_thd_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert thd.main() == 1
 
 
+def write_operating_point(path, out1=0.5, vout=0.5):
+    path.write_text(f"xdut.out1 {out1}\nvout {vout}\nxdut.vcm 0.5\n")
+
+
 def test_startup_command(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 3e-3, 3001)
     current = -30e-6 * (1 - np.exp(-time / 20e-6))
@@ -93,6 +97,7 @@ def test_startup_command(tmp_path, monkeypatch, capsys):
     out1 = 0.5 + 0.1 * np.exp(-time / 100e-6)
     vout = 0.5 - 0.2 * np.exp(-time / 300e-6)
     write(tmp_path / "startup.txt", time, current, out1, vout, vcm, vcm - 0.1, settle)
+    write_operating_point(tmp_path / "operating_point.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -118,6 +123,7 @@ def startup_figures(tmp_path, monkeypatch, capsys, current):
     settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
     flat = np.full_like(time, 0.5)
     write(tmp_path / "startup.txt", time, current(time), flat, flat, flat, flat, settle)
+    write_operating_point(tmp_path / "operating_point.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
     return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -145,18 +151,42 @@ def test_startup_ignores_a_step_after_the_release(tmp_path, monkeypatch, capsys)
     assert float(figures["idd_final_ua"]) == pytest.approx(36, rel=1e-3)
 
 
-def test_startup_outputs_settle_to_their_own_levels(tmp_path, monkeypatch, capsys):
+def outputs_against(tmp_path, monkeypatch, capsys, vout_op):
     time = np.linspace(0, 3e-3, 3001)
     settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
     vcm = np.full_like(time, 0.45)
     out1 = 0.452 + 0.05 * np.exp(-time / 200e-6)
     vout = 0.62 - 0.1 * np.exp(-time / 100e-6)
     write(tmp_path / "startup.txt", time, np.full_like(time, -20e-6), out1, vout, vcm, vcm - 0.2, settle)
+    write_operating_point(tmp_path / "operating_point.txt", out1=0.452, vout=vout_op)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+def test_startup_outputs_settle_to_the_operating_point(tmp_path, monkeypatch, capsys):
+    figures = outputs_against(tmp_path, monkeypatch, capsys, vout_op=0.62)
     assert float(figures["t_out1_us"]) == pytest.approx(200 * math.log(5), abs=2)
     assert float(figures["t_vout_us"]) == pytest.approx(100 * math.log(10), abs=2)
+    assert float(figures["vout_end_mv"]) == pytest.approx(0, abs=0.1)
+
+
+def test_startup_output_away_from_the_operating_point_never_settles(tmp_path, monkeypatch, capsys):
+    figures = outputs_against(tmp_path, monkeypatch, capsys, vout_op=0.64)
+    assert float(figures["t_vout_us"]) == pytest.approx(3000, abs=2)
+    assert float(figures["vout_end_mv"]) == pytest.approx(-20, abs=0.1)
+
+
+@pytest.mark.parametrize("text", [None, "vout\n", "vout high\n", "xdut.out1 0.45\n"])
+def test_startup_needs_a_readable_operating_point(tmp_path, monkeypatch, text):
+    time = np.linspace(0, 3e-3, 3001)
+    flat = np.full_like(time, 0.5)
+    settle = np.where((time > 50e-6) & (time < 1.05e-3), 1.2, 0.0)
+    write(tmp_path / "startup.txt", time, -flat * 1e-5, flat, flat, flat, flat, settle)
+    if text is not None:
+        (tmp_path / "operating_point.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 1
 
 
 def test_startup_needs_a_settled_window_before_the_release(tmp_path, monkeypatch):
