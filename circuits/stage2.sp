@@ -9,6 +9,7 @@ XMB1 bn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2  $ two units into the sink diode
 XMB2 bcn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2  $ two units into the NMOS cascode bias
 XMB3 otail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the gpr follower
 XMB4 ptail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the midpoint follower
+XMB5 ktail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the inn follower
 XMN0 bn bn vss vss sg13_lv_nmos w=1u l=4u ng=1  $ sink diode, 50 nA unit of every NMOS sink
 XMN5 bcp bn vss vss sg13_lv_nmos w=1u l=4u ng=1  $ one unit out of the PMOS cascode bias
 XMN6 bcn bcn vss vss sg13_lv_nmos w=0.3u l=12u ng=1  $ weak diode, folding nodes one sink VDS above vss
@@ -157,10 +158,21 @@ XON1 od od vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ mirror load, narrow and lon
 XON2 gdrv od vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ matched to XON1
 XSG gpr rst gdrv vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ reset, thick oxide and minimum size, no DC drop across it when open
 
+* inn follower
+* inns copies inn for the midpoint follower. The midpoint follower's own tail
+* swings with vfb, so its gate on inn directly would couple that swing into inn,
+* about 0.6 % of second harmonic at vout.
+XKA ka inn ktail ktail sg13_hv_pmos w=3u l=4u ng=1  $ hv gate on inn, its tail follows inn
+XKB kb inns ktail ktail sg13_hv_pmos w=3u l=4u ng=1  $ matched to XKA
+XKC kd inns ka ka sg13_hv_pmos w=20u l=0.5u ng=2  $ cascode, as XOC
+XKD inns inns kb kb sg13_hv_pmos w=20u l=0.5u ng=2  $ matched to XKC
+XKN1 kd kd vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ mirror load, as XON1
+XKN2 inns kd vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ matched to XKN1
+
 * midpoint follower
-* mid follows the average of inn and vfb and draws nothing from inn. Built like
-* the gdrv follower, with its sensing side split between the two inputs.
-XPA pa inn ptail ptail sg13_hv_pmos w=3u l=4u ng=1  $ hv gate on inn, half of the sensing side
+* mid follows the average of inns and vfb. Built like the gdrv follower, with
+* its sensing side split between the two inputs.
+XPA pa inns ptail ptail sg13_hv_pmos w=3u l=4u ng=1  $ half of the sensing side
 XPB pa vfb ptail ptail sg13_hv_pmos w=3u l=4u ng=1  $ matched to XPA
 XPC pb mid ptail ptail sg13_hv_pmos w=6u l=4u ng=2  $ two fingers matched to XPA and XPB
 XPD pd mid pa pa sg13_hv_pmos w=20u l=0.5u ng=2  $ cascode, as XOC
@@ -205,6 +217,11 @@ CWpd pd vss 2f
 CWpa pa vss 1f
 CWpb pb vss 1f
 CWmid mid vss 3f
+CWktail ktail vss 2f
+CWkd kd vss 2f
+CWka ka vss 1f
+CWkb kb vss 1f
+CWinns inns vss 3f
 CWvout vout vss 10f
 
 .ends stage2
