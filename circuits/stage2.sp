@@ -130,6 +130,15 @@ XR1 inn gpr r1 vcm sg13_hv_pmos w=0.3u l=54u  $ PR2 unit, long so its VSG at fas
 XR2 r1 gpr r2 vcm sg13_hv_pmos w=0.3u l=54u
 XR3 r2 gpr r3 vcm sg13_hv_pmos w=0.3u l=54u
 XR4 r3 gpr vfb vcm sg13_hv_pmos w=0.3u l=54u
+
+* inner node capacitors
+* The units' gates kick the few fF of each inner node by 40 to 75 mV when gpr
+* moves during the fast settle, and the nodes then relax only through the units,
+* over several ms. 0.1 pF to vcm on each keeps the kick to a few mV and carries
+* the nodes up with vcm at power-up.
+XCR1 vcm r1 cap_cmim w=8.165u l=8.165u  $ 0.1 pF unit, bottom plate on the chain
+XCR2 vcm r2 cap_cmim w=8.165u l=8.165u
+XCR3 vcm r3 cap_cmim w=8.165u l=8.165u
 XSR inn rst vfb vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ reset, thick oxide and minimum size, 0.4 fA off at 70 C
 
 * PR2 gate bootstrap
@@ -182,14 +191,14 @@ XPN2 mid pd vss vss sg13_lv_nmos w=0.3u l=20u ng=1  $ matched to XPN1
 
 * gpr hold
 * gpr sits one PR2 unit VSG below mid, so the chain conducts exponentially for
-* either sign of the net current at inn. The diode is 42 PR2 units in parallel
-* fed one replica unit current, so each PR2 unit carries 1/42 of a replica
-* unit's forward current and the chain conducts like 168 replica units. The
+* either sign of the net current at inn. The diode is 40 PR2 units in parallel
+* fed one replica unit current, so each PR2 unit carries 1/40 of a replica
+* unit's forward current and the chain conducts like 160 replica units. The
 * sink is hv NMOS because an lv NMOS conducts nA at fast, 70 C with its gate at vss.
 XHS hn vpr vcm vcm sg13_hv_pmos w=0.3u l=1.5u  $ PR unit, copies the replica unit's current
 XHN hn hn vss vss sg13_hv_nmos w=0.3u l=3u ng=1  $ small gate, so hn charges within a few ms of power-up
 XHM gpr hn vss vss sg13_hv_nmos w=0.3u l=3u ng=1  $ matched to XHN
-XHD gpr gpr mid mid sg13_hv_pmos w=12.6u l=54u ng=42  $ 42 PR2 units in parallel, well at its own source, sets PR2's corner
+XHD gpr gpr mid mid sg13_hv_pmos w=12u l=54u ng=40  $ 40 PR2 units in parallel, well at its own source, sets PR2's corner
 
 * wire loads
 CWtail tail vss 3f
