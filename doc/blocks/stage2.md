@@ -1,106 +1,89 @@
-# stage2 (AMP2), revision 2
+# stage2 (AMP2), revision 3
 
-This is the run record of stage2 from the schematic in circuits/stage2.sp. The block figures come from the block alone with ideal parts around it, run with `python3 -m blocksim` on 2026-12-22 and 2026-12-23 (UTC). The channel figures come from the channel's ac bench.
+This is the run record of stage2 from the schematic in circuits/stage2.sp. The channel figures come from the channel's benches, with stage1 extracted and every other block as its schematic.
 
 ## Design
 
-AMP2 is a folded-cascode OTA with a thick-oxide input pair (XM1, XM2, sg13_hv_pmos 100u/0.5u in ten fingers) on a 225 nA tail, which puts the channel's upper corner near 11.6 kHz at typical. Every other transistor of the OTA is lv. The bias comes from the ib2 diode (XMB0, ten 25 nA units of 1u/2u), which the bias block sinks at 0.25 uA.
+AMP2 is a folded-cascode OTA with a thick-oxide input pair (XM1, XM2, sg13_hv_pmos 100u/0.5u in ten fingers) on a 225 nA tail, which puts the channel's upper corner near 11.6 kHz at typical. Every other transistor of the OTA is lv. The bias comes from the ib2 diode (XMB0, ten 25 nA units of 1u/2u), which the bias block sinks at 0.25 uA. C2in is 63 units of 0.1 pF from out1 and C2fb 5 units from fb2, and PR2 closes the DC loop from inn to vfb, a source-follower copy of vout about 0.2 V lower.
 
 | Node | Function |
 |---|---|
-| inn | Inverting input. C2in (63 units of 0.1 pF) from out1, C2fb (5 units) from fb2, PR2 to vfb |
+| inn | Inverting input. C2in, C2fb and PR2 (minus plates on inn), the gates of XM2 and XKA, the reset switch XSR |
 | inp | Non-inverting input. Four PR units from vcm and 1 pF to vss |
 | vfb | Follower output (XMF, 2u/2u at about 20 nA), one VGS below fb2 |
-| gpr | Common gate of the PR2 chain |
+| r1 .. r3 | Inner nodes of PR2, each with 0.1 pF to vcm |
+| gpr | Common gate of PR2 |
+| inns | Output of the inn follower, equal to inn within a few mV |
+| mid | Output of the midpoint follower, the average of inns and vfb |
 | gdrv | Output of the gpr follower, equal to vpr within a few mV |
-| hn | Gate of the hold sink, one unit current |
-| r1 .. r191 | Interior nodes of the PR2 chain, from inn to vfb |
-| q1 .. q3 | Interior nodes of the input filter |
+| hn | Gate of the hold sink |
+| q1 .. q3 | Inner nodes of the input filter |
 
-PR2 is 192 PR units (sg13_hv_pmos 0.3u/1.5u, wells at vcm) in series. Their common gate gpr follows the output swing through 1 pF from vfb against 0.3 pF to vss, so the chain does not rectify the swing. Its DC level is set in two ways.
+### PR2
 
-- During the fast settle, XSG connects gpr to gdrv, the output of a small follower (XOA to XON2, 25 nA) whose input is vpr. The follower absorbs the charge that vfb pumps into gpr at power-up within a few us, so vpr carries no load beyond one hv gate and settles before the release.
-- After the release, a diode-connected PR unit (XHD) from vfb holds gpr one unit VSG below vfb, which is vpr at DC. Its current, one unit current, is copied from vpr by a PR unit (XHS) and an hv NMOS mirror (XHN, XHM). The hold conducts about 18 pS, so gpr has a DC path, and the bootstrap works above about 2 Hz.
+PR2 is four sg13_hv_pmos units of 0.3u/54u in series, with their wells at vcm. The earlier chain of 192 units of 0.3u/1.5u lost its DC path at 70 C. Each inner node carries two p+ junctions to the vcm well, about 45 fS at ff, 70 C against 35 pS for a short unit, so the chain behaved as a lossy line about 28 units long, passed only 2.7 fS from end to end, and left AMP2 without DC feedback. The attenuation of such a line grows with the number of inner nodes, so the chain now has three.
 
-Note that gpr must not be reset to vpr directly. The 1.3 pF on gpr and the charge from vfb's rise must then drain through the 80 pA of the trim DAC, and vpr is still 70 mV (typical) to 200 mV (slow) high at the release. The fast settle closes three thick-oxide NMOS switches of minimum size: across PR2 (XSR), gpr to gdrv (XSG) and inp to vcm (XSF). rstb is not used inside the cell.
+gpr sits one unit VSG below mid, the average of inn and vfb, so the chain conducts 2 n (I_F/N) sinh(D/(2 n Ut)) for a drop D of either sign. The level is made as follows.
 
-The switches are sg13_hv_nmos. A minimum lv NMOS with its gate at vss tunnels 47 fA from its drain at ff, 70 C, 1.08 V. Through 192 units that current moves vout by about 0.4 V. The hv NMOS of 0.3u/0.45u leaks 0.42 fA there and conducts 46 nS when closed at ss, 0 C.
+- The inn follower (XKA to XKN2, 25 nA) copies inn to inns. Its input device's tail follows inn, so nothing couples into inn. The midpoint follower must not sense inn directly, because its tail swings with vfb, and that swing reached inn through the gate capacitance of the sensing device and gave 0.64 % of second harmonic at vout.
+- The midpoint follower (XPA to XPN2, 25 nA) is built like the gpr follower, with its sensing side split into one device on inns and one on vfb.
+- The hold diode XHD is 40 PR2 units in parallel in a well tied to mid. It carries one replica unit current, copied from vpr by XHS and mirrored by XHN and XHM. Each PR2 unit then carries 1/40 of a replica unit's forward current, whatever the ratio between the long and the short unit, and the chain conducts like 160 replica units. The hold conducts about 15 pS, so gpr's DC level settles in a few hundred ms.
 
-The input filter uses four units and 1 pF instead of one unit and 2 pF. It gives the same thermal noise in 100 Hz to 12 kHz with half the capacitor area.
+Above the hold's corner gpr follows vfb through 1 pF against 0.3 pF to vss and the gate capacitance of XHD and the chain, about 0.61 of vfb's swing at 1 kHz.
+
+The units are long so that their VSG at fast stays above 2 Ut, where a diode's current is close to its forward current. With 0.3u/36u units the hold's VSG at fast was 56 mV, and PR2's corner ratio read 20.6 there against 27.5 at typical.
+
+The inner nodes carry 0.1 pF each to vcm. Without them the gates kicked the few fF of each node by 40 to 75 mV when vpr, and with it gpr, fell during the fast settle, and the nodes relaxed only through the units, over several ms. The operating point solved from the power-up's levels then failed to converge at slow. The capacitors go to vcm rather than vss, so the nodes rise with vcm at power-up.
+
+### Reset
+
+The fast settle closes three thick-oxide NMOS switches of minimum size: across PR2 (XSR), gpr to gdrv (XSG) and inp to vcm (XSF). rstb is not used inside the cell. XSG drives gpr from the gpr follower (XOA to XON2, 25 nA), whose input is vpr, so vpr carries no load beyond one hv gate.
+
+The capacitors to vss of the input filter (XCF) and of gpr (XCD) have their minus plate on the pseudo-resistor node. cap_cmim puts its 55 mOhm in series with the plus plate, and ten plus plates on inp rounded its current balance so far that Newton diverged once inp was left free.
+
+## Results
+
+From the channel's benches on 2026-12-23 at code 96, stage1 extracted and stage2, bias and trimdac as their schematics. The crossing is ss, 70 C, 1.08 V.
+
+| Figure | Bench | typical | slow | fast | crossing |
+|---|---|---|---|---|---|
+| gain (dB) | ac | 42.61 | 42.63 | 42.57 | 42.49 |
+| upper corner (kHz) | ac | 11.23 | 11.69 | 10.22 | 9.37 |
+| stage2 low corner (Hz) | ac | 0.0397 | 0.0346 | 0.0546 | 0.0240 |
+| PR1 to PR2 corner ratio | ac | 24.3 | 26.8 | 23.8 | 32.0 |
+| vout held (V) | ac | 0.6418 | 0.6657 | 0.6060 | 0.5945 |
+| vout free minus held (mV) | freedc | +2.95 | +1.90 | +5.34 | +7.05 |
+| vout shift for 1 fA into inn (mV) | freedc | -7.1 | -7.6 | -5.6 | -10.6 |
+| AMP2 phase margin (deg) | amp2_loop | 95.2 | 95.0 | 95.5 | not run |
+| input noise (uVrms) | noise | 3.97 | 3.60 | 4.69 | not run |
+| leakage into inn (% of n Ut/R2) | leakage | 7.5 | 4.3 | 14.2 | not run |
+| vout at the end of the power-up against the free point (mV) | startup | -2.8 | -1.7 | -5.3 | not run |
+| last time vout leaves 10 mV after the release (us) | startup | 76 | 525 | 74 | not run |
+
+THD at 1.08 V (thd bench):
+
+| Process | 0 C (%) | 70 C (%) | drift over the record, 0 C and 70 C (mV/s) |
+|---|---|---|---|
+| typical | 0.090 | 0.102 | 289, 192 |
+| slow | 0.065 | 0.058 | 258, 168 |
+| fast | 0.105 | 0.145 | 325, 285 |
+
+At typical the channel draws 20.96 uA (25.2 uW, power bench), and the transient gain is 42.61 dB (tran bench). The two new followers add 50 nA.
 
 ## Decks
 
 | Deck | Content |
 |---|---|
-| benches/blocks/stage2_tran.sp | From the fast settle (released at 1 ms over 200 us) to 42 ms. A 15.4 mV, 1 kHz tone and a 1.54 mV, 10 kHz probe on out1 from 2 ms. Prints the level after the release, the drift, the gain at 1 and 10 kHz, the upper corner (first order, from the two gains), THD (harmonics 2 to 7) and the swing |
+| benches/blocks/stage2_tran.sp | From the fast settle (released at 1 ms over 200 us) to 42 ms. A 15.4 mV, 1 kHz tone and a 1.54 mV, 10 kHz probe on out1 from 2 ms. Prints the level after the release, the drift, the gain at 1 and 10 kHz, the upper corner, THD and the swing |
 | benches/blocks/stage2_leak.sp | Off current of the devices on inn at the settled op, against the forward current of one unit |
 | benches/blocks/stage2_follower.sp | Operating point with the fast settle active. Prints the offset of the gpr follower and the levels of od and hn |
 | benches/blocks/stage2_nodeset.inc | Starting point for the operating point with the fast settle active |
 
-vpr comes from a diode-connected replica of 77 PR units fed by 50 pA (0.65 pA per unit, 25 pS at VDS = 0), vcm from an ideal 3/8 vdd, ib2 from an ideal sink.
-
-## Results
-
-From benches/blocks/stage2_tran.sp, with the gpr reset to vpr and the 200 nA tail of the first cut.
-
-| Figure | typical | slow | slow_hot | fast_cold | fast_low |
-|---|---|---|---|---|---|
-| vcm (V) | 0.450 | 0.405 | 0.405 | 0.405 | 0.405 |
-| vout after the release (V) | 0.641 | 0.665 | 0.595 | 0.576 | 0.505 |
-| vdd current (uA) | 0.756 | 0.735 | 0.754 | 0.751 | 0.772 |
-| gain at 1 kHz (dB) | 21.80 | 21.83 | 21.72 | 21.83 | 21.73 |
-| upper corner (kHz) | 10.8 | 11.4 | 9.05 | 12.2 | 9.6 |
-| THD at 0.19 V peak (%) | 0.12 | 0.06 | 0.12 | 0.11 | 0.16 |
-| vout range under the tone (V) | 0.432 to 0.837 | 0.457 to 0.863 | 0.393 to 0.790 | 0.373 to 0.780 | 0.309 to 0.707 |
-| drift, 12 to 42 ms (mV/s) | -212 | -169 | -129 | -44 | 25 |
-| drift without the tone (mV/s) | -193 | not run | not run | not run | not run |
-| gpr minus vpr at 40 ms (mV) | -3.2 | +213 | -2.4 | +1.3 | -14 |
-
-The tone reaches 0.19 V peak at vout rather than 0.21 V, because the gain is 12.3 and not 13.6.
-
-## Channel figures
-
-From the channel's ac bench (benches/ac.sp, code 96) on 2026-12-23, schematic. Slow and fast are the sign-off runs. The sign-off power-up aborted at typical with a timestep too small at 1.115 ms, when the bias block's timer trips, so the typical figures come from the same power-up deck with the step limited to 0.5 us. The same abort appears with a 1 fF change anywhere in stage2, so it is not caused by the new devices.
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| gain (dB) | 42.63 | 42.64 | 42.58 |
-| upper corner (kHz) | 11.21 | 11.69 | 10.20 |
-| stage2 low corner (Hz) | 0.0502 | 0.0939 | 0.0480 |
-| PR1 to PR2 corner ratio | 19.2 | 9.7 | 27.1 |
-| vout (V) | 0.642 | 0.665 | 0.607 |
-| leakage into inn of stage2 (%) | 5.9 | 4.4 | 1.6 |
-| gpr minus vpr at 3 ms (mV) | -0.4 | +4.8 | -4.3 |
-| middle of PR2 (r96) minus vfb at 3 ms (mV) | -59 | -87 | -11 |
-
-From benches/blocks/stage2_tran.sp on 2026-12-23, with the follower and the hold:
-
-| Figure | typical | slow |
-|---|---|---|
-| vout after the release (V) | 0.641 | 0.665 |
-| vdd current (uA) | 0.782 | 0.761 |
-| gain at 1 kHz (dB) | 21.82 | 21.85 |
-| upper corner (kHz) | 11.8 | 12.4 |
-| THD at 0.19 V peak (%) | 0.11 | 0.06 |
-| drift, 12 to 42 ms (mV/s) | -212 | -70 |
-| gpr minus vpr, 32 to 42 ms, under the tone (mV) | +1.4 | +16.5 |
-
-From benches/blocks/stage2_follower.sp the follower's offset is -0.2 mV (typical), -3.5 mV (fast), -0.3 mV (slow_hot), +0.2 mV (fast_cold) and -2.6 mV (fast_low). At slow that deck's operating point lands on a false solution with vpr above vcm, so the slow offset is taken from the channel's power-up instead (+4.8 mV at 3 ms). The rise of gpr under the tone at slow is the hold diode rectifying its share of the swing (about 50 mV peak), which makes PR2 more resistive while the tone lasts and moves no charge into inn.
+Run them with `python3 -m blocksim DECK --corner CORNER`. They were written for revision 2 and were not rerun for revision 3; stage2_leak.sp still scales its drop by 192 short units.
 
 ## Open items
 
-- The interior of PR2 is not at the level of its ends when the power-up ends. After 3 ms r2 to r190 sit flat at 59 mV (typical), 87 mV (slow) and 11 mV (fast) below inn and vfb, and relax only through the whole chain, in a time of the order of a second. The ac bench holds them there, so its PR2 corner and ratio are taken at a point where the end units carry current into the interior. This is also the cause of the vout drift of about -0.2 V/s at typical, with or without the tone. Grounding gpr during the fast settle did not cure it: the chain still had not equalized at slow by the release, and gpr's rise to vpr then kicked the interior up by about 0.3 of that rise.
-- The PR1 to PR2 ratio is under 20 at typical (19.2) and slow (9.7) in the ac bench, for the reason above.
-- The DC operating point of the block deck with the fast settle released does not converge at gmin 1e-15, so the block decks start from the fast settle and release it.
-- Offset over mismatch seeds, noise, the Tian-probe phase margin and the crossings were not run.
-
-## Leakage into inn
-
-From benches/blocks/stage2_leak.sp at 70 C. The reset switch XSR is the only device on inn with a modelled leak. The drop is what that current alone puts across PR2.
-
-| Figure | fast | slow_hot | fast_low |
-|---|---|---|---|
-| forward current of one unit (pA) | 0.65 | 0.65 | 0.65 |
-| XSR off current (fA) | 0.49 | 0.44 | 0.42 |
-| share of the forward current (%) | 0.076 | 0.068 | 0.066 |
-| DC drop across PR2 (mV) | 4.3 | 3.8 | 3.7 |
+- The leakage row reads 14.2 % at fast. About 0.49 fA of the 0.73 fA is the drain junction of XSR to the substrate, and the rest is PR2's own current at the end of the power-up, where vfb sits 2.1 mV below inn while the free point puts it 2.6 mV above. A 2u/0.45u hv PMOS switch on rstb with its well at vcm brought the reading to 10.6 %, but at slow, 0 C it could not pull inn to vfb within the fast settle, and vout ended 164 mV from its level (release_vout 3000 us).
+- vout drifts by 170 to 330 mV/s over the 12 ms THD record, against about 75 mV/s for revision 2 at typical, 0 C. Where it settles under the 0.21 V peak tone was not run (make thd-long).
+- The channel's untrimmed low corner at typical moved from 0.960 to 0.917 Hz when the inner capacitors were added. The trim absorbs it, but the model's stage2 run should be checked against the transistors.
+- The crossing's ratio (32.0) sits highest for two reasons. The chain's three inner nodes still attenuate at 70 C, and the hold diode's drain junctions carry about 9 % of the hold current there, so its channel, and with it PR2, carries that much less.
