@@ -51,6 +51,7 @@ XCF8 vss inp cap_cmim w=8.165u l=8.165u
 XCF9 vss inp cap_cmim w=8.165u l=8.165u
 XCF10 vss inp cap_cmim w=8.165u l=8.165u
 XSF inp rst vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ reset, thick oxide and minimum size for low leakage
+XSFP inp rstb vcm vcm sg13_hv_pmos w=0.3u l=0.45u ng=1  $ takes back XSF's charge at the release, junctions at zero bias in the vcm well
 
 * C2in and C2fb
 XCI1 out1 inn cap_cmim w=8.165u l=8.165u  $ 0.1 pF unit
