@@ -37,7 +37,9 @@ The inner nodes carry 0.1 pF each to vcm. Without them the gates kicked the few 
 
 ### Reset
 
-The fast settle closes three thick-oxide NMOS switches of minimum size: across PR2 (XSR), gpr to gdrv (XSG) and inp to vcm (XSF). rstb is not used inside the cell. XSG drives gpr from the gpr follower (XOA to XON2, 25 nA), whose input is vpr, so vpr carries no load beyond one hv gate.
+The fast settle closes three thick-oxide NMOS switches of minimum size: across PR2 (XSR), gpr to gdrv (XSG) and inp to vcm (XSF). XSG drives gpr from the gpr follower (XOA to XON2, 25 nA), whose input is vpr, so vpr carries no load beyond one hv gate.
+
+XSF has a thick-oxide PMOS partner (XSFP) on rstb, in the vcm well. Without it the charge that XSF released into inp at the end of the settle moved inp by a fraction of a mV, which AMP2's noise gain of 14.6 turned into 2 mV at vfb, and vfb ended the power-up 2 mV below inn.
 
 The capacitors to vss of the input filter (XCF) and of gpr (XCD) have their minus plate on the pseudo-resistor node. cap_cmim puts its 55 mOhm in series with the plus plate, and ten plus plates on inp rounded its current balance so far that Newton diverged once inp was left free.
 
@@ -49,26 +51,26 @@ From the channel's benches on 2026-12-23 at code 96, stage1 extracted and stage2
 |---|---|---|---|---|---|
 | gain (dB) | ac | 42.61 | 42.63 | 42.57 | 42.49 |
 | upper corner (kHz) | ac | 11.23 | 11.69 | 10.22 | 9.37 |
-| stage2 low corner (Hz) | ac | 0.0397 | 0.0346 | 0.0546 | 0.0240 |
-| PR1 to PR2 corner ratio | ac | 24.3 | 26.8 | 23.8 | 32.0 |
-| vout held (V) | ac | 0.6418 | 0.6657 | 0.6060 | 0.5945 |
-| vout free minus held (mV) | freedc | +2.95 | +1.90 | +5.34 | +7.05 |
-| vout shift for 1 fA into inn (mV) | freedc | -7.1 | -7.6 | -5.6 | -10.6 |
+| stage2 low corner (Hz) | ac | 0.0400 | 0.0350 | 0.0550 | 0.0241 |
+| PR1 to PR2 corner ratio | ac | 24.2 | 26.5 | 23.6 | 31.8 |
+| vout held (V) | freedc | 0.6425 | 0.6665 | 0.6067 | 0.5952 |
+| vout free minus held (mV) | freedc | +2.2 | +1.1 | +4.7 | +6.4 |
+| vout shift for 1 fA into inn (mV) | freedc | -7.1 | -7.5 | -5.6 | -10.5 |
 | AMP2 phase margin (deg) | amp2_loop | 95.2 | 95.0 | 95.5 | not run |
 | input noise (uVrms) | noise | 3.97 | 3.60 | 4.69 | not run |
-| leakage into inn (% of n Ut/R2) | leakage | 7.5 | 4.3 | 14.2 | not run |
-| vout at the end of the power-up against the free point (mV) | startup | -2.8 | -1.7 | -5.3 | not run |
-| last time vout leaves 10 mV after the release (us) | startup | 76 | 525 | 74 | not run |
+| leakage into inn (% of n Ut/R2) | leakage | 4.6 | 1.0 | 11.7 | not run |
+| vout at the end of the power-up against the free point (mV) | startup | -2.1 | -1.0 | -4.7 | not run |
+| last time vout leaves 10 mV after the release (us) | startup | 76 | 524 | 74 | not run |
 
 THD at 1.08 V (thd bench):
 
 | Process | 0 C (%) | 70 C (%) | drift over the record, 0 C and 70 C (mV/s) |
 |---|---|---|---|
-| typical | 0.090 | 0.102 | 289, 192 |
-| slow | 0.065 | 0.058 | 258, 168 |
-| fast | 0.105 | 0.145 | 325, 285 |
+| typical | 0.089 | 0.102 | 286, 189 |
+| slow | 0.065 | 0.058 | 254, 166 |
+| fast | 0.105 | 0.144 | 321, 281 |
 
-At typical the channel draws 20.96 uA (25.2 uW, power bench), and the transient gain is 42.61 dB (tran bench). The two new followers add 50 nA.
+At typical the channel draws 20.96 uA (25.2 uW, power bench), and the transient gain is 42.61 dB (tran bench). The two new followers add 50 nA. The trim bench at typical, run before XSFP was added, trims to 0.999 Hz at code 105, and all 30 mismatch samples trim into range.
 
 ## Decks
 
@@ -83,7 +85,7 @@ Run them with `python3 -m blocksim DECK --corner CORNER`. They were written for 
 
 ## Open items
 
-- The leakage row reads 14.2 % at fast. About 0.49 fA of the 0.73 fA is the drain junction of XSR to the substrate, and the rest is PR2's own current at the end of the power-up, where vfb sits 2.1 mV below inn while the free point puts it 2.6 mV above. A 2u/0.45u hv PMOS switch on rstb with its well at vcm brought the reading to 10.6 %, but at slow, 0 C it could not pull inn to vfb within the fast settle, and vout ended 164 mV from its level (release_vout 3000 us).
+- The leakage row misses at fast. Almost all of the current is the drain junction of XSR to the substrate, 0.49 fA against a capacity n Ut/R2 of 5.2 fA. Two replacements failed. A 2u/0.45u hv PMOS switch on rstb with its well at vcm could not pull inn to vfb within the fast settle at slow, 0 C, and vout ended 164 mV from its level (release_vout 3000 us). A PMOS partner of XSR with its well at vdd, meant to return the same current through its p+ junction, drew 7.6 fA into inn, because that junction leaks far more at 0.8 V of reverse bias.
 - vout drifts by 170 to 330 mV/s over the 12 ms THD record, against about 75 mV/s for revision 2 at typical, 0 C. Where it settles under the 0.21 V peak tone was not run (make thd-long).
 - The channel's untrimmed low corner at typical moved from 0.960 to 0.917 Hz when the inner capacitors were added. The trim absorbs it, but the model's stage2 run should be checked against the transistors.
 - The crossing's ratio (32.0) sits highest for two reasons. The chain's three inner nodes still attenuate at 70 C, and the hold diode's drain junctions carry about 9 % of the hold current there, so its channel, and with it PR2, carries that much less.
