@@ -42,6 +42,32 @@ XML6 l2 l2 l3 l3 sg13_lv_pmos w=20u l=1u ng=2
 XML7 l1 l1 l2 l2 sg13_lv_pmos w=20u l=1u ng=2
 XML8 vss vss l1 l1 sg13_lv_pmos w=20u l=1u ng=2
 
+* supply-good comparator
+* The pair balances when the drop of the top ladder diode, vdd/8, equals
+* n Ut ln 20, so the level is 8 n Ut ln 20: about 0.81 V at 27 C, rising with
+* absolute temperature, with no threshold or resistor in it. Both devices are
+* thick oxide so that the tap sees no gate current; they must match each other.
+XMG1 go vdd gs vss sg13_hv_nmos w=8u l=4u ; one unit, weak inversion at 12.5 nA
+XMG2 gd l7 gs vss sg13_hv_nmos w=160u l=4u ng=20 ; twenty units of XMG1
+XMG3 gd gd vdd vdd sg13_lv_pmos w=2u l=4u
+XMG4 go gd vdd vdd sg13_lv_pmos w=2u l=4u
+XMG5 gs ng vss vss sg13_lv_nmos w=0.3u l=12u ; one finger of the reference, 12.5 nA tail
+XCG go vdd cap_cmim w=5u l=5u ; go follows vdd up while the comparator is unbiased
+
+* supply-good gain stage
+XMH0 gh pt vdd vdd sg13_lv_pmos w=12u l=4u ng=24 ; 25 nA limit, twice the pull-down
+XMH1 good go gh vdd sg13_lv_pmos w=1u l=1u
+XMH2 good ng vss vss sg13_lv_nmos w=0.3u l=12u ; 12.5 nA pull-down
+XCH good vss cap_cmim w=6u l=6u ; 60 fF, edges of about 5 us
+
+* supply-good inverter
+XMK0 goodb pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA load
+XMK1 goodb good mk1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMK2 mk1 good mk2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMK3 mk2 good mk3 vss sg13_lv_nmos w=0.15u l=0.13u
+XMK4 mk3 ng vss vss sg13_lv_nmos w=0.3u l=12u ; 12.5 nA limit on the fall
+XCK goodb vdd cap_cmim w=10u l=10u ; 0.16 pF to vdd, so goodb rises with the supply
+
 * vcm buffer
 * Symmetrical OTA with a small input pair, so the 1 GOhm ladder tap sees little
 * capacitance, and outputs at ten times the branch current to charge the
@@ -75,13 +101,22 @@ XCV11 vcm vss cap_cmim w=20u l=20u
 XCV12 vcm vss cap_cmim w=20u l=20u
 
 * timing capacitor
-XMT0 vt pt vdd vdd sg13_lv_pmos w=0.5u l=4u ; about 1 nA
+* Held discharged until supply-good, then charged at 0.5 nA to vcm.
+XMT0 vt pt mt0 vdd sg13_lv_pmos w=0.5u l=4u ; two fingers of the pt diode in series, about 0.5 nA
+XMT3 mt0 pt vdd vdd sg13_lv_pmos w=0.5u l=4u
 XMT1 vt doneb kv vdd sg13_lv_pmos w=0.15u l=1u ; keeps vt at vdd once the timer has expired, so vt has a firm DC level
 XMT2 kv pt vdd vdd sg13_lv_pmos w=6u l=4u ng=12 ; limits the keeper to 12.5 nA, so the supply current moves by under 1 % at the release
-XCT1 vt vss cap_cmim w=20u l=20u ; 2.4 pF in four units, 1 ms to the threshold at vcm
+XMT4 vt goodb mt4 vss sg13_lv_nmos w=0.15u l=0.13u ; hold, three short devices leak under 1 pA at fast
+XMT5 mt4 goodb mt5 vss sg13_lv_nmos w=0.15u l=0.13u
+XMT6 mt5 goodb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XCT1 vt vss cap_cmim w=20u l=20u ; 4.6 pF, 3.5 to 4.5 ms to vcm over the corners
 XCT2 vt vss cap_cmim w=20u l=20u
 XCT3 vt vss cap_cmim w=20u l=20u
 XCT4 vt vss cap_cmim w=20u l=20u
+XCT5 vt vss cap_cmim w=20u l=20u
+XCT6 vt vss cap_cmim w=20u l=20u
+XCT7 vt vss cap_cmim w=20u l=20u
+XCT8 vt vss cap_cmim w=16u l=16u
 
 * threshold comparator
 * The comparator and the inverters after it are current starved, so the supply
@@ -103,6 +138,9 @@ XMJ0 release pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA load, drawn while XMI
 XMJ1 release doneb mj1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMJ2 mj1 doneb mj2 vss sg13_lv_nmos w=0.15u l=0.13u
 XMJ3 mj2 doneb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMJ4 release settle mj4 vss sg13_lv_nmos w=0.15u l=0.13u ; the settle pin pulls release down whatever the timer's state
+XMJ5 mj4 settle mj5 vss sg13_lv_nmos w=0.15u l=0.13u
+XMJ6 mj5 settle vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * edge capacitors
 * Without them doneb and release switch within 1 us on a few fF at a gain of
@@ -127,7 +165,11 @@ XCS4 rst vss cap_cmim w=20u l=20u
 XMB0 rstb doneb mb1 vss sg13_lv_nmos w=0.15u l=0.13u ; holds rstb at vss while doneb is high; three short devices leak under 1 pA at fast
 XMB3 mb1 doneb mb2 vss sg13_lv_nmos w=0.15u l=0.13u
 XMB4 mb2 doneb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMB1 rstb doneb rb vdd sg13_lv_pmos w=0.3u l=0.5u
+XMB5 rstb settle mb5 vss sg13_lv_nmos w=0.15u l=0.13u ; the settle pin holds rstb at vss too
+XMB6 mb5 settle mb6 vss sg13_lv_nmos w=0.15u l=0.13u
+XMB7 mb6 settle vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMB1 rstb doneb rc vdd sg13_lv_pmos w=0.3u l=0.5u
+XMB8 rc settle rb vdd sg13_lv_pmos w=0.3u l=0.5u
 XMB2 rb pt vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; 4 nA charges rstb, a third of the rst ramp current, against a third of its capacitance
 XCB rstb vss cap_cmim w=23u l=23u ; 0.8 pF, rstb rises in about 0.2 ms
 
@@ -145,5 +187,9 @@ Cw_vt vt vss 2f
 Cw_cm cm vss 2f
 Cw_ct ct vss 2f
 Cw_release release vss 2f
+Cw_go go vss 2f
+Cw_gd gd vss 2f
+Cw_gs gs vss 2f
+Cw_settle settle vss 2f
 
 .ends bias

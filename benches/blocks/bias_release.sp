@@ -15,7 +15,7 @@ vsig sig 0 0
 .option method=gear reltol=1e-4
 .control
 save v(vdd) v(xdut.rst) v(xdut.rstb) v(xdut.xbias.doneb) v(xdut.xbias.release)
-tran 1u 1.6m 0 2u uic
+tran 1u 5m 0 2u uic
 
 * edges of the timer chain
 meas tran t_doneb90 when v(xdut.xbias.doneb)={0.9*vdd} fall=last
