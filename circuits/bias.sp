@@ -43,20 +43,21 @@ XML7 l1 l1 l2 l2 sg13_lv_pmos w=20u l=1u ng=2
 XML8 vss vss l1 l1 sg13_lv_pmos w=20u l=1u ng=2
 
 * supply-good comparator
-* The pair balances when the drop of the top ladder diode, vdd/8, equals
-* n Ut ln 20, so the level is 8 n Ut ln 20: about 0.81 V at 27 C, rising with
-* absolute temperature, with no threshold or resistor in it. Both devices are
-* thick oxide so that the tap sees no gate current; they must match each other.
-XMG1 go vdd gs vss sg13_hv_nmos w=8u l=4u ; one unit, weak inversion at 12.5 nA
-XMG2 gd l7 gs vss sg13_hv_nmos w=160u l=4u ng=20 ; twenty units of XMG1
-XMG3 gd gd vdd vdd sg13_lv_pmos w=2u l=4u
-XMG4 go gd vdd vdd sg13_lv_pmos w=2u l=4u
-XMG5 gs ng vss vss sg13_lv_nmos w=0.3u l=12u ; one finger of the reference, 12.5 nA tail
-XCG go vdd cap_cmim w=5u l=5u ; go follows vdd up while the comparator is unbiased
+* The pair balances against its 19:1 load when the drop of the top ladder diode,
+* vdd/8, equals n Ut ln 19, so the level is 8 n Ut ln 19: about 0.8 V at 27 C,
+* rising with absolute temperature, with no threshold or resistor in it. The ratio
+* sits in the load, not in the pair, so that the tap carries one small gate and
+* follows a ramped supply. Both pair devices are thick oxide, so the tap sees no
+* gate current, and they must match each other.
+XMG1 go vdd gs vss sg13_hv_nmos w=16u l=4u ng=2 ; weak inversion at 25 nA; larger devices match better but load the tap more
+XMG2 gd l7 gs vss sg13_hv_nmos w=16u l=4u ng=2
+XMG3 gd gd vdd vdd sg13_lv_pmos w=2u l=2u ; one unit, its mismatch reaches the level eight times
+XMG4 go gd vdd vdd sg13_lv_pmos w=38u l=2u ng=19 ; nineteen units of XMG3
+XMG5 gs ng vss vss sg13_lv_nmos w=0.6u l=12u ng=2 ; two fingers of the reference, 25 nA, so go slews fast enough to follow a ramped supply
 
 * supply-good gain stage
 XMH0 gh pt vdd vdd sg13_lv_pmos w=12u l=4u ng=24 ; 25 nA limit, twice the pull-down
-XMH1 good go gh vdd sg13_lv_pmos w=1u l=1u
+XMH1 good go gh vdd sg13_lv_pmos w=4u l=1u ; wide, so good switches on a small fall of go
 XMH2 good ng vss vss sg13_lv_nmos w=0.3u l=12u ; 12.5 nA pull-down
 XCH good vss cap_cmim w=6u l=6u ; 60 fF, edges of about 5 us
 
