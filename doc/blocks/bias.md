@@ -151,7 +151,7 @@ Deck benches/blocks/bias_channel_ramp.sp powers up the whole channel (code 96, s
 
 At each corner the three ramps end within 0.05 mV of each other on AMP1's inputs, 0.03 mV on out1 and 0.7 mV on vout. These levels are compared with one another and not yet with an operating point solved from the settled state, because the project's power-up before each bench still stops at 3 ms.
 
-Deck benches/blocks/bias_channel_settle.sp steps vin by 50 mV at 5.5 ms and raises settle from 5.5 to 6.0 ms. At typical and fast vout never leaves 10 mV of its level before the step after settle's fall, and 2 ms after the fall it sits 0.09 mV (typical) and 0.05 mV (fast) from it. out1 rises by 6 mV (typical) and 21 mV (fast) during the first microseconds, before rst has closed the switches. The slow run stopped with "timestep too small" at 5.514 ms, on node ibias, while rst rose.
+Deck benches/blocks/bias_channel_settle.sp steps vin by 50 mV at 5.5 ms and raises settle from 5.5 to 6.0 ms. At typical and fast vout never leaves 10 mV of its level before the step after settle's fall, and 2 ms after the fall it sits 0.09 mV (typical) and 0.05 mV (fast) from it. out1 rises by 6 mV (typical) and 21 mV (fast) during the first microseconds, before rst has closed the switches. The slow run stopped with "timestep too small" on node ibias at 5.514 ms, 14 us after settle's rise, at a 1 us and again at a 0.5 us step, so the recovery at slow is not yet shown.
 
 Deck benches/blocks/bias_release.sp (the channel's release at a 2 us step) now runs to 5 ms. It has not been rerun with the new timer.
 
