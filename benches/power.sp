@@ -10,9 +10,9 @@ vsig sig 0 0
 .option method=gear reltol=1e-4
 .control
 save i(vsup) v(vdd)
-tran 0.5u 3m 2m 0.5u uic
-meas tran idd avg i(vsup) from=2.5m to=3m
-meas tran supply avg v(vdd) from=2.5m to=3m
+tran 0.5u 6m 5.5m 0.5u uic
+meas tran idd avg i(vsup) from=5.6m to=6m
+meas tran supply avg v(vdd) from=5.6m to=6m
 let p_uw = -idd * supply * 1e6
 echo "p_uw = $&p_uw"
 let idd_ua = -idd * 1e6

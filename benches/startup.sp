@@ -9,7 +9,7 @@ vsig sig 0 0
 .option method=gear reltol=1e-4
 .control
 save i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.rst)
-tran 0.5u 3m 0 0.5u uic
+tran 1u 5.5m 0 1u uic
 linearize i(vsup) v(vout) v(xdut.out1) v(xdut.vcm) v(xdut.vpr) v(xdut.rst)
 wrdata startup.txt i(vsup) v(xdut.out1) v(vout) v(xdut.vcm) v(xdut.vpr) v(xdut.rst)
 .endc

@@ -10,7 +10,7 @@ from sim.netlist import si_value
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE_NODES = {"vdd", "sig", "refsig", "setsig", "0"}
-POWERUP_S = 3e-3
+POWERUP_S = 5.5e-3
 FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 # The solver falls back to stepping and then to a short transient when Newton
 # fails from the settled levels; such a point is not a DC solution.
