@@ -45,22 +45,21 @@ The capacitors to vss of the input filter (XCF) and of gpr (XCD) have their minu
 
 ## Results
 
-From the channel's benches on 2026-12-23 at code 96, stage1 extracted and stage2, bias and trimdac as their schematics. The crossing is ss, 70 C, 1.08 V.
+From the channel's benches on 2026-12-23 at code 96, stage1 extracted and stage2, bias and trimdac as their schematics. The crossing is ss, 70 C, 1.08 V. The ac and freedc rows, the leakage row at fast, the startup row at slow and the THD row at fast were run with the bias block's revision 3 (timer of 4.4 ms), the others with the 3 ms power-up before it.
 
 | Figure | Bench | typical | slow | fast | crossing |
 |---|---|---|---|---|---|
 | gain (dB) | ac | 42.61 | 42.63 | 42.57 | 42.49 |
 | upper corner (kHz) | ac | 11.23 | 11.69 | 10.22 | 9.37 |
-| stage2 low corner (Hz) | ac | 0.0400 | 0.0350 | 0.0550 | 0.0241 |
-| PR1 to PR2 corner ratio | ac | 24.2 | 26.5 | 23.6 | 31.8 |
-| vout held (V) | freedc | 0.6425 | 0.6665 | 0.6067 | 0.5952 |
-| vout free minus held (mV) | freedc | +2.2 | +1.1 | +4.7 | +6.4 |
-| vout shift for 1 fA into inn (mV) | freedc | -7.1 | -7.5 | -5.6 | -10.5 |
+| PR1 to PR2 corner ratio | ac | 24.1 | 26.6 | 23.6 | 31.7 |
+| vout held (V) | freedc | 0.6426 | 0.6663 | 0.6069 | 0.5954 |
+| vout free minus held (mV) | freedc | 2.1 | 1.3 | 4.5 | 6.2 |
+| vout shift for 1 fA into inn (mV) | freedc | -7.1 | -7.6 | -5.6 | -10.5 |
 | AMP2 phase margin (deg) | amp2_loop | 95.2 | 95.0 | 95.5 | not run |
 | input noise (uVrms) | noise | 3.97 | 3.60 | 4.69 | not run |
-| leakage into inn (% of n Ut/R2) | leakage | 4.6 | 1.0 | 11.7 | not run |
-| vout at the end of the power-up against the free point (mV) | startup | -2.1 | -1.0 | -4.7 | not run |
-| last time vout leaves 10 mV after the release (us) | startup | 76 | 524 | 74 | not run |
+| leakage into inn (% of n Ut/R2) | leakage | 4.6 | 1.0 | 11.1 | not run |
+| vout at the end of the power-up against the free point (mV) | startup | -2.1 | -1.4 | -4.7 | not run |
+| last time vout leaves 10 mV after the release (us) | startup | 76 | 528 | 74 | not run |
 
 THD at 1.08 V (thd bench):
 
@@ -68,7 +67,7 @@ THD at 1.08 V (thd bench):
 |---|---|---|---|
 | typical | 0.089 | 0.102 | 286, 189 |
 | slow | 0.065 | 0.058 | 254, 166 |
-| fast | 0.105 | 0.144 | 321, 281 |
+| fast | 0.104 | 0.142 | 308, 257 |
 
 At typical the channel draws 20.96 uA (25.2 uW, power bench), and the transient gain is 42.61 dB (tran bench). The two new followers add 50 nA. The trim bench at typical, run before XSFP was added, trims to 0.999 Hz at code 105, and all 30 mismatch samples trim into range.
 
@@ -85,7 +84,8 @@ Run them with `python3 -m blocksim DECK --corner CORNER`. They were written for 
 
 ## Open items
 
-- The leakage row misses at fast. Almost all of the current is the drain junction of XSR to the substrate, 0.49 fA against a capacity n Ut/R2 of 5.2 fA. Two replacements failed. A 2u/0.45u hv PMOS switch on rstb with its well at vcm could not pull inn to vfb within the fast settle at slow, 0 C, and vout ended 164 mV from its level (release_vout 3000 us). A PMOS partner of XSR with its well at vdd, meant to return the same current through its p+ junction, drew 7.6 fA into inn, because that junction leaks far more at 0.8 V of reverse bias.
+- The leakage row misses at fast. Almost all of the current is the drain junction of XSR to the substrate, 0.49 fA against a capacity n Ut/R2 of 5.2 fA (n taken as 1). Two replacements failed. A 2u/0.45u hv PMOS switch on rstb with its well at vcm could not pull inn to vfb within the fast settle at slow, 0 C, and vout ended 164 mV from its level (release_vout 3000 us). A PMOS partner of XSR with its well at vdd, meant to return the same current through its p+ junction, drew 7.6 fA into inn, because that junction leaks far more at 0.8 V of reverse bias.
 - vout drifts by 170 to 330 mV/s over the 12 ms THD record, against about 75 mV/s for revision 2 at typical, 0 C. Where it settles under the 0.21 V peak tone was not run (make thd-long).
-- The channel's untrimmed low corner at typical moved from 0.960 to 0.917 Hz when the inner capacitors were added. The trim absorbs it, but the model's stage2 run should be checked against the transistors.
-- The crossing's ratio (32.0) sits highest for two reasons. The chain's three inner nodes still attenuate at 70 C, and the hold diode's drain junctions carry about 9 % of the hold current there, so its channel, and with it PR2, carries that much less.
+- The channel's untrimmed low corner at typical moved from 0.960 to 0.917 Hz when the inner capacitors were added. The trim absorbs it.
+- The crossing's ratio (31.7) sits highest for two reasons. The chain's three inner nodes still attenuate at 70 C, and the hold diode's drain junctions carry about 9 % of the hold current there, so its channel, and with it PR2, carries that much less.
+- The model bench reads PR2 as the hv PMOS devices on gpr less the hold diode, each taken as one replica unit. With four long units that count is 4, where the chain conducts like 160 replica units (40 diode fingers times 4 units), so the model puts stage2's corner at 1.96 Hz and model_error reads 147.7 % at typical. The model has to take PR2's equivalent count from the hold diode's fingers times the chain's units.
