@@ -69,7 +69,7 @@ THD at 1.08 V (thd bench):
 | slow | 0.065 | 0.058 | 254, 166 |
 | fast | 0.104 | 0.142 | 308, 257 |
 
-At typical the channel draws 20.96 uA (25.2 uW, power bench), and the transient gain is 42.61 dB (tran bench). The two new followers add 50 nA. The trim bench at typical, run before XSFP was added, trims to 0.999 Hz at code 105, and all 30 mismatch samples trim into range.
+At ff, 70 C, 1.08 V the ratio is 24.5 and vout's free level is 4.0 mV from the held one (-5.9 mV per fA). At typical the channel draws 20.96 uA (25.2 uW, power bench), and the transient gain is 42.61 dB (tran bench). The two new followers add 50 nA. The trim bench at typical, run before XSFP was added, trims to 0.999 Hz at code 105, and all 30 mismatch samples trim into range.
 
 ## Decks
 
