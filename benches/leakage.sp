@@ -26,19 +26,21 @@ meas ac flo2 when stage2_db=$&stage2_half rise=1
 * the current each hold carries is the node's leakage. PR1's share is taken of
 * one unit's forward current, g Ut, with g from the corner of stage1 across
 * C1 = 4 pF. PR2's share is taken of the chain's capacity n Ut/R2, with R2 from
-* the corner of stage2 across C2fb = 0.5 pF and n = 1. The slope factor of the
-* units is nearer 1.3, so the share reads about 30 % high.
+* the corner of stage2 across C2fb = 0.5 pF and n from the hold diode of PR2's
+* gate, a parallel of PR2's own unit at its working current (n = I/(gm Ut)).
 * Each cap_cmim unit has 55 mOhm in series, so the current balance at AMP1's
 * inputs sums terms of amperes and rounds to a few pA; with the 300 separate
 * gate fingers of the extracted pair that rounding reaches 5 pA. The bench runs
 * on the schematic of stage1, whose balance holds to a few fA.
 let ut = 8.617333e-5 * (op1.v(temp) + 273.15)
+let n_pr2 = abs(@n.xdut.xs2.xhd.nsg13_hv_pmos[ids]) / (abs(@n.xdut.xs2.xhd.nsg13_hv_pmos[gm]) * ut)
 let pr1_forward = 2 * pi * flo1 * 4p * ut
-let pr2_capacity = 2 * pi * flo2 * 0.5p * ut
+let pr2_capacity = 2 * pi * flo2 * 0.5p * n_pr2 * ut
 let leak_inn_pct = 100 * abs(op1.i(vhold_xdut_xs1_inn)) / pr1_forward
 let leak_inp_pct = 100 * abs(op1.i(vhold_xdut_xs1_inp)) / pr1_forward
 let leak_pr2_pct = 100 * abs(op1.i(vhold_xdut_xs2_inn)) / pr2_capacity
 let pr2_capacity_fa = pr2_capacity * 1e15
+echo "n_pr2 = $&n_pr2"
 echo "pr2_capacity_fa = $&pr2_capacity_fa"
 let pr1_forward_pa = pr1_forward * 1e12
 echo "pr1_forward_pa = $&pr1_forward_pa"

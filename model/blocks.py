@@ -127,7 +127,7 @@ def capacitors(header, netlist_text, netlist, folder):
                           extra={"units.inc": instances, "units.ctl": control})
     unit_f = {size: 1e-15 * need(figures, f"c{index}_ff", "caps") for index, size in enumerate(sizes)}
     values = {name: sum(count * unit_f[size] for size, count in group.items()) for name, group in groups.items()}
-    pr2_units = cells_text.gate_count(cells, "stage2", "gpr", "sg13_hv_pmos") - 1  # less the hold diode
+    pr2_units = cells_text.pr2_replica_units(cells)
     return values, pr2_units
 
 

@@ -71,6 +71,26 @@ def gate_count(cells, cell, gate, model):
     return count
 
 
+def pr2_replica_units(cells, cell="stage2", gate="gpr", model="sg13_hv_pmos"):
+    """PR2's resistance in replica units: the chain's units times the fingers of its hold diode.
+
+    The hold diode is a parallel of the chain's own unit fed one replica unit's
+    current, so each chain unit carries that current over the diode's fingers.
+    """
+    gated = [fields for fields in cells.get(cell, []) if len(fields) > 5 and fields[2] == gate and fields[5] == model]
+    diodes = [fields for fields in gated if fields[1] == gate]
+    chain = [fields for fields in gated if fields[1] != gate]
+    if len(diodes) != 1 or not chain:
+        raise NetlistError(f"expected one hold diode and a chain on {gate} in {cell}, "
+                           f"found {len(diodes)} and {len(chain)}")
+    fingers = int(parameter(diodes[0], "ng"))
+    for fields in chain:
+        if parameter(fields, "l") != parameter(diodes[0], "l") or si_value(parameter(fields, "w")) * fingers \
+                != si_value(parameter(diodes[0], "w")):
+            raise NetlistError(f"{fields[0]} is not a finger of the hold diode {diodes[0][0]}")
+    return len(chain) * fingers
+
+
 def si_value(text):
     """A SPICE number with an optional scale suffix, such as 25.8u."""
     found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip(), re.I)

@@ -8,7 +8,7 @@ import pytest
 from model.blocks import BlockError, BlockFigures, read_figures, read_table
 from model.channel import ChannelModel, Mismatch, ModelError
 from model.mismatch import Spread, predict_yield
-from sim.netlist import NetlistError, capacitor_units, gate_count, si_value, subcircuits
+from sim.netlist import NetlistError, capacitor_units, gate_count, pr2_replica_units, si_value, subcircuits
 
 N_UT = 0.030
 PER_CODE_PA = 0.8
@@ -172,8 +172,9 @@ X2 vin inn cap_cmim
 X3 inn fb1 cap_cmim w=25.8u l=25.8u
 .ends
 .subckt stage2 inn gpr vfb
-XR1 inn gpr r1 vcm sg13_hv_pmos w=0.3u l=1.5u
-XR2 r1 gpr vfb vcm sg13_hv_pmos w=0.3u l=1.5u
+XR1 inn gpr r1 vcm sg13_hv_pmos w=0.3u l=54u
+XR2 r1 gpr vfb vcm sg13_hv_pmos w=0.3u l=54u
+XHD gpr gpr mid mid sg13_hv_pmos w=12u l=54u ng=40
 .ends
 """
 
@@ -182,7 +183,14 @@ def test_capacitor_units_counted_both_ways():
     cells = subcircuits(NETLIST)
     assert capacitor_units(cells, "stage1", "inn", "vin") == {("25.8u", "25.8u"): 2}
     assert capacitor_units(cells, "stage1", "fb1", "inn") == {("25.8u", "25.8u"): 1}
-    assert gate_count(cells, "stage2", "gpr", "sg13_hv_pmos") == 2
+    assert gate_count(cells, "stage2", "gpr", "sg13_hv_pmos") == 3
+    assert pr2_replica_units(cells) == 80
+
+
+def test_pr2_units_need_matching_fingers():
+    for text in (NETLIST.replace("ng=40", "ng=20"), NETLIST.replace("XHD gpr gpr", "XHD vfb gpr")):
+        with pytest.raises(NetlistError):
+            pr2_replica_units(subcircuits(text))
 
 
 def test_missing_capacitor_or_cell_fails():
