@@ -6,8 +6,9 @@ were given the requirements and the plan and worked concrete failing cases throu
 it. A second review added two cases on the power-on fast settle, and the first
 transistor cut added five more (K1 to K5). Revision 2 of the plan answered K1
 to K4 with thick-oxide devices on every gate that touches a pseudo-resistor
-node, and a review of revision 2 added V1 to V6. No limit of the specification
-was eased to answer any of them.
+node, and a review of revision 2 added V1 to V6. A review of the signed-off
+revision 2, with runs of its own, added W1 to W5, and a review of revision 3
+added X1 to X5. No limit of the specification was eased to answer any of them.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +104,53 @@ was eased to answer any of them.
      - medium
      - vcm is 3/8 of the supply from a ladder of eight lv PMOS diodes in their own wells, buffered; vout = vcm + the follower's VGS.
      - ac bench prints vcm_v and vout_v at every corner; tran and thd benches.
+   * - W1
+     - Solved with the holds removed from AMP2's inverting input and the PR2 chain, the operating point put vout at 1.157 V at fast and 1.004 V at ss, 70 C, 1.08 V, against 0.645 V at typical.
+     - high
+     - The cause found here was the chain itself: at 70 C the 191 inner nodes of 192 short units each leak about 45 fS to the vcm well, so the chain passed 2.7 fS from end to end and AMP2 had almost no DC feedback (design note 42). PR2 is now four 0.3/54 um units whose gate sits one unit VSG below the midpoint of inn and vfb, sensed through thick-oxide followers; a 40-finger hold diode fed one replica unit's current makes the chain conduct like 160 replica units.
+     - freedc bench, rows freedc_vout at every corner and freedc_vout_slow_hot (ss, 70 C, 1.08 V); row pr2_corner_below_pr1 (20 to 40); row leakage_pr2 against the chain's capacity; ``make vout-hold``.
+   * - W2
+     - A 5 ms supply ramp ends the fast settle at vdd = 0.8 V; AMP1's inputs then return at 30 to 40 mV/s, and the startup bench judged only the tail of a 3 ms record.
+     - high
+     - Supply-good (0.73 to 0.93 V over process, temperature and passives) holds the timer, which then runs 3.45 to 4.48 ms; a settle pin closes the reset switches while high. The startup rows are judged against the free operating point.
+     - ramp bench, rows ramp_1ms and ramp_10ms at every corner; startup bench, rows release_out1 and release_vout.
+   * - W3
+     - A 10 mV step at vin puts vout on a rail for seconds, since out1 decays with PR1 and vout with PR2.
+     - high
+     - The settle pin: raised during an artefact, it closes the reset switches; its fall starts the slow release.
+     - recovery bench, row recovery (2 ms or less) at every corner; the level 100 ms after the same step without settle is reported.
+   * - W4
+     - At slow AMP1's tail keeps 0.112 V, so a common-mode input of about +25 mV starts to squeeze it; no bench applies a common-mode signal.
+     - medium
+     - A common-mode range row with the reference buffer (revision 3, Modes).
+     - cmrr bench, not built yet (listed in signoff/pending under modes and refbuf).
+   * - W5
+     - stage2 carries 3.1 of the 3.97 uVrms, from its NMOS folding sinks and PMOS loads, so NEF is 6.41.
+     - low
+     - Degenerated sinks and larger loads (revision 3, point 4), not built yet.
+     - noise bench with each block's share; stretch row nef (missed).
+   * - X1
+     - ff, 70 C, 1.32 V, 10 ms ramp: a 1.0 V supply-good fires at 7.6 ms and the release follows before the ramp ends, so vcm still rises after it and vout moves by about 0.68 V.
+     - high
+     - Supply-good from vdd/8 against n Ut ln 19 reads 0.93 V at its highest corner (ss, 70 C); the timer runs at least 3.45 ms after it, so the release comes 0.78 to 3.12 ms after a 10 ms ramp ends. A system with a slower ramp holds settle high until its supply is up, as the datasheet says. Over mismatch (eight samples at ss, 70 C) the level reads 0.914 to 0.953 V.
+     - ramp bench at every corner (1 ms and 10 ms; fast is 1.32 V, slow 1.08 V).
+   * - X2
+     - With the reference buffer on and vref at 0 V, a unity-gain buffer cannot drive its output to 0 V, so CMRR falls to about 0 dB.
+     - high
+     - vref reaches the buffer's thick-oxide gate through a small capacitor biased at vcm by a pseudo-resistor unit (revision 3, Modes), not built yet.
+     - cmrr bench, not built yet (signoff/pending, refbuf).
+   * - X3
+     - In the 1100 V/V mode AMP1 drives about 50 pF and the upper corner falls under 9 kHz at fast, the tail step squeezes AMP2's headroom, and the floating gain units have no reset.
+     - medium-high
+     - Revision 3, Modes, not built yet.
+     - modes bench, not built yet (signoff/pending, modes).
+   * - X4
+     - Taking PR2's gate level from inn alone makes inn supply the hold's unit current, which lifts vout by Ut ln 193, about 124 mV at ss, 0 C.
+     - medium-high
+     - The gate is held one PR2 unit VSG below the midpoint of inn and vfb, each sensed by a thick-oxide follower (inn through its own follower, inns, because the midpoint follower's tail coupled vfb's swing into inn: design note 45). The gate follows vfb's swing by about 0.61 at 1 kHz.
+     - freedc bench at every corner; thd bench; ``make vout-hold`` and ``make thd-long``.
+   * - X5
+     - With 6 fA net at inn even an exponential PR2 sits 39 to 73 mV off at fast, and a drawn stage2 with plus plates on inn would add rounding.
+     - medium
+     - The row bounds vout's free level within 30 mV of the held one and the bench prints vout's shift for 1 fA at inn (5.6 to 10.5 mV). The net current at inn is the reset switch's drain junction, 0.49 fA at fast (design note 48). On the schematic only minus plates sit on inn, and the input filter's and gpr's capacitors now put their minus plates on those nodes too (design note 43).
+     - freedc bench (dvout_per_fa_mv); leakage bench, row leakage_pr2; a freedc run with ideal capacitors on every pseudo-resistor node (design notes).

@@ -133,7 +133,9 @@ def capacitors(header, netlist_text, netlist, folder):
 
 def references(header, netlist, folder):
     """Common level, stage bias and the replica against code."""
-    figures, _ = run_deck("references", header, netlist, folder)
+    figures, run_folder = run_deck("references", header, netlist, folder)
+    if re.search(r"transient op|DC solution failed", (run_folder / "run.log").read_text(), re.I):
+        raise BlockError("the references deck's operating point was not found by Newton and stepping")
     codes = [0] + BIT_CODES + HIGH_CODES + [FULL_SCALE]
     irep = {code: need(figures, f"irep_pa_{code}", "references") for code in codes}
     vsg = {code: need(figures, f"vsg_v_{code}", "references") for code in codes[1:]}

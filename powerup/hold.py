@@ -10,14 +10,22 @@ from measure.waves import MeasureError, read_columns
 from sim.corners import CORNERS, ROOT, CornerError, write_spiceinit
 from sim.headers import standalone_header
 
-from .settle import SettleError, nodeset_lines, run_halving_step, settle, solve_operating_point
+from .settle import (SettleError, initial_guess, nodeset_lines, run_halving_step, settle, solve_operating_point,
+                     weak_levels)
 
 CODE = 96
 RECORD_AT_S = (0.0, 1.0, 5.0, 10.0, 20.0)
+# vout first, then the nodes that explain it
+SAVED = ["vout", "xdut.out1", "xdut.xs1.inn", "xdut.xs1.inp", "xdut.xs2.inn", "xdut.xs2.inp", "xdut.xs2.vfb", "xdut.xs2.gpr", "xdut.xs2.mid",
+         "xdut.xs2.hn", "xdut.vcm", "xdut.vpr"]
 
 
 def hold_deck(header, netlist, levels, seconds, step):
-    """The channel from its settled levels, with no stimulus, for the given time."""
+    """The channel from its settled levels, with no stimulus, for the given time.
+
+    The pseudo-resistor nodes start at their settled levels (.ic) and every other
+    node at the DC point that those levels give.
+    """
     return "\n".join([
         "* channel held from its settled state",
         header,
@@ -28,12 +36,13 @@ def hold_deck(header, netlist, levels, seconds, step):
         f".include {ROOT}/benches/sink.sp",
         "vsig sig 0 0",
         f".include {ROOT}/benches/fixture.sp",
-        nodeset_lines(levels, card=".ic"),
+        nodeset_lines(initial_guess(levels)),
+        nodeset_lines(weak_levels(levels), card=".ic"),
         ".option method=gear reltol=1e-4",
         ".control",
-        "save v(vout)",
-        f"tran {step} {seconds:g} 0 {step} uic",
-        "wrdata vout_hold.txt v(vout)",
+        "save " + " ".join(f"v({node})" for node in SAVED),
+        f"tran {step} {seconds:g} 0 {step}",
+        "wrdata vout_hold.txt " + " ".join(f"v({node})" for node in SAVED),
         ".endc",
         ".end",
         ""])
@@ -45,7 +54,7 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seconds", type=float, default=20.0)
-    parser.add_argument("--step", default="1m", help="largest time step of the long run")
+    parser.add_argument("--step", default="0.1m", help="largest time step of the long run")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     folder = Path(args.out)
@@ -59,7 +68,8 @@ def main():
         write_spiceinit(folder)
         run_halving_step(folder, "hold", lambda step: hold_deck(header, netlist, levels, args.seconds, step),
                          args.step, halvings=2)
-        time, (vout,) = read_columns(folder / "vout_hold.txt", 1)
+        time, waves = read_columns(folder / "vout_hold.txt", len(SAVED))
+        vout = waves[0]
     except (CornerError, MeasureError, SettleError) as error:
         print(f"hold run failed: {error}", file=sys.stderr)
         return 1

@@ -133,6 +133,28 @@ def hold_name(node):
     return "hold_" + re.sub(r"\W", "_", node)
 
 
+def weak_levels(levels):
+    """Settled level of each pseudo-resistor node.
+
+    PR2's inner nodes relax only through the whole chain, for seconds; they are
+    taken on the straight line between its ends, its zero-current level.
+    """
+    chain = sorted((int(m.group(1)), node) for node in levels if (m := CHAIN.fullmatch(node)))
+    if chain:
+        prefix = chain[0][1][:chain[0][1].rindex("r")]
+        first, last = levels[prefix + "inn"], levels[prefix + "vfb"]
+        units = len(chain) + 1
+    weak = {}
+    for node, value in levels.items():
+        if not WEAK.fullmatch(node):
+            continue
+        found = CHAIN.fullmatch(node)
+        weak[node] = first + (last - first) * int(found.group(1)) / units if found else value
+    if not weak:
+        raise SettleError("no pseudo-resistor node in the settled levels")
+    return weak
+
+
 def hold_lines(levels, rename=lambda node: node):
     """Hold each pseudo-resistor node at its settled level through a DC-only path.
 
@@ -141,26 +163,10 @@ def hold_lines(levels, rename=lambda node: node):
     is the node's leakage.
     """
     lines = []
-    chain = sorted((int(m.group(1)), node) for node in levels if (m := CHAIN.fullmatch(node)))
-    if chain:
-        prefix = chain[0][1][:chain[0][1].rindex("r")]
-        first, last = levels[prefix + "inn"], levels[prefix + "vfb"]
-        units = len(chain) + 1
-    for node, value in levels.items():
-        if not WEAK.fullmatch(node):
-            continue
+    for node, value in weak_levels(levels).items():
         name = hold_name(rename(node))
-
-        # PR2's inner nodes relax only through the whole chain, for seconds; they
-        # are held on the straight line between its ends, its zero-current level
-        found = CHAIN.fullmatch(node)
-        if found:
-            value = first + (last - first) * int(found.group(1)) / units
-
         lines.append(f"l{name} {rename(node)} {name} {HOLD_HENRY:g}")
         lines.append(f"v{name} {name} 0 {value:.9g}")
-    if not lines:
-        raise SettleError("no pseudo-resistor node in the settled levels")
     return "\n".join(lines) + "\n"
 
 

@@ -36,6 +36,27 @@ rsettle setsig settle 1k
 xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
 xdac vdd 0 idac trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vpr trimdac
 
+* The supply-good and timer loops held in their working state (supply good,
+* timer expired, reset open) through DC-only paths. From scratch the solver
+* finds that state at some codes and not at others; the channel's own operating
+* point, solved with the bias block free (freedc bench), shows that it exists.
+lhold_good xbias.good hold_good 1e18
+vhold_good hold_good 0 {vdd}
+lhold_goodb xbias.goodb hold_goodb 1e18
+vhold_goodb hold_goodb 0 0
+lhold_vt xbias.vt hold_vt 1e18
+vhold_vt hold_vt 0 {vdd}
+lhold_done xbias.done hold_done 1e18
+vhold_done hold_done 0 {vdd}
+lhold_doneb xbias.doneb hold_doneb 1e18
+vhold_doneb hold_doneb 0 0
+lhold_release xbias.release hold_release 1e18
+vhold_release hold_release 0 {vdd}
+lhold_rst rst hold_rst 1e18
+vhold_rst hold_rst 0 0
+lhold_rstb rstb hold_rstb 1e18
+vhold_rstb hold_rstb 0 {vdd}
+
 .control
 * common levels at code 0
 op

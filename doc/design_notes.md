@@ -45,3 +45,26 @@ Each failure met while designing the channel, with its cause and fix. Notes 1 to
 | 39 | At slow the model read the channel's corner at code 208 7.7 % above the transistors, while it agreed within 2 % at codes 52 and 104. | The model summed the single bits' replica currents. At high codes vpr nears vss and the divider's output device leaves saturation, so the DAC compresses and the sum overstates the current. | The references deck also reads codes 160, 192, 224 and 255, and the model scales the bits' sum by the compression those show. At code 208 the model then agrees within 0.3 %. |
 | 40 | The model's upper corner reads 6 to 7 % above the transistors' at every corner (11.97 against 11.23 kHz at typical), while its gain agrees within 0.03 dB. | stage1 is characterised with C2in into an AC ground, and the stages are multiplied. In the channel at 12 kHz AMP2's inverting input carries 66 % of out1's swing, and out1 over vin has drooped 0.37 dB at 12 kHz against the model's 0.07 dB. | Open. The interaction between the stages is not modelled; only the low corner is held to the transistors by a row. |
 | 41 | The model puts PR2's corner at 24 times below PR1's at every corner, where the ac bench reads 32.8, 30.6 and 331 (typical, slow, fast, code 96). | The model gives PR2's units the replica's VSG. In the channel PR2's gate comes from the hold, whose unit current and mirror set a VSG that differs from the replica's by a few mV, and by more at fast, 70 C. | Open, because the effect on the channel's corner is under 0.2 % at a ratio of 24 or more. The row pr2_corner_below_pr1 holds the transistors to 20. |
+
+Notes 42 on belong to revision 3: every pseudo-resistor node's DC point, supply-good with the settle pin, and recovery from artefacts.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 42 | Solved with every hold removed, the operating point put vout at 1.157 V at fast (0.606 V held), and PR1's corner over PR2's read 331 there. | PR2 was 192 short units whose 191 inner nodes each carry two p+ junctions to the vcm well, about 45 fS at ff, 70 C against 35 pS of channel per unit. The chain was a lossy line: it passed 2.7 fS from end to end (a standalone chain at the fast op), while each end sat about 1 pS from vcm, so AMP2 had almost no DC feedback at 70 C. | PR2 is four 0.3/54 um units with three inner nodes. A hold diode of 40 such units in parallel, fed one replica unit's current, sets their gate, so the chain conducts like 160 replica units whatever the long and short units' threshold difference. The free point now lies 1 to 6 mV from the held one (freedc bench). |
+| 43 | The free operating point diverged as soon as AMP2's non-inverting input was left free. | Ten cap_cmim units had their PLUS pin, with its 55 mOhm series resistor, on inp, so the node's current balance summed terms of amperes. | The minus plates of the input filter's and gpr's capacitors sit on the pseudo-resistor node. |
+| 44 | PR2's corner ratio read 20.6 at fast with 0.3/36 um units and a 4:1 NMOS mirror in the hold. | The hold diode and the mirror diode ran at 1.4 to 1.9 Ut and carried only 76 to 85 % of their forward current. | A 1:1 mirror, 40 diode fingers and 54 um units. |
+| 45 | THD rose to 0.64 % at typical once the midpoint follower sensed inn directly. | Its tail swings with vfb and coupled through the sensing gate into inn. | An inn follower (inns) sits in front of the midpoint follower. |
+| 46 | The free operating point failed at slow with 72 um units. | The fall of gpr during the fast settle kicked the few fF of each inner node by about 70 mV, and the nodes relax over ms. | 0.1 pF from each inner node to vcm keeps the kick to a few mV and carries the nodes up with vcm at power-up. |
+| 47 | vfb ended the power-up 2 mV below inn. | The charge of the inp reset switch at the release reaches vout amplified 14.6 times. | A thick-oxide PMOS partner on rstb (XSFP) in the vcm well takes the charge back. |
+| 48 | A PMOS reset across PR2 in the vcm well could not stand in for the NMOS (XSR), whose drain junction puts 0.49 fA into inn at fast. | At 2/0.45 um it could not equalise inn within the settle at ss, 0 C (vout 164 mV off); at 30/0.45 um its release charge left vout 11 mV off at slow and it leaked 3.6 fA into inn at fast. A PMOS partner with its well at vdd drew 7.6 fA. | XSR stays a minimum hv NMOS. Its 0.49 fA is 6.7 % of the chain's capacity n Ut/R2 at fast, with n = 1.66 taken from PR2's hold diode. |
+| 49 | With a 5 ms supply ramp the fast settle ended at vdd = 0.8 V, and the channel stayed off its operating point for seconds. | The timer compared its capacitor with vcm, which ramps with the supply. | Supply-good compares vdd/8 from the top ladder diode with n Ut ln 19 from a 19:1 mirror (0.73 to 0.93 V over process, temperature and passives) and holds the timing capacitor discharged until then; the timer runs 3.45 to 4.48 ms after it, so 10 ms ramps end before the release. |
+| 50 | Supply-good fired at 0.44 V during a 1 ms ramp. | A 20:1 ratio in the comparator's pair put about 3 pF of gate on the 1 GOhm ladder tap, which lagged the ramp. | The ratio moved into the PMOS load, so the tap carries one 64 um2 gate. |
+| 51 | Supply-good then fired 70 mV late on a 1 ms ramp. | The comparator output slewed slowly, held by a capacitor to vdd and a large mirror drain at a 12.5 nA tail. | The capacitor is removed, the tail is 25 nA, with smaller mirror units and a wider gain device. |
+| 52 | The supply-good level spread about 20 mV sigma over mismatch at slow, 70 C. | 1/1 um mirror units. | 2/2 um mirror units and 64 um2 pair devices (about 14 mV sigma). 128 um2 pair devices gave about 10 mV but lagged a 10 ms ramp by 80 mV at slow. |
+| 53 | A supply-good level from ibias and rppd had no trip point in the benches. | The tester's sink scales with the supply during a ramp, so such a level tracks the fraction of vdd it is compared with; it would also spread about 10 % with the passives. | The PTAT level of note 49. |
+| 54 | The bias block's operating point alone, solved from scratch, no longer converges at fast, fast_cold and fast_low. | Not found. | None needed by the benches, which start every operating point from settled levels; from those it converges at fast. |
+| 55 | Every bench's power-up ended before the release once the timer ran for about 4.4 ms. | The power-up was simulated for 3 ms. | The power-up runs 5.5 ms and the transient benches start their tones at 5.5 ms. |
+| 56 | A make vout-hold run from the settled levels with .ic and uic stopped at its first time point on ibias. | The settled levels of every node, taken 10 us before the end of the power-up, are not a consistent state for the solver at t = 0. | Only the pseudo-resistor nodes start from .ic, and every other node from the DC point those levels give. |
+| 57 | With a 1 ms maximum step, make vout-hold at ss, 70 C, 1.08 V showed AMP1's inputs rising 24 mV over 4 s, then a 3 mV step of out1 and vout 36 mV off its operating point. | The step, not the circuit: with a 0.1 ms maximum step over the first 6 s the inputs stay put and vout stays within 5.7 mV, and the free operating point puts AMP1's inputs within 0.3 mV of vcm. | make vout-hold steps at 0.1 ms. |
+| 58 | The model bench's references deck found no operating point, or one with the replica cut off, at some codes and corners once supply-good was added. | From scratch the solver finds the working state of the supply-good and timer loops at some codes only; ngspice's transient operating point then lands in the power-on state. | The deck holds those loops' nodes in their working state through 1e18 H inductors and fails on any transient operating point; the channel's free operating point (freedc) shows that the state exists. |
+| 59 | The model's trimmed low corner reads 4.6 to 5.8 % above the transistors' at the model's code (typical, slow, fast), against 0.1 to 2 % in revision 2. | Not established. The model has no part for PR2's inner-node capacitors (0.1 pF to vcm each), which moved the untrimmed corner at typical from 0.960 to 0.917 Hz. | Open; the row model_error (10 % or less) holds. |
