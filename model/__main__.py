@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from trim.procedure import TrimError
-from sim.corners import CornerError
+from sim.corners import ROOT, CornerError
 from sim.headers import signoff_header, standalone_header
-from trim.spice import ROOT, Channel
+from trim.spice import Channel
 from trim.sweep import high_corner, low_corner
 
 from .blocks import BlockError, characterise, characterise_stages

@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from measure.waves import MeasureError, read_columns
-from sim.corners import CORNERS, ROOT, CornerError, write_spiceinit
+from sim.corners import CORNERS, CornerError, write_spiceinit
 from sim.headers import standalone_header
 
-from .settle import (SettleError, initial_guess, nodeset_lines, run_halving_step, settle, solve_operating_point,
+from .settle import (SettleError, channel_lines, initial_guess, nodeset_lines, run_halving_step, settle, solve_operating_point,
                      weak_levels)
 
 CODE = 96
@@ -28,14 +28,7 @@ def hold_deck(header, netlist, levels, seconds, step):
     """
     return "\n".join([
         "* channel held from its settled state",
-        header,
-        netlist,
-        f".include {ROOT}/circuits/channel.sp",
-        f".param code={CODE}",
-        "vsup vdd 0 {vdd}",
-        f".include {ROOT}/benches/sink.sp",
-        "vsig sig 0 0",
-        f".include {ROOT}/benches/fixture.sp",
+        *channel_lines(header, netlist, CODE),
         nodeset_lines(initial_guess(levels)),
         nodeset_lines(weak_levels(levels), card=".ic"),
         ".option method=gear reltol=1e-4",

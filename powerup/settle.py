@@ -29,6 +29,12 @@ class SettleError(RuntimeError):
     pass
 
 
+def channel_lines(header, netlist, code, supply="vsup vdd 0 {vdd}", signal="vsig sig 0 0"):
+    """The channel in its test fixture, with the tester's supply, sink and signal."""
+    return [header, netlist, f".include {ROOT}/circuits/channel.sp", f".param code={code}", supply,
+            f".include {ROOT}/benches/sink.sp", signal, f".include {ROOT}/benches/fixture.sp"]
+
+
 def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
     """The channel in its fixture, from a supply ramp to the end of the fast settle.
 
@@ -36,14 +42,7 @@ def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
     """
     return "\n".join([
         "* channel power-up",
-        header,
-        netlist,
-        f".include {ROOT}/circuits/channel.sp",
-        f".param code={code}",
-        f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})",
-        f".include {ROOT}/benches/sink.sp",
-        "vsig sig 0 0",
-        f".include {ROOT}/benches/fixture.sp",
+        *channel_lines(header, netlist, code, supply=f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})"),
         ".option method=gear reltol=1e-4",
         ".control",
         "set filetype=ascii",
@@ -201,14 +200,7 @@ def operating_point_deck(header, netlist, code, start, extra=""):
     """The channel in its fixture at DC, started from the given lines; writes op.raw."""
     return "\n".join([
         "* channel operating point",
-        header,
-        netlist,
-        f".include {ROOT}/circuits/channel.sp",
-        f".param code={code}",
-        "vsup vdd 0 {vdd}",
-        f".include {ROOT}/benches/sink.sp",
-        "vsig sig 0 0",
-        f".include {ROOT}/benches/fixture.sp",
+        *channel_lines(header, netlist, code),
         extra,
         "* settled levels",
         start,

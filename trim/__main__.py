@@ -7,11 +7,11 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sim.corners import CornerError
+from sim.corners import ROOT, CornerError
 from sim.headers import signoff_header, standalone_header, with_temperature
 
 from .procedure import LOW_MAX_HZ, LOW_MIN_HZ, TrimError, search
-from .spice import ROOT, Channel
+from .spice import Channel
 from .sweep import low_corner
 
 TRIM_TEMP = 27

@@ -4,8 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from powerup.settle import FALLBACK, NO_TRANSIENT_OP, OP_FAILURE, SettleError, operating_point_start, settle
-from sim.corners import ROOT
+from powerup.settle import (FALLBACK, NO_TRANSIENT_OP, OP_FAILURE, SettleError, channel_lines, operating_point_start,
+                            settle)
 
 from .procedure import BITS, Tone, TrimError
 
@@ -40,14 +40,7 @@ class Channel:
     def deck(header, netlist, code, settled):
         return "\n".join([
             "* channel trim readings",
-            header,
-            netlist,
-            f".include {ROOT}/circuits/channel.sp",
-            f".param code={code}",
-            "vsup vdd 0 {vdd}",
-            f".include {ROOT}/benches/sink.sp",
-            "vsig sig 0 dc 0 ac 1",
-            f".include {ROOT}/benches/fixture.sp",
+            *channel_lines(header, netlist, code, signal="vsig sig 0 dc 0 ac 1"),
             "* settled levels",
             settled,
             ".end",

@@ -8,7 +8,7 @@ Each figure below says where it comes from. "Extracted" means stage1 simulated f
 
 ## Ports
 
-The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vout`.
+The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle vout`.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
@@ -18,6 +18,7 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 | vin | input | AC-coupled | Recording electrode, through C0 (44 pF) |
 | vref | input | AC-coupled | Reference electrode, through its own C0 |
 | trim7 to trim0 | input | CMOS levels, static | Trim code, trim7 is the MSB |
+| settle | input | CMOS levels | High closes the reset switches on every pseudo-resistor node; its fall starts the slow release. Tie low if you do not use it |
 | vout | output | 0.61 to 0.67 V at rest | Drives up to 2 pF; 0.21 V peak at full signal |
 
 ## Operating conditions
@@ -35,13 +36,17 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 
 Sink 1.00 uA from ibias with a current source that works down to about 0.3 V below vdd. The macro copies this current to every block through cascode mirrors and sets its common level vcm at 3/8 of the supply. Nothing else needs to be biased.
 
-At power-up the macro holds every pseudo-resistor node in reset for about 1.1 ms, then releases the reset switches over about 180 us. The bias currents are within 5 % of final 27 to 37 us after a 10 us supply ramp (row bias_startup). AMP1's output and vout are within 10 mV of their settled levels 70 to 530 us after the start of the ramp (rows release_out1 and release_vout). Wait 2 ms after the supply is up before you record or trim.
+At power-up the macro waits for supply-good, which fires at 0.73 to 0.93 V of vdd over process, temperature and passives (0.93 V at ss, 70 C; eight mismatch samples there read 0.914 to 0.953 V). A timer then holds every pseudo-resistor node in reset for a further 3.45 to 4.48 ms and releases the reset switches over about 180 us, so a supply ramp of up to 10 ms has ended before the release. If your supply ramps more slowly, hold settle high until it is up. The bias currents are within 5 % of final 28 to 38 us after a 10 us supply ramp (row bias_startup). AMP1's output and vout are within 10 mV of the operating point 73 to 528 us after the start of a 10 us ramp (rows release_out1 and release_vout), and within 5 mV 5 ms after the end of a 1 ms or a 10 ms ramp (rows ramp_1ms and ramp_10ms). Wait 6 ms after a fast supply ramp, or 5 ms after the end of a slow one, before you record or trim.
+
+### Artefacts and the settle pin
+
+A stimulation artefact or an electrode step of 10 mV or more drives AMP1 and vout into their rails, and without help they return only as fast as the pseudo-resistors allow: 100 ms after a 50 mV step vout is still 82 to 98 mV off its level (recovery bench). Raise settle during the artefact, for 0.5 ms or more. While settle is high the reset switches hold AMP1's inputs at vcm and PR2 shorted, and its fall starts the same slow release as at power-up, with no timer in the path. After a 50 mV step inside a 0.5 ms settle pulse, vout is within 10 mV of its level from the moment settle falls at every corner (row recovery, 2 ms or less).
 
 ## Trimming the low corner
 
 The trim code sets the low corner. The required code differs from die to die and from corner to corner (about 100 at typical, 60 to 180 over the corners and mismatch), so you trim each die once at test and store its code. The production procedure is Python product code (trim/) and runs as follows:
 
-1. Power the channel up and wait 2 ms.
+1. Power the channel up and wait 6 ms.
 2. Apply a 1 kHz tone to vin through the tester's 1 kOhm source at code 128, and read the amplitude on vout. This is the mid-band reference.
 3. Set bit 7 and apply a 1 Hz tone of the same amplitude. Read vout and divide by the mid-band reading.
 4. Keep the bit if the ratio is above 0.7071 (3.01 dB below mid-band), which means the corner is still below 1 Hz and more DAC current is needed; otherwise clear it.
