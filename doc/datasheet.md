@@ -182,7 +182,7 @@ stage1 as drawn: the capacitor array with its ring of dummies at the top, the in
 
 ## Runs outside CI
 
-The next four sections come from runs outside CI, each named with its date. All were made on the schematic, before stage1 was drawn, and were not repeated on the extracted stage1.
+The sections below come from runs outside CI, each named with its make target and date. Unless a section says otherwise they were made on the schematic of every block (stage1 included) with the revision 3 circuits.
 
 ### Trim at 70 C
 
@@ -190,32 +190,45 @@ The production trim was run at 70 C for each process at both ends of the supply 
 
 | Process | Supply (V) | Code | Low corner (Hz) | Residual (%) | vpr (V) | Replica VSG (mV) |
 |---|---|---|---|---|---|---|
-| typical | 1.08 | 109 | 0.997 | -0.36 | 0.318 | 88.6 |
-| typical | 1.32 | 108 | 0.999 | -0.14 | 0.408 | 88.6 |
-| slow | 1.08 | 126 | 0.997 | -0.31 | 0.261 | 144.6 |
-| slow | 1.32 | 125 | 1.004 | +0.37 | 0.351 | 144.7 |
-| fast | 1.08 | 64 | 0.999 | -0.10 | 0.374 | 33.1 |
-| fast | 1.32 | 63 | 1.001 | +0.04 | 0.464 | 33.1 |
+| typical | 1.08 | 115 | 0.9995 | -0.05 | 0.315 | 91.1 |
+| typical | 1.32 | 114 | 0.9986 | -0.14 | 0.405 | 91.1 |
+| slow | 1.08 | 132 | 1.0017 | +0.16 | 0.259 | 146.9 |
+| slow | 1.32 | 131 | 0.9993 | -0.07 | 0.349 | 147.0 |
+| fast | 1.08 | 72 | 1.0018 | +0.17 | 0.371 | 36.4 |
+| fast | 1.32 | 71 | 1.0000 | -0.01 | 0.461 | 36.4 |
+
+### vout held for 20 s
+
+The channel was run for 20 s from its settled state with no signal, at fast and at ss, 70 C, 1.08 V (`make vout-hold`, 2026-12-23, schematic, code 96, 0.1 ms maximum step). The pseudo-resistor nodes start at their levels at the end of a 5.5 ms power-up, every other node at the DC point those levels give. vout is given against its free operating point.
+
+| Case | vout at the operating point (V) | 0 s | 1 s | 5 s | 10 s | 20 s | Largest distance (mV) |
+|---|---|---|---|---|---|---|---|
+| fast | 0.6113 | -3.1 | -1.7 | -7.9 | -0.9 | +0.0 | 13.0 |
+| ss, 70 C, 1.08 V | 0.6016 | -5.1 | -4.4 | -5.0 | -2.5 | -0.3 | 5.7 |
+
+vout stays within 20 mV of its operating point in both cases and ends within 0.4 mV of it. A 1 ms maximum step gave a spurious 36 mV excursion at ss, 70 C (design note 57).
+
+### Ideal capacitors on the pseudo-resistor nodes
+
+The freedc bench was run at fast with every cap_cmim unit on a pseudo-resistor node (AMP1's inputs, AMP2's inputs, PR2's inner nodes and gate) replaced by an ideal capacitor of the unit's value at that corner, and once more on the same netlist with the kit's capacitors (`python3 -m powerup.idealcaps --corner fast`, with and without `--kit`, 2026-12-23, schematic). vout's free level lies 3.29 mV from the held one with ideal capacitors and 3.09 mV with the kit's, and 1 fA into AMP2's inverting input moves vout by -5.57 mV in both. The cap_cmim series resistors therefore add no measurable current at these nodes once only their minus plates sit on them (design note 43).
 
 ### Crossings
 
-The ac bench and both loop benches were run at the slow process at 70 C and at the fast process at 0 C, both at 1.08 V and code 96 (`make crossings`, 2026-12-23, schematic). Every row holds at both. The upper corner at slow, 70 C is the figure nearest its limit, 4 % above 9 kHz.
+The ac bench and both loop benches were run at the slow process at 70 C and at the fast process at 0 C, both at 1.08 V and code 96 (`make crossings`, 2026-12-23, stage1 extracted, the other blocks schematic). Every row holds at both. The upper corner at slow, 70 C is the figure nearest its limit, 4 % above 9 kHz. The free operating point at ss, 70 C, 1.08 V is a CI row (freedc_vout_slow_hot).
 
 | Figure | Limit | Slow, 70 C | Fast, 0 C |
 |---|---|---|---|
-| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.50 | 42.65 |
-| Upper -3 dB corner (kHz) | 9 to 15 | 9.36 | 12.74 |
-| AMP1 phase margin (deg) | 60 or more | 84.7 | 79.3 |
-| AMP2 phase margin (deg) | 60 or more | 96.0 | 94.9 |
-| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 4.8 / 3.4 | 4.1 / 1.7 |
-| Leakage into AMP2's inverting input (% of PR2's forward current) | 10 or less | 2.5 | 0.04 |
-| PR1's corner over PR2's | 20 or more | 638 | 29.0 |
-| Untrimmed low corner (Hz) | | 0.76 | 1.17 |
-| PR2's corner (Hz) | | 0.0012 | 0.041 |
+| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.49 | 42.63 |
+| Upper -3 dB corner (kHz) | 9 to 15 | 9.37 | 12.75 |
+| AMP1 phase margin (deg) | 60 or more | 83.8 | 78.6 |
+| AMP2 phase margin (deg) | 60 or more | 95.9 | 94.8 |
+| PR1's corner over PR2's | 20 to 40 | 31.7 | 24.3 |
+| Untrimmed low corner (Hz) | | 0.73 | 1.12 |
+| PR2's corner (Hz) | | 0.024 | 0.049 |
 
 ### Start-up over mismatch
 
-The startup bench was run on 30 fixed-seed mismatch samples (seeds 1 to 30) at the fast and at the slow corner (`make startup-mc`, 2026-12-23, schematic). Every sample meets the rows release_out1, release_vout and bias_startup. In every sample at both corners the last excursion of out1 and of vout comes before the release of the fast settle starts, so the release moves neither output by more than 10 mV. The slow figures are vout still settling from the power-up.
+The startup bench was run on 30 fixed-seed mismatch samples (seeds 1 to 30) at the fast and at the slow corner (`make startup-mc`, 2026-12-23, schematic of revision 2, before supply-good and the 4.4 ms timer; not repeated on revision 3). Every sample meets the rows release_out1, release_vout and bias_startup. In every sample at both corners the last excursion of out1 and of vout comes before the release of the fast settle starts, so the release moves neither output by more than 10 mV. The slow figures are vout still settling from the power-up.
 
 | Figure | Limit | Fast, worst (sample) | Slow, worst (sample) |
 |---|---|---|---|
@@ -227,20 +240,17 @@ The startup bench was run on 30 fixed-seed mismatch samples (seeds 1 to 30) at t
 
 ### Distortion after 2 s
 
-The THD bench was run for 2 s of the 1.5 mV, 1 kHz tone at slow and fast, 1.08 V, 0 and 70 C (`make thd-long`, 2026-12-23, schematic, code 96), with a maximum step of 4 us. THD is taken over the last five cycles. vout's shift is its mean over the last 10 ms against its level from 1.5 to 2 ms, just before the tone starts.
+The THD bench was run for 2 s of the 1.5 mV, 1 kHz tone at slow and fast, 1.08 V, 0 and 70 C (`make thd-long`, 2026-12-23, schematic, code 96), with a maximum step of 4 us. THD is taken over the last five cycles. vout's shift is its mean over the last 10 ms against its level from 5 to 5.5 ms, just before the tone starts.
 
-| Process, temperature | THD after 2 s (%) | THD at 12 ms, sign-off run (%) | vout's shift after 2 s (mV) | vout's slope over the last 0.2 s (mV/s) |
-|---|---|---|---|---|
-| slow, 0 C | 0.068 | 0.078 | -28.1 | -4.2 |
-| slow, 70 C | 0.233 | 0.069 | +88.3 | +28.0 |
-| fast, 0 C | 0.107 | 0.107 | -23.4 | -15.7 |
-| fast, 70 C | 0.074 | 0.157 | +109.7 | +33.7 |
+| Process, temperature | THD after 2 s (%) | vout's shift after 2 s (mV) | vout's slope over the last cycles (mV/s) |
+|---|---|---|---|
+| slow, 0 C | 0.064 | -33.0 | -16.5 |
+| slow, 70 C | 0.042 | -33.4 | -16.8 |
+| fast, 0 C | 0.093 | -33.2 | -16.8 |
+| fast, 70 C | 0.255 | -37.9 | -19.1 |
 
-THD stays under the 1 % row in every case. At 70 C vout has not settled after 2 s and is still rising by about 30 mV/s, and at slow, 70 C THD grows with it, from 0.070 % at 12 ms to 0.165 % at 1 s and 0.233 % at 2 s. PR2's corner at slow, 70 C is 0.0012 Hz (crossings above), a time constant of about two minutes, so these runs do not show where vout settles at 70 C.
-
-The 4 us step was checked against the 0.5 us step of the sign-off THD bench on its 12 ms run. It gives 0.157 % against 0.157 % at fast, 70 C and 0.071 % against 0.078 % at slow, 0 C, and both agree within 1 % once vout's ramp over the five cycles is fitted out. vout's drift depends more on the step. Over the first 100 ms at slow, 70 C vout moved 16.6 mV at 4 us and 12.6 mV at 0.5 us, so the shifts above are uncertain by about a third.
+THD stays under the 1 % row in every case. Under the full-swing tone PR2 rectifies: vout has moved about 33 to 38 mV down after 2 s and is still falling by 17 to 19 mV/s, so where it settles under a long tone is still not shown. In revision 2 the same runs moved vout by -28 to +110 mV. The 4 us step was checked on the 12 ms run in revision 2; drifts from this run are uncertain by about a third (design note 35).
 
 ## Open items
 
-signoff/pending lists what is not met, each with its reason. One item is open: vout's level under a long full-swing tone at 70 C is not shown (distortion after 2 s, above). The stretch row NEF is missed at 6.41, and the model's upper corner and PR2 corner are not held to the transistors (the channel model, above).
-
+signoff/pending lists what is not met, each with its reason. vout's level under a long full-swing tone is not shown (distortion after 2 s, above). The blocks other than stage1 are not drawn yet, and the 1100 V/V gain, the 4.7 kHz band and the reference buffer that the specification names as later work are not built. The stretch row NEF is missed, and the model's upper corner and PR2 corner are not held to the transistors (the channel model, above).
