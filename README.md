@@ -53,41 +53,45 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit a456894, 1220 s on 8 cores, which runs `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise and loop figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 72b344f with an empty HOME, 1048 s on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp and recovery figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
 |---|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.56 | extracted | met |
-| Upper -3 dB corner (kHz) | 9 to 15 | 11.23 | 11.72 | 10.22 | extracted | met |
-| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 1.003, 101 | 1.001, 106 | 1.000, 63 | extracted | met |
+| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.57 | extracted | met |
+| Upper -3 dB corner (kHz) | 9 to 15 | 11.23 | 11.69 | 10.22 | extracted | met |
+| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 0.999, 105 | 1.001, 109 | 1.001, 71 | extracted | met |
 | Trim yield, 30 samples at slow | 95 % or more | | 30 of 30 | | extracted | met |
-| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 3.97 | 3.59 | 4.69 | extracted | met |
-| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.092 / 0.110 | 0.081 / 0.068 | 0.110 / 0.164 | extracted | met |
-| Power (uW) | 45 at typical | 25.1 | | | extracted | met |
+| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 3.97 | 3.60 | 4.69 | extracted | met |
+| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.091 / 0.103 | 0.066 / 0.059 | 0.104 / 0.142 | extracted | met |
+| Power (uW) | 45 at typical | 25.2 | | | extracted | met |
 | Transient gain of a 1 mV, 1 kHz tone (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.57 | extracted | met |
 | AMP1 / AMP2 phase margin in the channel (deg) | 60 or more | 80.8 / 95.2 | 80.4 / 95.0 | 82.2 / 95.5 | extracted | met |
 | AMP1 phase margin, stage1 configuration (deg) | 60 or more | 80.8 | 80.4 | 82.2 | extracted | met |
-| Bias start-up after a 10 us ramp (us) | 100 or less | 32.5 | 36.5 | 27.5 | extracted | met |
-| Release of the fast settle, out1 / vout (us) | 2000 or less | 74 / 73 | 131 / 526 | 72 / 70 | extracted | met |
-| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.8 / 0.5 | 0.03 / 1.0 | 3.5 / 1.0 | schematic | met |
-| Leakage into AMP2's inverting input (% of PR2's forward current) | 10 or less | 0.04 | 0.02 | 1.4 | schematic | met |
-| PR1's corner over PR2's | 20 or more | 32.8 | 30.6 | 331 | extracted | met |
-| NEF (stretch) | 6 or less | 6.41 | | | extracted | missed |
-| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.10 / 0.93 | 1.07 / 0.90 | 1.08 / 1.22 | extracted | met |
-| Output offset sigma, 30 samples (stretch, mV) | reported | 4.7 | | | extracted | |
-| Model's low corner against the transistors' at the model's code (%) | 10 or less | 0.08 | 1.99 | 1.26 | extracted and model | met |
+| Bias start-up after a 10 us ramp (us) | 100 or less | 33 | 38 | 28 | extracted | met |
+| Release of the fast settle against the free operating point, out1 / vout (us) | 2000 or less | 76 / 78 | 136 / 528 | 73 / 75 | extracted | met |
+| vout free against held at the operating point (mV) | 30 or less | 2.1 | 1.3 | 4.5 | extracted | met |
+| The same at ss, 70 C, 1.08 V (mV) | 30 or less | | 6.2 | | extracted | met |
+| vout's shift for 1 fA into AMP2's inverting input (mV, reported) | | -7.1 | -7.6 | -5.6 | extracted | |
+| Distance from the operating point 5 ms after a 1 ms / 10 ms supply ramp (mV) | 10 or less | 2.3 / 2.2 | 1.3 / 1.5 | 4.6 / 4.7 | extracted | met |
+| Recovery after a 50 mV step inside a 0.5 ms settle pulse (us) | 2000 or less | 0 | 0 | 0 | extracted | met |
+| vout 100 ms after the same step without settle (mV, reported) | | 98 | 89 | 82 | extracted | |
+| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.4 / 0.9 | 0.6 / 0.4 | 4.5 / 2.0 | schematic | met |
+| Leakage into AMP2's inverting input (% of PR2's capacity n Ut/R2) | 10 or less | 2.5 | 1.1 | 6.7 | schematic | met |
+| PR1's corner over PR2's | 20 to 40 | 24.1 | 26.6 | 23.6 | extracted | met |
+| NEF (stretch) | 6 or less | 6.42 | | | extracted | missed |
+| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.09 / 0.92 | 1.08 / 0.90 | 1.09 / 1.19 | extracted | met |
+| Output offset sigma, 30 samples (stretch, mV) | reported | 3.6 | | | extracted | |
+| Model's low corner against the transistors' at the model's code (%) | 10 or less | 4.6 | 5.0 | 5.8 | extracted and model | met |
 | Model's code for 1 Hz at typical | 80 to 120 | 101 | | | model | met |
-| Code chosen by the trim | 16 to 250 | 101 | 106 | 63 | extracted | met |
+| Code chosen by the trim | 16 to 250 | 105 | 109 | 71 | extracted | met |
 
-stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2), with 6.70 pF of extracted wiring capacitance. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vpr at 0.247 / 0.079 / 0.452 V, vout at 0.643 / 0.666 / 0.606 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast), with 20.9 / 20.4 / 21.5 uA from the supply. At the trimmed code the replica's VSG is 206 / 331 / 33 mV and vpr 0.245 / 0.075 / 0.464 V. The drift bench, trimming at 27 C, chose codes 101, 114 and 88, with corners of 1.003, 1.003 and 0.997 Hz at 27 C. Noise shares at typical are 2.38 uVrms from stage1 and 3.08 uVrms from stage2.
+stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2). bias, trimdac and stage2 are not drawn; from their device areas at stage1's density they are estimated at 0.036, 0.002 and 0.023 mm2, and the macro at 0.335 mm2 before top-level wiring. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vout at 0.643 / 0.666 / 0.607 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast), with 21.0 / 20.5 / 21.6 uA from the supply.
 
-The runs outside CI (`make thd-long`, `trim-hot`, `crossings` and `startup-mc`, all of 2026-12-23 on the schematic before stage1 was drawn) are in the datasheet. After 2 s of the tone THD is 0.068 to 0.233 % and vout has moved by -28 to +110 mV, and at 70 C it is still rising by about 30 mV/s, so where it settles there is not known.
+Both configurations end in SIGNOFF PASS. The planted faults are caught in the same run: six C2fb units instead of five (gain 41.02 dB at fast, row gain), a replica of 64 units instead of 128 (the model's code 50 at typical, row model_code_typical), and one C0 unit of the layout on a vref track (LVS).
 
-Both configurations end in SIGNOFF PASS. The planted faults are caught in the same run: six C2fb units instead of five (gain 41.02 dB at fast, row gain), a replica of 64 units instead of 128 (the model's code 50 at typical, row model_code_typical), and one C0 unit of the layout on a vref track (LVS). The model's gain agrees with the transistors within 0.03 dB and its noise within 1.2 %; its upper corner reads 6 to 7 % high (design note 40).
+The runs outside CI are in the datasheet. On the revision 3 circuits (schematic, 2026-12-23): `make vout-hold` keeps vout within 13.0 mV (fast) and 5.7 mV (ss, 70 C, 1.08 V) of its operating point over 20 s; after 2 s of the full-swing tone (`make thd-long`) THD is 0.042 to 0.255 % and vout has moved -33 to -38 mV, still falling by 17 to 19 mV/s; `make trim-hot` trims every process at 70 C and both supplies to 0.999 to 1.002 Hz; `make crossings` (stage1 extracted) meets every row at slow, 70 C and fast, 0 C. `make trim-mc`, `make model-yield` and `make startup-mc` were run on the revision 2 circuits and are not repeated.
 
-`make trim-mc` trimmed 200 samples at slow (seeds 1001 to 1200, schematic, 2026-12-23) with a yield of 200 of 200 and codes 60 to 239. The model, from 100 seeded block runs (`make model-yield`), predicts 100 % with codes 63 to 174 between the 1st and 99th percentile, against 65 to 188 on the transistors.
-
-signoff/pending lists what is not met, with its reason: where vout settles under a long full-swing tone at 70 C. The stretch row NEF is missed at 6.41.
+signoff/pending lists what is not met or not built, each with its reason: where vout settles under a long full-swing tone, the layout of the blocks other than stage1 and of the macro, and the modes and reference buffer that the specification names as later work. The stretch row NEF is missed at 6.42.
 
 ## Commands
 
@@ -106,10 +110,11 @@ You need the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout, Python 3 with numpy 
 | `make trim-mc` | The trim of 200 fixed-seed mismatch samples at the slow corner (seeds 1001 to 1200), eight at a time; prints each code, residual and miss, then the yield |
 | `make thd-long` | THD and vout's shift after 2 s of the tone at slow and fast, 1.08 V, 0 and 70 C |
 | `make startup-mc` | Power-up with 30 fixed-seed samples at fast and at slow |
+| `make vout-hold` | vout over 20 s from the settled channel at fast and at ss, 70 C, 1.08 V, against its free operating point |
 | `make trim-hot` | The trim at 70 C for every process at 1.08 and 1.32 V |
 | `make crossings` | The ac and loop benches at slow and 70 C, and at fast and 0 C, both at 1.08 V |
 
-`python3 -m blocksim DECK --corner slow` runs a block deck of benches/blocks/ at a corner or crossing.
+`python3 -m blocksim DECK --corner slow` runs a block deck of benches/blocks/ at a corner or crossing. `python3 -m powerup.idealcaps --corner fast --out DIR` runs the freedc bench with ideal capacitors in place of the cap_cmim units on the pseudo-resistor nodes (`--kit` keeps the kit's), to separate the capacitors' rounding from the circuit.
 
 The last four targets run outside CI and start several simulations at once, six for `trim-hot`, four for `thd-long` and `startup-mc` and three for `crossings`. Set `JOBS=N` to run fewer on a shared machine. On the runs of 2026-12-23 each case of `thd-long` took about 34 minutes of one core, `trim-hot` 9 minutes at `JOBS=3`, `startup-mc` 13 minutes at `JOBS=2` and `crossings` about a minute.
 

@@ -4,7 +4,7 @@ ilotrimfrontend is one low-noise neural-recording channel for IHP SG13G2, delive
 
 The macro has two capacitive-feedback stages. AMP1 (C0/C1 = 44 pF/4 pF) has a large thick-oxide PMOS input pair and carries most of the gain and all of the noise budget. AMP2 (C2in/C2fb = 6.3 pF/0.5 pF) drives the 2 pF load through a follower that keeps vout near mid-supply. The low corner comes from a pseudo-resistor across C1, whose gate is set by a diode-connected replica fed from the trim DAC, so its resistance follows Ut/I_DAC and not the threshold voltage.
 
-Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-23 on commit a456894 (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
+Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-23 on commit 72b344f (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
 
 ## Ports
 
@@ -62,37 +62,45 @@ Every row at the three corners. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 
 
 | row | limit | unit | typical | slow | fast | least margin |
 |---|---|---|---|---|---|---|
-| gain | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.56 | 0.664 |
-| f_high | 9 to 15 | kHz | 11.23 | 11.72 | 10.22 | 1.22 |
-| f_low_trimmed | 0.85 to 1.15 | Hz | 1.003 | 1.001 | 0.9997 | 0.147 |
+| gain | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.57 | 0.667 |
+| f_high | 9 to 15 | kHz | 11.23 | 11.69 | 10.22 | 1.22 |
+| f_low_trimmed | 0.85 to 1.15 | Hz | 0.9988 | 1.001 | 1.001 | 0.149 |
 | trim_yield | at least 0.95 |  |  | 1 |  | 0.05 |
-| noise | at most 7 | uV | 3.967 | 3.594 | 4.693 | 2.31 |
-| thd | at most 1 | % | 0.09152, 0.11 | 0.08056, 0.06841 | 0.1095, 0.1642 | 0.836 |
-| power | at most 45 | uW | 25.09 |  |  | 19.9 |
-| function_typical | 41.9 to 43.9 | dB | 42.61 |  |  | 0.713 |
+| noise | at most 7 | uV | 3.966 | 3.597 | 4.692 | 2.31 |
+| thd | at most 1 | % | 0.09107, 0.1026 | 0.06587, 0.05857 | 0.1037, 0.1418 | 0.858 |
+| power | at most 45 | uW | 25.21 |  |  | 19.8 |
+| function_typical | 41.9 to 43.9 | dB | 42.61 |  |  | 0.714 |
 | function | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.57 | 0.668 |
-| amp1_phase_margin | at least 60 | deg | 80.8 | 80.42 | 82.2 | 20.4 |
-| amp2_phase_margin | at least 60 | deg | 95.17 | 95 | 95.49 | 35 |
-| bias_startup | at most 100 | us | 32.5 | 36.5 | 27.5 | 63.5 |
-| model_error | at most 10 | % | 0.07856 | 1.991 | 1.264 | 8.01 |
-| nef (stretch) | at most 6 |  | 6.407 |  |  | -0.407 |
-| f_low_drift_cold (stretch) | 0.5 to 2 | Hz | 1.096 | 1.071 | 1.079 | 0.571 |
-| f_low_drift_hot (stretch) | 0.5 to 2 | Hz | 0.9318 | 0.9019 | 1.222 | 0.402 |
-| output_offset_sigma (stretch) | reported | mV | 4.738 |  |  |  |
-| release_out1 | at most 2000 | us | 74.25 | 131 | 71.5 | 1.87e+03 |
-| release_vout | at most 2000 | us | 73.25 | 526 | 70 | 1.47e+03 |
-| leakage_pr1_vin_side | at most 10 | % | 1.791 | 0.02664 | 3.458 | 6.54 |
-| leakage_pr1_vref_side | at most 10 | % | 0.4794 | 1.002 | 0.9766 | 9 |
-| leakage_pr2 | at most 10 | % | 0.04423 | 0.01815 | 1.421 | 8.58 |
-| pr2_corner_below_pr1 | at least 20 |  | 32.81 | 30.55 | 331.4 | 10.6 |
+| amp1_phase_margin | at least 60 | deg | 80.78 | 80.41 | 82.18 | 20.4 |
+| amp2_phase_margin | at least 60 | deg | 95.18 | 94.99 | 95.5 | 35 |
+| bias_startup | at most 100 | us | 33 | 38 | 28 | 62 |
+| model_error | at most 10 | % | 4.596 | 4.969 | 5.781 | 4.22 |
+| nef (stretch) | at most 6 |  | 6.421 |  |  | -0.421 |
+| f_low_drift_cold (stretch) | 0.5 to 2 | Hz | 1.095 | 1.079 | 1.095 | 0.579 |
+| f_low_drift_hot (stretch) | 0.5 to 2 | Hz | 0.922 | 0.8966 | 1.191 | 0.397 |
+| output_offset_sigma (stretch) | reported | mV | 3.643 |  |  |  |
+| release_out1 | at most 2000 | us | 76 | 136 | 73 | 1.86e+03 |
+| release_vout | at most 2000 | us | 78 | 528 | 75 | 1.47e+03 |
+| leakage_pr1_vin_side | at most 10 | % | 1.355 | 0.5693 | 4.512 | 5.49 |
+| leakage_pr1_vref_side | at most 10 | % | 0.8927 | 0.3731 | 1.967 | 8.03 |
+| leakage_pr2 | at most 10 | % | 2.541 | 1.098 | 6.687 | 3.31 |
+| pr2_corner_below_pr1 | 20 to 40 |  | 24.08 | 26.59 | 23.56 | 3.56 |
+| ramp_1ms | at most 10 | mV | 2.298 | 1.347 | 4.583 | 5.42 |
+| ramp_10ms | at most 10 | mV | 2.216 | 1.453 | 4.703 | 5.3 |
+| recovery | at most 2000 | us | 0 | 0 | 0 | 2e+03 |
+| freedc_vout | at most 30 | mV | 2.14 | 1.275 | 4.472 | 25.5 |
+| freedc_vout_slow_hot | at most 30 | mV |  | 6.183 |  | 23.8 |
 | model_code_typical | 80 to 120 |  | 101 |  |  | 19 |
-| trim_code | 16 to 250 |  | 101 | 106 | 63 | 47 |
+| trim_code | 16 to 250 |  | 105 | 109 | 71 | 55 |
 
 Notes on the table:
-- The gain, upper corner, noise, THD, power, transient gain, phase margin, start-up, release and PR1/PR2 rows are extracted. The three leakage rows use stage1's schematic, because the 55 mOhm in series with each cap_cmim unit rounds the current balance of the extracted input nodes to picoamperes.
-- The ac, noise and loop benches run at code 96; the trim rows run at the code the trim chose at each corner. The model rows run at the model's own code for 1 Hz.
+- Every row except the three leakage rows runs with stage1 extracted and the other blocks as schematics. The three leakage rows use stage1's schematic, because the 55 mOhm in series with each cap_cmim unit rounds the current balance of the extracted input nodes to picoamperes.
+- The ac, noise, loop, freedc, ramp and recovery benches run at code 96; the trim rows run at the code the trim chose at each corner. The model rows run at the model's own code for 1 Hz.
 - trim_yield is the share of 30 fixed-seed mismatch samples (seeds 1 to 30) at slow that trim into 0.85 to 1.15 Hz.
 - output_offset_sigma is the sigma of vout against its nominal level over 30 samples at typical, untrimmed.
+- freedc_vout is vout's distance between the operating point solved with every pseudo-resistor node free and the held one; the freedc bench also prints vout's shift for 1 fA into AMP2's inverting input, -7.1, -7.6 and -5.6 mV (typical, slow, fast) and -10.5 mV at ss, 70 C, 1.08 V.
+- ramp_1ms and ramp_10ms take the largest distance of AMP1's inputs, out1 and vout from the free operating point 5 ms after the ramp ends. recovery is 0 us at every corner because vout is already within 10 mV of its level when settle falls; 100 ms after the same step without settle vout is still 98, 89 and 82 mV off (typical, slow, fast).
+- leakage_pr2 is the leakage into AMP2's inverting input as a share of the PR2 chain's capacity n Ut/R2, with n = 1.62, 1.60 and 1.66 from PR2's hold diode.
 
 ## The channel model
 
@@ -101,26 +109,26 @@ The model (model/, Python) describes the channel as two capacitive-feedback stag
 | Figure | Typical, model | Typical, transistors | Slow, model | Slow, transistors | Fast, model | Fast, transistors |
 |---|---|---|---|---|---|---|
 | Model's code for 1 Hz | 101 | | 104 | | 65 | |
-| Low corner at that code (Hz) | 1.004 | 1.003 | 1.003 | 0.983 | 1.002 | 1.015 |
-| Error of the low corner (%) | 0.08 | | 1.99 | | 1.26 | |
-| Error at half and twice the code (%) | 0.35, 0.58 | | 0.02, 0.34 | | 0.89, 1.14 | |
+| Low corner at that code (Hz) | 1.005 | 0.960 | 1.004 | 0.956 | 1.003 | 0.948 |
+| Error of the low corner (%) | 4.60 | | 4.97 | | 5.78 | |
+| Error at half and twice the code (%) | 4.47, 4.59 | | 3.57, 2.06 | | 6.76, 5.10 | |
 | Mid-band gain (dB) | 42.64 | 42.61 | 42.65 | 42.63 | 42.59 | 42.57 |
-| Upper corner (kHz) | 11.97 | 11.23 | 12.49 | 11.71 | 10.90 | 10.22 |
+| Upper corner (kHz) | 11.97 | 11.23 | 12.46 | 11.69 | 10.90 | 10.21 |
 | Input-referred noise, 100 Hz to 12 kHz (uVrms) | 4.01 | 3.97 | 3.64 | 3.60 | 4.73 | 4.68 |
 | PR1's corner, stage1 alone (Hz) | 1.012 | | 1.012 | | 1.012 | |
-| PR2's corner, stage2 alone (Hz) | 0.042 | | 0.042 | | 0.042 | |
+| PR2's corner, stage2 alone (Hz) | 0.050 | | 0.050 | | 0.050 | |
 | stage1's upper corner (kHz) | 96.2 | | 101.8 | | 83.8 | |
-| stage2's upper corner (kHz) | 12.1 | | 12.7 | | 11.1 | |
+| stage2's upper corner (kHz) | 12.1 | | 12.6 | | 11.1 | |
 
 The transistor columns are the whole channel with stage1 extracted, at the model's code; the model bench prints both sides.
 
-The low corner agrees within 2.0 % at the model's code at every corner (row model_error, at most 10 %). The model's upper corner reads 6 to 7 % above the transistors', because each stage is characterised alone and the loading of stage1 by AMP2's moving input near 12 kHz is not modelled. The model gives PR2's units the replica's VSG, so it places PR2's corner 24 times below PR1's, where the ac bench reads 31 to 331; the effect on the channel's corner is under 0.2 %.
+The low corner agrees within 6 % at the model's code at every corner (row model_error, at most 10 %), with the transistors 4.6 to 5.8 % below the model. In revision 2 it agreed within 2 %; the model has no part for PR2's inner-node capacitors, which moved the untrimmed corner by about 4 % (design note 59). The model's upper corner reads 6 to 7 % above the transistors', because each stage is characterised alone and the loading of stage1 by AMP2's moving input near 12 kHz is not modelled. The model takes PR2 as 160 replica units (its four units each carry a 40th of a replica unit's current) and places PR2's corner 20 times below PR1's, where the ac bench reads 24 to 27.
 
 ## Trim yield
 
-`make trim-mc` trimmed 200 fixed-seed mismatch samples (seeds 1001 to 1200, none of them among CI's) at slow, 1.08 V, 0 C with the production procedure on the schematic, on 2026-12-23 with six samples at a time (95 minutes). Every sample trimmed into 0.85 to 1.15 Hz: the yield is 200 of 200 (100 %) with no miss and no failed simulation. The swept corners lie between 0.981 and 1.022 Hz and the largest residual is 2.2 %. The codes run from 60 to 239 with a median of 110, 65 to 188 between the 1st and the 99th percentile, and a spread of 0.22 in ln(code). The run prints each sample's code, residual and corner as it goes and keeps them in build/trim-mc/samples.csv.
+`make trim-mc` trimmed 200 fixed-seed mismatch samples (seeds 1001 to 1200, none of them among CI's) at slow, 1.08 V, 0 C with the production procedure on the schematic of revision 2 (before the four-unit PR2 and supply-good; not repeated on revision 3), on 2026-12-23 with six samples at a time (95 minutes). Every sample trimmed into 0.85 to 1.15 Hz: the yield is 200 of 200 (100 %) with no miss and no failed simulation. The swept corners lie between 0.981 and 1.022 Hz and the largest residual is 2.2 %. The codes run from 60 to 239 with a median of 110, 65 to 188 between the 1st and the 99th percentile, and a spread of 0.22 in ln(code). The run prints each sample's code, residual and corner as it goes and keeps them in build/trim-mc/samples.csv.
 
-The model predicts the yield from the characterised mismatch of the DAC, the replica, the PR unit and AMP1's offset (`make model-yield`, 2026-12-23, schematic). It ran the references, PR unit and stage1 decks at 100 seeds (3001 to 3100) at slow, took each term's sigma, drew 20000 dies with those sigmas, and trimmed each die on the model with the production procedure.
+The model predicts the yield from the characterised mismatch of the DAC, the replica, the PR unit and AMP1's offset (`make model-yield`, 2026-12-23, schematic of revision 2, not repeated on revision 3). In the CI run named above, the 30 samples at slow on the revision 3 circuits all trimmed into range, with codes 70 to 201 and corners of 0.995 to 1.005 Hz. It ran the references, PR unit and stage1 decks at 100 seeds (3001 to 3100) at slow, took each term's sigma, drew 20000 dies with those sigmas, and trimmed each die on the model with the production procedure.
 
 | Term | Sigma over 100 seeds |
 |---|---|
@@ -148,17 +156,17 @@ The drift bench trims at 27 C and then reads the low corner at 0 and 70 C at the
 
 | Process corner | Code trimmed at 27 C | Low corner at 0 C (Hz) | at 27 C (Hz) | at 70 C (Hz) |
 |---|---|---|---|---|
-| typical (1.2 V) | 101 | 1.096 | 1.003 | 0.932 |
-| slow (1.08 V) | 114 | 1.071 | 1.003 | 0.902 |
-| fast (1.32 V) | 88 | 1.079 | 0.997 | 1.222 |
+| typical (1.2 V) | 105 | 1.095 | 0.999 | 0.922 |
+| slow (1.08 V) | 118 | 1.079 | 1.001 | 0.897 |
+| fast (1.32 V) | 93 | 1.095 | 1.004 | 1.191 |
 
-The corner moves by at most 23 % over 0 to 70 C after a trim at 27 C, inside the 0.5 to 2 Hz of the stretch rows.
+The corner moves by at most 19 % over 0 to 70 C after a trim at 27 C, inside the 0.5 to 2 Hz of the stretch rows.
 
 ## Output offset, power, noise efficiency and area
 
-The untrimmed output offset has a sigma of 4.7 mV over 30 samples at typical (extracted). The channel draws 20.9 uA (25.1 uW) at typical, bias reference included. The noise efficiency factor on that current is 6.41 at typical (100 Hz to 12 kHz, 3.97 uVrms), which misses the stretch target of 6.
+The untrimmed output offset has a sigma of 3.6 mV over 30 samples at typical (extracted). The channel draws 21.0 uA (25.2 uW) at typical, bias reference included. The noise efficiency factor on that current is 6.42 at typical (100 Hz to 12 kHz, 3.97 uVrms), which misses the stretch target of 6.
 
-stage1 is drawn: 453.1 by 603.5 um, 0.273 mm2, with its capacitor array in the top 310 um. bias, trimdac and stage2 are not drawn. Their area is estimated at 0.030, 0.002 and 0.020 mm2 from their device areas at stage1's drawn density (3.05 times its device area), so the macro is estimated at 0.33 mm2 before top-level wiring (`make datasheet`, from the netlists and the drawn stage1).
+stage1 is drawn: 453.1 by 603.5 um, 0.273 mm2, with its capacitor array in the top 310 um. bias, trimdac and stage2 are not drawn. Their area is estimated at 0.036, 0.002 and 0.023 mm2 from their device areas at stage1's drawn density (3.05 times its device area), so the macro is estimated at 0.335 mm2 before top-level wiring (`make datasheet`, from the netlists and the drawn stage1).
 
 ## Plots
 
