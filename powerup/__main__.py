@@ -71,14 +71,14 @@ def write_operating_point(folder, header, netlist, code):
     (folder / "operating_point.txt").write_text("".join(f"{node} {value:.9g}\n" for node, value in reference.items()))
 
 
+def figure_lines(out):
+    """The name = number lines of a run."""
+    return [line.strip() for line in out.split("\n") if FIGURE.match(line) and not line.lstrip().startswith("*")]
+
+
 def figures(out):
     """The name = number lines of a run, by name."""
-    found = {}
-    for line in out.split("\n"):
-        if FIGURE.match(line) and not line.lstrip().startswith("*"):
-            name, _, value = line.partition("=")
-            found[name.strip()] = value.strip()
-    return found
+    return {name.strip(): value.strip() for name, _, value in (line.partition("=") for line in figure_lines(out))}
 
 
 def free_against_held(held_out, free_out):
@@ -132,9 +132,8 @@ def main():
     except SettleError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
-    for line in out.split("\n"):
-        if FIGURE.match(line) and not line.lstrip().startswith("*"):
-            print(line.strip())
+    for line in figure_lines(out):
+        print(line)
 
     if args.post:
         done = subprocess.run([sys.executable, "-m", args.post], cwd=ROOT, text=True, capture_output=True,

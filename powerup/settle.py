@@ -196,12 +196,11 @@ def operating_point_start(levels, rename=lambda node: node, hold=True):
     return nodeset_lines(initial_guess(levels), rename) + holds + OP_OPTIONS + "\n"
 
 
-def operating_point_deck(header, netlist, code, start, extra=""):
+def operating_point_deck(header, netlist, code, start):
     """The channel in its fixture at DC, started from the given lines; writes op.raw."""
     return "\n".join([
         "* channel operating point",
         *channel_lines(header, netlist, code),
-        extra,
         "* settled levels",
         start,
         ".control",
@@ -214,17 +213,17 @@ def operating_point_deck(header, netlist, code, start, extra=""):
         ""])
 
 
-def solve_operating_point(folder, header, netlist, code, levels, hold=False, extra=""):
+def solve_operating_point(folder, header, netlist, code, levels):
     """Levels of every node at the channel's DC point, solved from the settled levels.
 
-    With hold=False no node is held: a solver that does not converge from the
-    settled levels fails here and is never replaced by the held point.
+    No node is held: a solver that does not converge from the settled levels
+    fails here and is never replaced by the held point.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / "op.sp"
-    deck.write_text(operating_point_deck(header, netlist, code, operating_point_start(levels, hold=hold), extra))
+    deck.write_text(operating_point_deck(header, netlist, code, operating_point_start(levels, hold=False)))
     out = run_ngspice(deck)
     check_operating_point(folder / "op.log")
     if re.search(r"operating point could not|too many iterations|singular matrix", out + (folder / "op.log").read_text(), re.I):
