@@ -28,8 +28,17 @@ rt0 t0 trim0 1k
 vsettle setsig 0 pwl(0 0 {settle_rise} 0 {settle_rise+1u} {vdd} {settle_fall} {vdd} {settle_fall+1u} 0)
 rsettle setsig settle 1k
 
+* mode pins at CMOS levels through 1 kOhm, low unless a bench sets them before this file
+.param gain_pin=0 band_pin=0 refbuf_pin=0
+vgain gainsig 0 {gain_pin*vdd}
+rgain gainsig gain 1k
+vband bandsig 0 {band_pin*vdd}
+rband bandsig band 1k
+vrefbuf refbufsig 0 {refbuf_pin*vdd}
+rrefbuf refbufsig refbuf 1k
+
 * sampling load
 cload vout 0 2p
 
-xdut vdd 0 ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle vout channel
+xdut vdd 0 ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle gain band refbuf vout channel
 

@@ -23,10 +23,17 @@ rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 vsettle setsig 0 0
 rsettle setsig settle 1k
+.param gain_pin=0 band_pin=0 refbuf_pin=0
+vgain gainsig 0 {gain_pin*vdd}
+rgain gainsig gain 1k
+vband bandsig 0 {band_pin*vdd}
+rband bandsig band 1k
+vrefbuf refbufsig 0 {refbuf_pin*vdd}
+rrefbuf refbufsig refbuf 1k
 
 * blocks as in the channel, each output apart from its feedback network
 xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
 xdac vdd 0 idac trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vpr trimdac
 xs1 vdd 0 vin vref vcm vpr ib1 rst rstb out1 fb1 stage1
-xs2 vdd 0 out1 vcm vpr ib2 rst rstb vout fb2 stage2
+xs2 vdd 0 out1 vcm vpr ib2 rst rstb gain band vout fb2 stage2
 cload vout 0 2p

@@ -1,6 +1,6 @@
 * AMP2 with its feedback network
 
-.subckt stage2 vdd vss out1 vcm vpr ib2 rst rstb vout fb2
+.subckt stage2 vdd vss out1 vcm vpr ib2 rst rstb gain band vout fb2
 
 * bias from ib2
 XMB0 ib2 ib2 vdd vdd sg13_lv_pmos w=10u l=2u ng=10  $ 250 nA diode, ten 25 nA units of 1u/2u

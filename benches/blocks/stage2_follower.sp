@@ -7,13 +7,15 @@ vcm vcm 0 {0.375*vdd}
 iib ib2 0 250n
 vrst rst 0 {vdd}
 vrstb rstb 0 0
+vgain gain 0 0
+vband band 0 0
 
 * trim bias at the 1 Hz code, 0.65 pA per unit
 irep vpr 0 50p
 xrep vpr vpr vcm vcm sg13_hv_pmos w=0.3u l=1.5u m=77
 
 vo1 out1 0 0.6
-x1 vdd 0 out1 vcm vpr ib2 rst rstb vout vout stage2
+x1 vdd 0 out1 vcm vpr ib2 rst rstb gain band vout vout stage2
 cl vout 0 2p
 
 .include $ROOT/benches/blocks/stage2_nodeset.inc

@@ -10,6 +10,8 @@ iib ib2 0 250n
 * fast settle released at 1 ms over 200 us
 vrst rst 0 pwl(0 {vdd} 1m {vdd} 1.2m 0)
 vrstb rstb 0 pwl(0 0 1m 0 1.2m {vdd})
+vgain gain 0 0
+vband band 0 0
 
 * trim bias at the 1 Hz code, 0.65 pA per unit
 irep vpr 0 50p
@@ -18,7 +20,7 @@ xrep vpr vpr vcm vcm sg13_hv_pmos w=0.3u l=1.5u m=77
 * 1 kHz tone for 0.21 V peak at vout, 10 kHz probe for the upper corner
 vo1 out1 mid dc 0 sin(0 {tone} 1k 2m)
 vo2 mid 0 dc 0.6 sin(0 {probe} 10k 2m)
-x1 vdd 0 out1 vcm vpr ib2 rst rstb vout vout stage2
+x1 vdd 0 out1 vcm vpr ib2 rst rstb gain band vout vout stage2
 cl vout 0 2p
 
 .include $ROOT/benches/blocks/stage2_nodeset.inc

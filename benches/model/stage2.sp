@@ -9,11 +9,16 @@ iib ib2 0 {ib2}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
+* mode pins
+.param gain_pin=0 band_pin=0
+vgain gain 0 {gain_pin*vdd}
+vband band 0 {band_pin*vdd}
+
 * AMP1's output at its DC level
 vin1 out1 0 {vcmv} ac 0
 
 * Tian probe between the output and the feedback network, sampling load
-xs vdd vss out1 vcm vpr ib2 rst rstb vout fb2 stage2
+xs vdd vss out1 vcm vpr ib2 rst rstb gain band vout fb2 stage2
 vprobe fb2 vout dc 0 ac 0
 iprobe 0 fb2 dc 0 ac 0
 cload vout 0 2p
