@@ -123,7 +123,7 @@ def node_levels(raw_path):
 
 
 # nodes held only by pseudo-resistors, whose DC level the solver cannot find
-WEAK = re.compile(r"(xdut\.)?xs1\.(inn|inp)|(xdut\.)?xs2\.(inn|inp|q\d+|r\d+)")
+WEAK = re.compile(r"(xdut\.)?xs1\.(inn|inp)|(xdut\.)?xs2\.(inn|inp|q\d+|r\d+|gp\d*)|(xdut\.)?xrb\.ing")
 CHAIN = re.compile(r"(?:xdut\.)?xs2\.r(\d+)")
 HOLD_HENRY = 1e18
 
