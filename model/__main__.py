@@ -10,16 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from trim.procedure import TrimError
 from sim.corners import ROOT, CornerError
 from sim.headers import signoff_header, standalone_header
+from sim.netlist import NetlistError
+from trim.procedure import TrimError
 from trim.spice import Channel
 from trim.sweep import high_corner, low_corner
 
-from .blocks import BlockError, characterise, characterise_stages
-from .mismatch import predict_yield, seed_deviations, spread_of
+from .blocks import MODE_PINS, BlockError, characterise, characterise_modes, characterise_stages, mode_figures
 from .channel import CODES, ModelError, ChannelModel
-from sim.netlist import NetlistError
+from .mismatch import predict_yield, seed_deviations, spread_of
+
 
 def progress(line):
     print(line, flush=True)
@@ -56,6 +57,13 @@ def build_model(header, netlist, folder):
     return model, model.pick_code()
 
 
+def build_modes(model, code, header, netlist, folder):
+    """The stages' loop gains in every other mode, at the PR gates of the chosen code."""
+    vpr = model.f.vcm_v - float(model.replica_vsg(code))
+    progress(f"characterising both stages in modes {', '.join(MODE_PINS)} at code {code}")
+    characterise_modes(model.f, header, netlist, folder, vpr)
+
+
 def write_columns(path, names, columns):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -90,6 +98,7 @@ def compare(model, code, header, netlist, folder):
     print(f"gain_db = {20 * math.log10(mid):.5g}")
     print(f"fhi_model_khz = {model.high_corner(code) / 1e3:.5g}")
     print(f"fhi_khz = {fhi / 1e3:.5g}")
+    print(f"fhi_err_139_pct = {100 * (model.high_corner(code) / fhi - 1):.4g}")
     print(f"noise_model_uvrms = {model.noise_uvrms(code):.4g}")
     print(f"noise_uvrms = {1e6 * noise_total:.4g}")
 
@@ -101,6 +110,23 @@ def compare(model, code, header, netlist, folder):
     for trial in others:
         name = "half" if trial < code else "double"
         print(f"flo_{name}_code_err_pct = {100 * abs(model.low_corner(trial) / results[trial][0] - 1):.4g}")
+
+    # gain and upper corner in every other mode, model beside transistors
+    with Channel(header, netlist, folder / "modes", log=progress) as channel:
+        for mode in MODE_PINS:
+            mode_model = ChannelModel(mode_figures(model.f, mode))
+            channel.set_code(code)
+            channel.set_mode(mode)
+            high_freqs, high_mags = channel.sweep(code, 100.0, 1e6, 40)
+            fhi_mode, mid_mode = high_corner(high_freqs, high_mags)
+            gain_model, fhi_model = mode_model.gain_db(code), mode_model.high_corner(code)
+            progress(f"mode {mode}: transistors {20 * math.log10(mid_mode):.4g} dB, {fhi_mode / 1e3:.4g} kHz; "
+                     f"model {gain_model:.4g} dB, {fhi_model / 1e3:.4g} kHz")
+            print(f"gain_model_{mode}_db = {gain_model:.5g}")
+            print(f"gain_{mode}_db = {20 * math.log10(mid_mode):.5g}")
+            print(f"fhi_model_{mode}_khz = {fhi_model / 1e3:.5g}")
+            print(f"fhi_{mode}_khz = {fhi_mode / 1e3:.5g}")
+            print(f"fhi_err_{mode}_pct = {100 * (fhi_model / fhi_mode - 1):.4g}")
 
     # records for the datasheet's plots
     write_columns(folder / "model_corner.csv", ["code", "flo_model_hz"],
@@ -123,6 +149,7 @@ def bench(args):
     header, netlist = signoff_header()
     folder = Path(os.environ["SIGNOFF_DIR"])
     model, code = build_model(header, netlist, folder)
+    build_modes(model, code, header, netlist, folder)
     compare(model, code, header, netlist, folder)
 
 
@@ -131,6 +158,7 @@ def run(args):
     folder = ROOT / "build" / "model" / args.corner
     progress(f"model at the {args.corner} corner in {folder}")
     model, code = build_model(header, netlist, folder)
+    build_modes(model, code, header, netlist, folder)
     compare(model, code, header, netlist, folder)
 
 

@@ -2,7 +2,7 @@
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +17,9 @@ BIT_CODES = [1, 2, 4, 8, 16, 32, 64, 128]
 HIGH_CODES = [160, 192, 224]
 FULL_SCALE = 255
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+# gain and band pins of each mode other than the default; the gain units' plates
+MODE_PINS = {"1100": (1, 0), "4k7": (0, 1), "1100_4k7": (1, 1)}
+GAIN_PLATES = r"gp\d*"
 
 
 class BlockError(RuntimeError):
@@ -37,12 +40,14 @@ class BlockFigures:
     c1_f: float
     c2in_f: float
     c2fb_f: float
+    c2gain_f: float        # the units that the gain pin switches onto AMP2's input
     pr2_units: int
     vos1_mv: float = None  # from the stage runs at the model's code
     loop1: tuple = None    # (frequency, complex loop gain)
     loop2: tuple = None
     noise1: tuple = None   # (frequency, input-referred density in V/rtHz)
     noise2: tuple = None
+    modes: dict = None     # mode: (loop1, loop2) at the model's code
 
 
 def run_deck(name, header, netlist, folder, params=None, extra=None):
@@ -120,6 +125,7 @@ def capacitors(header, netlist_text, netlist, folder):
         "c1_f": cells_text.capacitor_units(cells, "stage1", "inn", "fb1"),
         "c2in_f": cells_text.capacitor_units(cells, "stage2", "out1", "inn"),
         "c2fb_f": cells_text.capacitor_units(cells, "stage2", "fb2", "inn"),
+        "c2gain_f": cells_text.switched_capacitor_units(cells, "stage2", GAIN_PLATES, "inn"),
     }
     sizes = sorted({size for group in groups.values() for size in group})
     instances, control = capacitor_lines(sizes)
@@ -168,15 +174,41 @@ def characterise(header, netlist, netlist_text, folder):
                         unit_vsg_v=unit_vsg, unit_g_ps=unit_g, pr2_units=pr2_units, **caps)
 
 
-def stage1_params(figures, vpr_v):
-    return {"vcmv": figures.vcm_v, "vprv": vpr_v, "ib1": 1e-9 * figures.ib1_na, "c2in": figures.c2in_f}
+def stage1_params(figures, vpr_v, gain=0):
+    return {"vcmv": figures.vcm_v, "vprv": vpr_v, "ib1": 1e-9 * figures.ib1_na,
+            "c2in": figures.c2in_f + gain * figures.c2gain_f}
+
+
+def stage2_params(figures, vpr_v, gain=0, band=0):
+    return {"vcmv": figures.vcm_v, "vprv": vpr_v, "ib2": 1e-9 * figures.ib2_na,
+            "gain_pin": gain, "band_pin": band}
 
 
 def characterise_stages(figures, header, netlist, folder, vpr_v):
     """Both stages' loop gain and noise with the PR gates at the model's code."""
     stage1, figures.loop1, figures.noise1 = stage("stage1", header, netlist, folder, stage1_params(figures, vpr_v))
     figures.vos1_mv = need(stage1, "vos_mv", "stage1")
-    _, figures.loop2, figures.noise2 = stage(
-        "stage2", header, netlist, folder,
-        {"vcmv": figures.vcm_v, "vprv": vpr_v, "ib2": 1e-9 * figures.ib2_na})
+    _, figures.loop2, figures.noise2 = stage("stage2", header, netlist, folder, stage2_params(figures, vpr_v))
     return figures
+
+
+def characterise_modes(figures, header, netlist, folder, vpr_v):
+    """Both stages' loop gain in every other mode: AMP1 loaded by the gain units, AMP2 with its pins."""
+    loop1 = {0: figures.loop1}
+    figures.modes = {}
+    for mode, (gain, band) in MODE_PINS.items():
+        mode_folder = Path(folder) / f"mode_{mode}"
+        if gain not in loop1:
+            _, loop1[gain], _ = stage("stage1", header, netlist, mode_folder, stage1_params(figures, vpr_v, gain))
+        _, loop2, _ = stage("stage2", header, netlist, mode_folder, stage2_params(figures, vpr_v, gain, band))
+        figures.modes[mode] = (loop1[gain], loop2)
+    return figures
+
+
+def mode_figures(figures, mode):
+    """The block figures as the channel sees them in a mode."""
+    if mode not in (figures.modes or {}):
+        raise BlockError(f"the blocks were not characterised in mode {mode}")
+    gain, _ = MODE_PINS[mode]
+    loop1, loop2 = figures.modes[mode]
+    return replace(figures, c2in_f=figures.c2in_f + gain * figures.c2gain_f, loop1=loop1, loop2=loop2)

@@ -8,7 +8,7 @@ import numpy as np
 from trim.procedure import LOW_MAX_HZ, LOW_MIN_HZ, Tone, TrimError, search
 
 from .blocks import BIT_CODES, FULL_SCALE, need, pr_unit, references, run_deck, stage1_params
-from .channel import BITS, ChannelModel, Mismatch
+from .channel import ChannelModel, Mismatch
 
 REPLICA_CODES = [64, 128]
 

@@ -1,5 +1,6 @@
 """Capacitor and pseudo-resistor counts read from the cells' netlist"""
 
+import math
 import re
 from collections import Counter
 
@@ -61,6 +62,25 @@ def capacitor_units(cells, cell, net_a, net_b):
     return dict(units)
 
 
+def switched_capacitor_units(cells, cell, plate_pattern, net_b):
+    """Count of cap_cmim units between nets that match a pattern (switched plates) and a net of a cell, by (w, l)."""
+    if cell not in cells:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    plate = re.compile(plate_pattern)
+    units = Counter()
+    for fields in cells[cell]:
+        if len(fields) < 4 or fields[3] != "cap_cmim":
+            continue
+        ends = [fields[1], fields[2]]
+        if net_b in ends:
+            ends.remove(net_b)
+            if plate.fullmatch(ends[0]):
+                units[(parameter(fields, "w"), parameter(fields, "l"))] += 1
+    if not units:
+        raise NetlistError(f"no cap_cmim between a net matching {plate_pattern} and {net_b} in {cell}")
+    return dict(units)
+
+
 def gate_count(cells, cell, gate, model):
     """Devices of one model in a cell whose gate is the given net."""
     if cell not in cells:
@@ -85,8 +105,8 @@ def pr2_replica_units(cells, cell="stage2", gate="gpr", model="sg13_hv_pmos"):
                            f"found {len(diodes)} and {len(chain)}")
     fingers = int(parameter(diodes[0], "ng"))
     for fields in chain:
-        if parameter(fields, "l") != parameter(diodes[0], "l") or si_value(parameter(fields, "w")) * fingers \
-                != si_value(parameter(diodes[0], "w")):
+        if parameter(fields, "l") != parameter(diodes[0], "l") or not math.isclose(
+                si_value(parameter(fields, "w")) * fingers, si_value(parameter(diodes[0], "w")), rel_tol=1e-9):
             raise NetlistError(f"{fields[0]} is not a finger of the hold diode {diodes[0][0]}")
     return len(chain) * fingers
 

@@ -5,10 +5,11 @@ import math
 import numpy as np
 import pytest
 
-from model.blocks import BlockError, BlockFigures, read_figures, read_table
+from model.blocks import BlockError, BlockFigures, mode_figures, read_figures, read_table
 from model.channel import ChannelModel, Mismatch, ModelError
 from model.mismatch import Spread, predict_yield
-from sim.netlist import NetlistError, capacitor_units, gate_count, pr2_replica_units, si_value, subcircuits
+from sim.netlist import (NetlistError, capacitor_units, gate_count, pr2_replica_units, si_value, subcircuits,
+                         switched_capacitor_units)
 
 N_UT = 0.030
 PER_CODE_PA = 0.8
@@ -36,7 +37,7 @@ def figures(loop1=None, loop2=None, vos1_mv=0.0, c1_f=4e-12):
     noise_freq = np.logspace(2, math.log10(12e3), 40)
     return BlockFigures(vcm_v=0.45, ib1_na=1000.0, ib2_na=250.0, irep_pa=irep, vsg_v=vsg,
                         unit_vsg_v=unit_vsg, unit_g_ps=unit_g, c0_f=44e-12, c1_f=c1_f, c2in_f=6.3e-12,
-                        c2fb_f=0.5e-12, pr2_units=192, vos1_mv=vos1_mv,
+                        c2fb_f=0.5e-12, c2gain_f=43.7e-12, pr2_units=192, vos1_mv=vos1_mv,
                         loop1=loop1 or flat(1e6), loop2=loop2 or flat(1e6),
                         noise1=(noise_freq, np.full(noise_freq.size, 30e-9)),
                         noise2=(noise_freq, np.full(noise_freq.size, 100e-9)))
@@ -53,6 +54,19 @@ def two_pole_low_corner(f1, f2):
 def test_gain_is_the_capacitor_ratios():
     model = ChannelModel(figures())
     assert model.gain_db(100) == pytest.approx(20 * math.log10(11 * 12.6), abs=0.01)
+
+
+def test_gain_mode_adds_the_switched_units():
+    blocks = figures()
+    blocks.modes = {"1100": (flat(1e6), flat(1e6)), "4k7": (flat(1e6), flat(1e6)),
+                    "1100_4k7": (flat(1e6), flat(1e6))}
+    assert ChannelModel(mode_figures(blocks, "1100")).gain_db(100) == pytest.approx(20 * math.log10(1100), abs=0.01)
+    assert ChannelModel(mode_figures(blocks, "4k7")).gain_db(100) == pytest.approx(20 * math.log10(11 * 12.6), abs=0.01)
+
+
+def test_uncharacterised_mode_fails():
+    with pytest.raises(BlockError):
+        mode_figures(figures(), "1100")
 
 
 def test_upper_corner_of_two_loop_poles():
@@ -172,6 +186,10 @@ X2 vin inn cap_cmim
 X3 inn fb1 cap_cmim w=25.8u l=25.8u
 .ends
 .subckt stage2 inn gpr vfb
+XG1 gp1 inn cap_cmim w=8.165u l=8.165u
+XG2 inn gp2 cap_cmim w=8.165u l=8.165u
+XG3 gp2 inn cap_cmim w=8.165u l=8.165u
+XG4 gpr inn cap_cmim w=8.165u l=8.165u
 XR1 inn gpr r1 vcm sg13_hv_pmos w=0.3u l=54u
 XR2 r1 gpr vfb vcm sg13_hv_pmos w=0.3u l=54u
 XHD gpr gpr mid mid sg13_hv_pmos w=12u l=54u ng=40
@@ -185,6 +203,13 @@ def test_capacitor_units_counted_both_ways():
     assert capacitor_units(cells, "stage1", "fb1", "inn") == {("25.8u", "25.8u"): 1}
     assert gate_count(cells, "stage2", "gpr", "sg13_hv_pmos") == 3
     assert pr2_replica_units(cells) == 80
+
+
+def test_switched_units_counted_by_plate_pattern():
+    cells = subcircuits(NETLIST)
+    assert switched_capacitor_units(cells, "stage2", r"gp\d*", "inn") == {("8.165u", "8.165u"): 3}
+    with pytest.raises(NetlistError):
+        switched_capacitor_units(cells, "stage2", r"gq\d*", "inn")
 
 
 def test_pr2_units_need_matching_fingers():

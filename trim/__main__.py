@@ -11,7 +11,7 @@ from sim.corners import ROOT, CornerError
 from sim.headers import signoff_header, standalone_header, with_temperature
 
 from .procedure import LOW_MAX_HZ, LOW_MIN_HZ, TrimError, search
-from .spice import Channel
+from .spice import DEFAULT_MODE, MODES, Channel
 from .sweep import low_corner
 
 TRIM_TEMP = 27
@@ -51,11 +51,24 @@ def run(args):
         report(channel, result, flo)
 
 
+def corners_in_modes(channel, code):
+    """Low corner at the trimmed code with each mode's pins, the default mode last."""
+    for mode in [name for name in MODES if name != DEFAULT_MODE] + [DEFAULT_MODE]:
+        channel.set_mode(mode)
+        freqs, mags = channel.sweep(code, 0.1, 1000.0, 25)
+        flo = low_corner(freqs, mags)
+        progress(f"mode {mode}: {flo:.4g} Hz at code {code}")
+        print(f"flo_{mode}_hz = {flo:.5g}")
+        print(f"in_range_{mode} = {int(LOW_MIN_HZ <= flo <= LOW_MAX_HZ)}")
+
+
 def bench(args):
     header, netlist = signoff_header()
     with Channel(header, netlist, os.environ["SIGNOFF_DIR"], log=progress) as channel:
+        progress(f"trimming in mode {DEFAULT_MODE} (gain, band and refbuf low)")
         result, flo = trim_and_sweep(channel, progress)
         report(channel, result, flo)
+        corners_in_modes(channel, result.code)
 
 
 def drift(args):
@@ -80,9 +93,9 @@ def trim_sample(seed):
         with Channel(seeded, netlist, folder, log=lambda line: None) as channel:
             result, flo = trim_and_sweep(channel, lambda line: None)
     except (CornerError, TrimError) as error:
-        return {"seed": seed, "code": "", "residual_pct": "", "flo_hz": "", "in_range": 0,
+        return {"seed": seed, "mode": DEFAULT_MODE, "code": "", "residual_pct": "", "flo_hz": "", "in_range": 0,
                 "failure": str(error)}
-    return {"seed": seed, "code": result.code, "residual_pct": f"{result.residual_pct:.4g}",
+    return {"seed": seed, "mode": DEFAULT_MODE, "code": result.code, "residual_pct": f"{result.residual_pct:.4g}",
             "flo_hz": f"{flo:.5g}", "in_range": int(LOW_MIN_HZ <= flo <= LOW_MAX_HZ), "failure": ""}
 
 
@@ -105,8 +118,8 @@ def monte_carlo(args):
         report.write(line + "\n")
         report.flush()
 
-    progress(f"trimming {len(seeds)} mismatch samples at the slow corner, seeds {seeds[0]} to {seeds[-1]}, "
-             f"{args.jobs} at a time")
+    progress(f"trimming {len(seeds)} mismatch samples at the slow corner in mode {DEFAULT_MODE} "
+             f"(gain, band and refbuf low), seeds {seeds[0]} to {seeds[-1]}, {args.jobs} at a time")
 
     # run the samples in parallel, one ngspice each
     rows = []
@@ -122,7 +135,7 @@ def monte_carlo(args):
         writer.writeheader()
         writer.writerows(rows)
     misses = [row for row in rows if not row["in_range"]]
-    progress(f"== {len(rows)} samples, seeds {seeds[0]} to {seeds[-1]}, recorded in {record}")
+    progress(f"== {len(rows)} samples in mode {DEFAULT_MODE}, seeds {seeds[0]} to {seeds[-1]}, recorded in {record}")
     for row in misses:
         progress(f"miss: {sample_line(row)}")
     trimmed = len(rows) - len(misses)

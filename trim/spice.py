@@ -9,6 +9,17 @@ from powerup.settle import (FALLBACK, NO_TRANSIENT_OP, OP_FAILURE, SettleError, 
 
 from .procedure import BITS, Tone, TrimError
 
+# mode pins (gain, band, refbuf) and the fixture's source of each
+MODES = {
+    "139": (0, 0, 0),
+    "1100": (1, 0, 0),
+    "4k7": (0, 1, 0),
+    "1100_4k7": (1, 1, 0),
+    "refbuf": (0, 0, 1),
+}
+MODE_SOURCES = ("vgain", "vband", "vrefbuf")
+DEFAULT_MODE = "139"
+
 
 def bits(code):
     if not 0 <= code < 1 << BITS:
@@ -26,6 +37,10 @@ class Channel:
     """
 
     def __init__(self, header, netlist, folder, log=print):
+        supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M)
+        if not supply:
+            raise TrimError("the header sets no supply (.param vdd)")
+        self.vdd = float(supply.group(1))
         self.header = header
         self.netlist = netlist
         self.folder = Path(folder)
@@ -33,6 +48,7 @@ class Channel:
         self.log = log
         self.commands = 0
         self.code = None
+        self.mode = DEFAULT_MODE
         self.process = None
         self.transcript = None
 
@@ -62,6 +78,7 @@ class Channel:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.code = code
+        self.mode = DEFAULT_MODE
         self.command(NO_TRANSIENT_OP)
 
     def command(self, text):
@@ -91,6 +108,16 @@ class Channel:
             raise TrimError(f"ngspice failed on '{text.splitlines()[0]}': {OP_FAILURE.search(out).group(0)} "
                             f"(see {log_path})")
         return out
+
+    def set_mode(self, mode):
+        """Drive the mode pins; the channel powers up in the default mode at each code."""
+        if mode not in MODES:
+            raise TrimError(f"unknown mode {mode!r}")
+        if self.process is None:
+            raise TrimError("no code is set, so the channel is not powered up")
+        self.command("\n".join(f"alter {source} dc = {pin * self.vdd:g}"
+                               for source, pin in zip(MODE_SOURCES, MODES[mode])))
+        self.mode = mode
 
     def set_code(self, code):
         if code != self.code:
