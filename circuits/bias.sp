@@ -13,8 +13,8 @@ XMN0 ng ng vss vss sg13_lv_nmos w=12u l=12u ng=40 ; 40 fingers of 12.5 nA, narro
 XMNC0 nref nref ng vss sg13_lv_nmos w=12u l=1u ng=40 ; cascode diode, puts the sinks' lower devices at the VDS of XMN0
 
 * ib1 sink
-XMN1 a1 ng vss vss sg13_lv_nmos w=24u l=12u ng=80 ; 80 fingers, 1 uA
-XMNC1 ib1 nref a1 vss sg13_lv_nmos w=24u l=1u ng=80
+XMN1 a1 ng vss vss sg13_lv_nmos w=6u l=12u ng=20 ; 20 fingers, 0.25 uA
+XMNC1 ib1 nref a1 vss sg13_lv_nmos w=6u l=1u ng=20
 
 * ib2 sink
 XMN2 a2 ng vss vss sg13_lv_nmos w=6u l=12u ng=20 ; 20 fingers, 0.25 uA

@@ -3,22 +3,22 @@
 .subckt stage1 vdd vss vin vref vcm vpr ib1 rst rstb out1 fb1
 
 * bias reference
-XMB ib1 ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8  $ 1 uA unit of every PMOS source, W/L 10 so the tail saturates near 0.1 V; large area for flicker
+XMB ib1 ib1 vdd vdd sg13_lv_pmos w=10u l=4u ng=1  $ 0.25 uA, a quarter of a tail unit; W/L 10 so the tail saturates near 0.1 V
 
 * tail
-XMT1 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8  $ 13 units, 6.5 uA per side to bring the pair's thermal noise under budget
-XMT2 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT3 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT4 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT5 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT6 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT7 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT8 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT9 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT10 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT11 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT12 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMT13 tail ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+XMT1 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4  $ 13 units, 6.5 uA per side for the pair's thermal noise; L 4 um so ib1 charges within the bias start-up
+XMT2 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT3 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT4 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT5 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT6 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT7 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT8 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT9 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT10 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT11 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT12 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+XMT13 tail ib1 vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * input pair
 XM1 fold_a inp tail tail sg13_hv_pmos w=3000u l=0.6u ng=300  $ thick oxide, no gate current; W/L 5000 keeps VSG at 0.56 V at ss 0 C and 6.5 uA
@@ -41,27 +41,27 @@ XMCA mirror vcn fold_a vss sg13_hv_nmos w=160u l=16u ng=16  $ thick oxide for ou
 XMCB out1 vcn fold_b vss sg13_hv_nmos w=160u l=16u ng=16
 
 * NMOS cascode gate
-* The diode at the cascodes' current density over 15 sink resistor units puts
-* the folding nodes at this chain's drop, so each sink carries 15/4 of this leg's
-* current and the cascode branch the rest after the pair's 6.5 uA.
-XMV1 vcn ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8  $ 2 uA, enough that its noise on vcn stays small
-XMV2 vcn ib1 vdd vdd sg13_lv_pmos w=80u l=8u ng=8
-XMV0 vcn vcn rep vss sg13_hv_nmos w=320u l=16u ng=32  $ 2 cascodes at the same current density
-XRV1 rep rv1 vss rppd w=0.5u l=13.4u
-XRV2 rv1 rv2 vss rppd w=0.5u l=13.4u
-XRV3 rv2 rv3 vss rppd w=0.5u l=13.4u
-XRV4 rv3 rv4 vss rppd w=0.5u l=13.4u
-XRV5 rv4 rv5 vss rppd w=0.5u l=13.4u
-XRV6 rv5 rv6 vss rppd w=0.5u l=13.4u
-XRV7 rv6 rv7 vss rppd w=0.5u l=13.4u
-XRV8 rv7 rv8 vss rppd w=0.5u l=13.4u
-XRV9 rv8 rv9 vss rppd w=0.5u l=13.4u
-XRV10 rv9 rv10 vss rppd w=0.5u l=13.4u
-XRV11 rv10 rv11 vss rppd w=0.5u l=13.4u
-XRV12 rv11 rv12 vss rppd w=0.5u l=13.4u
-XRV13 rv12 rv13 vss rppd w=0.5u l=13.4u
-XRV14 rv13 rv14 vss rppd w=0.5u l=13.4u
-XRV15 rv14 vss vss rppd w=0.5u l=13.4u
+* The diode at the cascodes' current density over the chain puts the folding
+* nodes at the chain's drop. The chain has 15 times the resistance of one sink,
+* so each sink carries 15 times this leg's current and the cascode branch the
+* rest after the pair's 6.5 uA.
+XMV vcn ib1 vdd vdd sg13_lv_pmos w=20u l=4u ng=2  $ 0.5 uA; vcn's noise is common to both cascodes and cancels in the mirror
+XMV0 vcn vcn rep vss sg13_hv_nmos w=80u l=16u ng=8  $ half a cascode at half its current
+XRV1 rep rv1 vss rppd w=0.5u l=54.4u  $ four sink units; not 4 x 13.4 um, because the heads of each unit add a fixed resistance
+XRV2 rv1 rv2 vss rppd w=0.5u l=54.4u
+XRV3 rv2 rv3 vss rppd w=0.5u l=54.4u
+XRV4 rv3 rv4 vss rppd w=0.5u l=54.4u
+XRV5 rv4 rv5 vss rppd w=0.5u l=54.4u
+XRV6 rv5 rv6 vss rppd w=0.5u l=54.4u
+XRV7 rv6 rv7 vss rppd w=0.5u l=54.4u
+XRV8 rv7 rv8 vss rppd w=0.5u l=54.4u
+XRV9 rv8 rv9 vss rppd w=0.5u l=54.4u
+XRV10 rv9 rv10 vss rppd w=0.5u l=54.4u
+XRV11 rv10 rv11 vss rppd w=0.5u l=54.4u
+XRV12 rv11 rv12 vss rppd w=0.5u l=54.4u
+XRV13 rv12 rv13 vss rppd w=0.5u l=54.4u
+XRV14 rv13 rv14 vss rppd w=0.5u l=54.4u
+XRV15 rv14 vss vss rppd w=0.5u l=54.4u
 
 * PMOS mirror
 * Source resistors take most of the mirror's flicker out of the output current.
