@@ -208,12 +208,13 @@ X_VREF = column_x(13) + 31.0
 trunk_x["inn"], trunk_x["inp"], trunk_x["vref"] = X_INN - 0.5, X_INP - 0.5, X_VREF - 0.5
 
 # place the NMOS cascodes and the cascode-gate diode in quarters
-CASCODE = {"A": ("vcn", "mirror", "fold_a"), "B": ("vcn", "out1", "fold_b"), "V": ("vcn", "vcn", "rep")}
+CASCODE = {"A": (40, 4, "vcn", "mirror", "fold_a"), "B": (40, 4, "vcn", "out1", "fold_b"),
+           "V": (20, 2, "vcn", "vcn", "rep")}
 y = 2.0
 start = y
-for pattern in ["ABVV", "VVBA", "ABVV", "VVBA"]:
+for pattern in ["AVB", "BVA", "AVB", "BVA"]:
     row = Row(y, ["vss", "vcn", "fold_a", "fold_b", "rep", "mirror", "out1"])
-    end = devices(row, [("nmosHV", 40, 16, 4, *CASCODE[key]) for key in pattern], X0)
+    end = devices(row, [("nmosHV", CASCODE[key][0], 16, *CASCODE[key][1:]) for key in pattern], X0)
     tap(row, "ptap1", X0, end, "vss")
     y = row.finish() + 0.8
 well(X0 - 1.5, start - 1.0, end + 1.5, y - 0.8, thick=True, nwell=False)
@@ -228,7 +229,7 @@ def chain_end(row, head, net, jog):
 
 
 # chain the folding sinks, replica leg and mirror degeneration
-CHAINS = [("fold_a", "vss", 4, 13.4), ("fold_b", "vss", 4, 13.4), ("rep", "vss", 15, 13.4),
+CHAINS = [("fold_a", "vss", 4, 13.4), ("fold_b", "vss", 4, 13.4), ("rep", "vss", 15, 54.4),
           ("vdd", "src_a", 5, 80.0), ("vdd", "src_b", 5, 80.0)]
 row = Row(y, ["fold_a", "fold_b", "rep", "vss", "vdd", "src_a", "src_b"])
 x = X0 + 2.0
@@ -263,13 +264,14 @@ well(start_b - 0.6, y - 0.5, end_b + 0.4, row.height + 0.5)
 y = row.finish() + 0.8
 
 # place the bias diode, tail and cascode-gate sources
-UNITS = [["XMT1", "XMT2", "XMT3", "XMT4"], ["XMT5", "XMB", "XMV1", "XMT6"],
-         ["XMT7", "XMV2", "XMT8", "XMT9"], ["XMT10", "XMT11", "XMT12", "XMT13"]]
+SOURCES = {"XMB": (10, 1, "ib1"), "XMV": (20, 2, "vcn")}
+UNITS = [["XMT1", "XMT2", "XMT3", "XMT4", "XMT5"], ["XMT6", "XMT7", "XMB", "XMV", "XMT8"],
+         ["XMT9", "XMT10", "XMT11", "XMT12", "XMT13"]]
 start = y
 for names in UNITS:
     row = Row(y, ["vdd", "ib1", "tail", "vcn"])
-    drains = ["ib1" if name == "XMB" else "vcn" if name.startswith("XMV") else "tail" for name in names]
-    end = devices(row, [("pmos", 80, 8, 8, "ib1", drain, "vdd") for drain in drains], X0)
+    sizes = [SOURCES.get(name, (40, 4, "tail")) for name in names]
+    end = devices(row, [("pmos", width, 4, fingers, "ib1", drain, "vdd") for width, fingers, drain in sizes], X0)
     tap(row, "ntap1", X0, end, "vdd")
     well_top = row.height
     y = row.finish() + 0.8
