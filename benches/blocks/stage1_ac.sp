@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcmv}
-iib ib1 0 1u
+iib ib1 0 0.25u
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 

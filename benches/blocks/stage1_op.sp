@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcmv}
-iib ib1 0 1u
+iib ib1 0 0.25u
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
@@ -126,18 +126,18 @@ echo "xmpb_vds = $&vds"
 echo "xmpb_vdsat = $&vdsat"
 echo "xmpb_margin = $&margin"
 echo "xmpb_gm_id = $&gmid"
-let id = 1e6*abs(@n.xs.xmv1.nsg13_lv_pmos[ids])
-let vgs = abs(@n.xs.xmv1.nsg13_lv_pmos[vgs])
-let vds = abs(@n.xs.xmv1.nsg13_lv_pmos[vds])
-let vdsat = abs(@n.xs.xmv1.nsg13_lv_pmos[vdss])
+let id = 1e6*abs(@n.xs.xmv.nsg13_lv_pmos[ids])
+let vgs = abs(@n.xs.xmv.nsg13_lv_pmos[vgs])
+let vds = abs(@n.xs.xmv.nsg13_lv_pmos[vds])
+let vdsat = abs(@n.xs.xmv.nsg13_lv_pmos[vdss])
 let margin = vds - vdsat
-let gmid = @n.xs.xmv1.nsg13_lv_pmos[gm]/abs(@n.xs.xmv1.nsg13_lv_pmos[ids])
-echo "xmv1_id_ua = $&id"
-echo "xmv1_vgs = $&vgs"
-echo "xmv1_vds = $&vds"
-echo "xmv1_vdsat = $&vdsat"
-echo "xmv1_margin = $&margin"
-echo "xmv1_gm_id = $&gmid"
+let gmid = @n.xs.xmv.nsg13_lv_pmos[gm]/abs(@n.xs.xmv.nsg13_lv_pmos[ids])
+echo "xmv_id_ua = $&id"
+echo "xmv_vgs = $&vgs"
+echo "xmv_vds = $&vds"
+echo "xmv_vdsat = $&vdsat"
+echo "xmv_margin = $&margin"
+echo "xmv_gm_id = $&gmid"
 let id = 1e6*abs(@n.xs.xmv0.nsg13_hv_nmos[ids])
 let vgs = abs(@n.xs.xmv0.nsg13_hv_nmos[vgs])
 let vds = abs(@n.xs.xmv0.nsg13_hv_nmos[vds])

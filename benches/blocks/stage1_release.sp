@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcmv}
-iib ib1 0 1u
+iib ib1 0 0.25u
 vrst rst 0 pwl(0 {vdd} 1m {vdd} 1.1m 0)
 vrstb rstb 0 pwl(0 0 1m 0 1.1m {vdd})
 

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 * stage bias currents into diodes sized as the stages' own
 vm1 ib1d ib1 0
 vm2 ib2d ib2 0
-xd1 ib1d ib1d vdd vdd sg13_lv_pmos w=80u l=8u ng=8
+xd1 ib1d ib1d vdd vdd sg13_lv_pmos w=10u l=4u ng=1
 xd2 ib2d ib2d vdd vdd sg13_lv_pmos w=10u l=2u ng=10
 
 * trim code at CMOS levels through 1 kOhm
