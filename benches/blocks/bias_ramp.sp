@@ -11,7 +11,7 @@ giib ibias 0 vdd 0 {1u/vdd}
 vm1 ib1d ib1 0
 vm2 ib2d ib2 0
 vm3 idacd idac 0
-xd1 ib1d ib1d vdl vdl sg13_lv_pmos w=10u l=1u ng=2
+xd1 ib1d ib1d vdl vdl sg13_lv_pmos w=10u l=4u ng=1
 xd2 ib2d ib2d vdl vdl sg13_lv_pmos w=2.5u l=1u
 xd3 idacd idacd vdl vdl sg13_lv_pmos w=36u l=4u ng=240
 

@@ -9,7 +9,7 @@ bsink ibias 0 i = 1u * tanh(v(ibias) / 25m)
 vm1 ib1d ib1 0
 vm2 ib2d ib2 0
 vm3 idacd idac 0
-xd1 ib1d ib1d vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xd1 ib1d ib1d vdd vdd sg13_lv_pmos w=10u l=4u ng=1
 xd2 ib2d ib2d vdd vdd sg13_lv_pmos w=2.5u l=1u
 xd3 idacd idacd vdd vdd sg13_lv_pmos w=36u l=4u ng=240
 

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 giib ibias 0 vdd 0 {1u/vdd}
 
 * receiving diodes
-xd1 ib1 ib1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xd1 ib1 ib1 vdd vdd sg13_lv_pmos w=10u l=4u ng=1
 xd2 ib2 ib2 vdd vdd sg13_lv_pmos w=2.5u l=1u
 xd3 idac idac vdd vdd sg13_lv_pmos w=36u l=4u ng=240
 
