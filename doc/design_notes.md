@@ -68,3 +68,10 @@ Notes 42 on belong to revision 3: every pseudo-resistor node's DC point, supply-
 | 57 | With a 1 ms maximum step, make vout-hold at ss, 70 C, 1.08 V showed AMP1's inputs rising 24 mV over 4 s, then a 3 mV step of out1 and vout 36 mV off its operating point. | The step, not the circuit: with a 0.1 ms maximum step over the first 6 s the inputs stay put and vout stays within 5.7 mV, and the free operating point puts AMP1's inputs within 0.3 mV of vcm. | make vout-hold steps at 0.1 ms. |
 | 58 | The model bench's references deck found no operating point, or one with the replica cut off, at some codes and corners once supply-good was added. | From scratch the solver finds the working state of the supply-good and timer loops at some codes only; ngspice's transient operating point then lands in the power-on state. | The deck holds those loops' nodes in their working state through 1e18 H inductors and fails on any transient operating point; the channel's free operating point (freedc) shows that the state exists. |
 | 59 | The model's trimmed low corner reads 4.6 to 5.8 % above the transistors' at the model's code (typical, slow, fast), against 0.1 to 2 % in revision 2. | Not established. The model has no part for PR2's inner-node capacitors (0.1 pF to vcm each), which moved the untrimmed corner at typical from 0.960 to 0.917 Hz. | Open; the row model_error (10 % or less) holds. |
+
+Notes 60 on belong to revision 3's noise and modes: AMP1's bias overhead, AMP2's noise, the gain and band modes and the reference buffer.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 60 | With AMP1's cascode-gate leg cut to 0.5 uA, the cascodes carried 0.953 to 0.962 uA instead of 1.00 uA. | The chain of 15 rppd units, each 4 times the 13.4 um sink unit, came out short of 15 sink resistances because every rppd unit's heads add a fixed resistance; the difference came out of the cascode branch. | 54.4 um chain units, fitted from two operating points, bring the cascodes back to 1.00 uA at every corner. |
+| 61 | With AMP1's reference diode at 0.25 uA and the 80/8 um tail units kept, the bias start-up at slow rose from 37 to 70 us on the schematic. | ib1 had to charge 13 large tail gates at a quarter of the current. | Tail units, reference diode and cascode-gate source at L = 4 um with the same W/L (40/4 um tail units): 42 us on the schematic and 44 us extracted at slow, with stage1's noise unchanged. |
