@@ -32,8 +32,9 @@ vrefbuf refbufsig 0 {refbuf_pin*vdd}
 rrefbuf refbufsig refbuf 1k
 
 * blocks as in the channel, each output apart from its feedback network
-xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac ib3 bias
 xdac vdd 0 idac trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vpr trimdac
-xs1 vdd 0 vin vref vcm vpr ib1 rst rstb out1 fb1 stage1
+xrb vdd 0 vref vcm ib3 rst rstb refbuf vrefb refbuf
+xs1 vdd 0 vin vrefb vcm vpr ib1 rst rstb out1 fb1 stage1
 xs2 vdd 0 out1 vcm vpr ib2 rst rstb gain band vout fb2 stage2
 cload vout 0 2p

@@ -1,6 +1,6 @@
 * Bias, common level and fast settle
 
-.subckt bias vdd vss ibias settle vcm rst rstb ib1 ib2 idac
+.subckt bias vdd vss ibias settle vcm rst rstb ib1 ib2 idac ib3
 
 * input diode
 XMP0 ibias ibias vdd vdd sg13_lv_pmos w=16u l=4u ng=8 ; 125 nA per 2 um finger, long L so the copies track over drain voltage
@@ -19,6 +19,12 @@ XMNC1 ib1 nref a1 vss sg13_lv_nmos w=24u l=1u ng=80
 * ib2 sink
 XMN2 a2 ng vss vss sg13_lv_nmos w=6u l=12u ng=20 ; 20 fingers, 0.25 uA
 XMNC2 ib2 nref a2 vss sg13_lv_nmos w=6u l=1u ng=20
+
+* ib3 sink
+* The reference buffer opens this branch while it is off, so the sink then
+* carries nothing.
+XMN5 a5 ng vss vss sg13_lv_nmos w=6u l=12u ng=20 ; 20 fingers, 0.25 uA into the buffer's diode
+XMNC5 ib3 nref a5 vss sg13_lv_nmos w=6u l=1u ng=20
 
 * idac sink
 XMN3 a3 ng vss vss sg13_lv_nmos w=0.3u l=12u ; one finger, 12.5 nA
@@ -192,5 +198,7 @@ Cw_go go vss 2f
 Cw_gd gd vss 2f
 Cw_gs gs vss 2f
 Cw_settle settle vss 2f
+Cw_a5 a5 vss 1f
+Cw_ib3 ib3 vss 3f
 
 .ends bias

@@ -9,7 +9,8 @@ import numpy as np
 
 from .waves import MeasureError, read_ascii_raw
 
-BLOCKS = {"stage1": "xdut.xs1.", "stage2": "xdut.xs2.", "bias": "xdut.xbias.", "trimdac": "xdut.xdac."}
+BLOCKS = {"stage1": "xdut.xs1.", "stage2": "xdut.xs2.", "bias": "xdut.xbias.", "trimdac": "xdut.xdac.",
+          "refbuf": "xdut.xrb."}
 SOURCES = "sources"
 BAND_HZ = (100.0, 12e3)
 

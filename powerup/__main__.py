@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sim.corners import write_spiceinit
 from sim.headers import signoff_header
-from .settle import (NO_TRANSIENT_OP, ROOT, SettleError, check_operating_point, operating_point_start,
+from .settle import (NO_TRANSIENT_OP, ROOT, SettleError, check_operating_point, operating_point_start, pin_lines,
                      run_halving_step, run_ngspice, settle, solve_operating_point)
 
 FIGURE = re.compile(r"^\s*\w+\s*=\s*\S+\s*$")
@@ -32,22 +32,22 @@ def run_powerup_deck(folder, text):
         tran.group(1))
 
 
-def run_from_settled(folder, args, header, netlist, title, body, code):
-    """Power up at the deck's code, then run the deck from the settled levels."""
-    print("settling the channel from a power-up", flush=True)
-    levels = settle(folder / "powerup", header, netlist, code)
+def run_from_settled(folder, args, header, netlist, title, body, code, pins=()):
+    """Power up at the deck's code and mode, then run the deck from the settled levels."""
+    print(f"settling the channel from a power-up{' with ' + ' '.join(pins) if pins else ''}", flush=True)
+    levels = settle(folder / "powerup", header, netlist, code, pins=pins)
     if args.loop:
         levels["xdut.fb1"] = levels["xdut.out1"]
         levels["fb2"] = levels["vout"]
     if args.free:
         print("solving the operating point held, then free", flush=True)
-        held = run_deck_from(folder, "held", args, header, netlist, title, body, levels, hold=True)
-        free = run_deck_from(folder, "free", args, header, netlist, title, body, levels, hold=False)
+        held = run_deck_from(folder, "held", args, header, netlist, title, body, levels, hold=True, pins=pins)
+        free = run_deck_from(folder, "free", args, header, netlist, title, body, levels, hold=False, pins=pins)
         return free_against_held(held, free)
-    return run_deck_from(folder, "bench", args, header, netlist, title, body, levels, hold=True)
+    return run_deck_from(folder, "bench", args, header, netlist, title, body, levels, hold=True, pins=pins)
 
 
-def run_deck_from(folder, name, args, header, netlist, title, body, levels, hold):
+def run_deck_from(folder, name, args, header, netlist, title, body, levels, hold, pins=()):
     """The bench itself, its operating point started from the settled levels."""
     rename = in_loop_fixture if args.loop else (lambda node: node)
     write_spiceinit(folder)
@@ -55,7 +55,7 @@ def run_deck_from(folder, name, args, header, netlist, title, body, levels, hold
     if not marker:
         raise SettleError(f"{args.deck} has no control section")
     run_deck = folder / f"{name}.sp"
-    run_deck.write_text("\n".join([title, header, netlist, head, "* settled levels",
+    run_deck.write_text("\n".join([title, header, netlist, head, *pin_lines(pins), "* settled levels",
                                     operating_point_start(levels, rename, hold=hold)])
                         + marker + "\n" + NO_TRANSIENT_OP + control)
     out = run_ngspice(run_deck)
@@ -69,6 +69,14 @@ def write_operating_point(folder, header, netlist, code):
     levels = settle(folder / "powerup", header, netlist, code)
     reference = solve_operating_point(folder / "op", header, netlist, code, levels)
     (folder / "operating_point.txt").write_text("".join(f"{node} {value:.9g}\n" for node, value in reference.items()))
+
+
+def mode_folder_name(pins):
+    """Folder of one mode's run, such as refbuf_pin_1."""
+    for pin in pins:
+        if not re.fullmatch(r"\w+_pin=[01]", pin):
+            raise SettleError(f"a mode is a pin level such as refbuf_pin=1, not {pin!r}")
+    return "_".join(pin.replace("=", "_") for pin in pins)
 
 
 def figure_lines(out):
@@ -111,6 +119,9 @@ def main():
                         help="the deck powers the channel up itself in its transient")
     parser.add_argument("--operating-point", action="store_true",
                         help="also solve the free operating point and write it to operating_point.txt")
+    parser.add_argument("--mode", action="append", default=[],
+                        help="mode pin levels such as refbuf_pin=1; the deck runs once for each --mode, "
+                             "from a power-up in that mode, in a folder of its own")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = signoff_header()
@@ -127,6 +138,13 @@ def main():
             out = run_powerup_deck(folder, "\n".join([title, header, netlist, body]))
             if args.operating_point:
                 write_operating_point(folder, header, netlist, code.group(1))
+        elif args.mode:
+            out = ""
+            for mode in args.mode:
+                pins = mode.split(",")
+                mode_folder = folder / mode_folder_name(pins)
+                mode_folder.mkdir(parents=True, exist_ok=True)
+                out += run_from_settled(mode_folder, args, header, netlist, title, body, code.group(1), pins)
         else:
             out = run_from_settled(folder, args, header, netlist, title, body, code.group(1))
     except SettleError as error:

@@ -29,20 +29,26 @@ class SettleError(RuntimeError):
     pass
 
 
-def channel_lines(header, netlist, code, supply="vsup vdd 0 {vdd}", signal="vsig sig 0 0"):
-    """The channel in its test fixture, with the tester's supply, sink and signal."""
+def channel_lines(header, netlist, code, supply="vsup vdd 0 {vdd}", signal="vsig sig 0 0", pins=()):
+    """The channel in its test fixture, with the tester's supply, sink, signal and mode pins."""
     return [header, netlist, f".include {ROOT}/circuits/channel.sp", f".param code={code}", supply,
-            f".include {ROOT}/benches/sink.sp", signal, f".include {ROOT}/benches/fixture.sp"]
+            f".include {ROOT}/benches/sink.sp", signal, f".include {ROOT}/benches/fixture.sp",
+            *pin_lines(pins)]
 
 
-def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
+def pin_lines(pins):
+    """Mode pin levels as parameters of the fixture, such as refbuf_pin=1."""
+    return [f".param {pin}" for pin in pins]
+
+
+def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S, pins=()):
     """The channel in its fixture, from a supply ramp to the end of the fast settle.
 
     Only the last 10 us are kept, with every node, as the settled levels.
     """
     return "\n".join([
         "* channel power-up",
-        *channel_lines(header, netlist, code, supply=f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})"),
+        *channel_lines(header, netlist, code, supply=f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})", pins=pins),
         ".option method=gear reltol=1e-4",
         ".control",
         "set filetype=ascii",
@@ -53,16 +59,17 @@ def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
         ""])
 
 
-def settle(folder, header, netlist, code, ramp="10u", stop=POWERUP_S):
+def settle(folder, header, netlist, code, ramp="10u", stop=POWERUP_S, pins=()):
     """Levels of every node at the end of a power-up, run in its own folder.
 
     A 1 us step settles every corner in about 60 % of the time that 0.5 us takes;
-    a stalled run falls back to 0.5 us, then to 0.25 us.
+    a stalled run falls back to 0.5 us, then to 0.25 us. The mode pins stay at
+    the given levels throughout.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step, ramp, stop),
+    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step, ramp, stop, pins),
                      "1u", halvings=2)
     return node_levels(folder / "settled.raw")
 

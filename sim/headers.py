@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .corners import ROOT, CornerError, header
 
-LEAVES = ["bias", "trimdac", "stage1", "stage2"]
+LEAVES = ["bias", "trimdac", "stage1", "stage2", "refbuf"]
 
 
 def standalone_header(corner, temp=None, vdd=None, seed=None):

@@ -41,7 +41,8 @@ def write_raw(path, names, table):
 
 FREQ = np.logspace(2, math.log10(12e3), 60)
 DEVICES = {"n.xdut.xs1.xm1.nsg13_hv_pmos": 2e-4, "n.xdut.xs2.xm1.nsg13_hv_pmos": 1e-4,
-           "n.xdut.xbias.xm1.nsg13_lv_nmos": 3e-5, "n.xdut.xdac.xm1.nsg13_lv_nmos": 1e-6, "rsig": 5e-5}
+           "n.xdut.xbias.xm1.nsg13_lv_nmos": 3e-5, "n.xdut.xdac.xm1.nsg13_lv_nmos": 1e-6,
+           "n.xdut.xrb.xbn1.nsg13_lv_nmos": 2e-5, "rsig": 5e-5}
 
 
 def test_shares_of_known_densities():

@@ -2,7 +2,7 @@
 
 import pytest
 
-from powerup.__main__ import free_against_held
+from powerup.__main__ import free_against_held, mode_folder_name
 from powerup.ramp import distances_mv
 from powerup.settle import SettleError
 
@@ -41,3 +41,14 @@ def test_ramp_distances_take_each_node_against_its_own_level():
 def test_ramp_distance_needs_every_node():
     with pytest.raises(SettleError):
         distances_mv({"vout": 0.6}, {"vout": 0.6, "xdut.out1": 0.45, "xdut.xs1.inn": 0.45, "xdut.xs1.inp": 0.45})
+
+
+def test_mode_folder_names_each_pin():
+    assert mode_folder_name(["refbuf_pin=1"]) == "refbuf_pin_1"
+    assert mode_folder_name(["gain_pin=1", "band_pin=0"]) == "gain_pin_1_band_pin_0"
+
+
+@pytest.mark.parametrize("pin", ["refbuf=1", "refbuf_pin=0.5", "refbuf_pin=1; .end", ""])
+def test_mode_that_is_not_a_pin_level_fails(pin):
+    with pytest.raises(SettleError):
+        mode_folder_name([pin])

@@ -3,6 +3,7 @@
 .include $ROOT/circuits/trimdac.sp
 .include $ROOT/circuits/stage1.sp
 .include $ROOT/circuits/stage2.sp
+.include $ROOT/circuits/refbuf.sp
 .include $ROOT/circuits/channel.sp
 .param code=96
 

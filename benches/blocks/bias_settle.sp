@@ -29,7 +29,7 @@ rsettle setsig settle 1k
 .csparam second_rise={second_rise}
 .csparam second_fall={second_fall}
 
-xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac ib3 bias
 
 .option method=gear reltol=1e-4
 .control

@@ -30,7 +30,7 @@ crstb rstb 0 5f
 vsettle setsig 0 0
 rsettle setsig settle 1k
 
-xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac ib3 bias
 
 .option method=gear reltol=1e-4
 .control

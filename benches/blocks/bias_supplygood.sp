@@ -17,7 +17,7 @@ xd3 idacd idacd vdd vdd sg13_lv_pmos w=36u l=4u ng=240
 vsettle setsig 0 0
 rsettle setsig settle 1k
 
-xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac ib3 bias
 
 .control
 dc vdd 0.4 1.32 1m

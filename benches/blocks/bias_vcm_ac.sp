@@ -17,7 +17,7 @@ itest 0 vcm dc 0 ac 1
 vsettle setsig 0 0
 rsettle setsig settle 1k
 
-xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac ib3 bias
 
 .control
 ac dec 20 10 100meg

@@ -3,6 +3,7 @@ ilotrimfrontend distortion after 2 s of the tone
 .include circuits/trimdac.sp
 .include circuits/stage1.sp
 .include circuits/stage2.sp
+.include circuits/refbuf.sp
 .include circuits/channel.sp
 .param code=96
 

@@ -33,7 +33,7 @@ rt0 t0 trim0 1k
 vsettle setsig 0 0
 rsettle setsig settle 1k
 
-xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac bias
+xbias vdd 0 ibias settle vcm rst rstb ib1 ib2 idac ib3 bias
 xdac vdd 0 idac trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vpr trimdac
 
 * The supply-good and timer loops held in their working state (supply good,

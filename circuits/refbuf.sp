@@ -1,0 +1,107 @@
+* Reference buffer
+
+.subckt refbuf vdd vss vref vcm ib3 rst rstb refbuf out
+
+* mode inverter
+XIP refbufb refbuf vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XIN refbufb refbuf vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* bypass switch, closed while refbuf is low
+* The NMOS side is a T: while the buffer runs, x sits at vss, so the off
+* device's subthreshold current no longer depends on vref. Fed from vref, that
+* current would add about 0.3 % to the buffer's gain at ff 70 C.
+XBN1 vref refbufb x vss sg13_lv_nmos w=4u l=0.5u  $ 0.45 kOhm near vss
+XBN2 x refbufb out vss sg13_lv_nmos w=4u l=1u  $ longer, for less drain-induced leakage while off
+XBX x refbuf vss vss sg13_lv_nmos w=0.3u l=0.5u
+XBP vref refbuf out vdd sg13_lv_pmos w=4u l=0.5u  $ carries the electrode levels near vdd
+
+* input coupling
+* vref sits below the buffer's input range, so it reaches the gate through Cs.
+* Only minus plates go on ing.
+XCS1 vref ing cap_cmim w=25.8u l=25.8u  $ 1 pF unit, twenty of them
+XCS2 vref ing cap_cmim w=25.8u l=25.8u
+XCS3 vref ing cap_cmim w=25.8u l=25.8u
+XCS4 vref ing cap_cmim w=25.8u l=25.8u
+XCS5 vref ing cap_cmim w=25.8u l=25.8u
+XCS6 vref ing cap_cmim w=25.8u l=25.8u
+XCS7 vref ing cap_cmim w=25.8u l=25.8u
+XCS8 vref ing cap_cmim w=25.8u l=25.8u
+XCS9 vref ing cap_cmim w=25.8u l=25.8u
+XCS10 vref ing cap_cmim w=25.8u l=25.8u
+XCS11 vref ing cap_cmim w=25.8u l=25.8u
+XCS12 vref ing cap_cmim w=25.8u l=25.8u
+XCS13 vref ing cap_cmim w=25.8u l=25.8u
+XCS14 vref ing cap_cmim w=25.8u l=25.8u
+XCS15 vref ing cap_cmim w=25.8u l=25.8u
+XCS16 vref ing cap_cmim w=25.8u l=25.8u
+XCS17 vref ing cap_cmim w=25.8u l=25.8u
+XCS18 vref ing cap_cmim w=25.8u l=25.8u
+XCS19 vref ing cap_cmim w=25.8u l=25.8u
+XCS20 vref ing cap_cmim w=25.8u l=25.8u
+
+* pseudo-resistor to vcm
+* No trimmed gate level reaches this block, so both devices sit at VSG = 0 and
+* the pair conducts exponentially whichever way ing leaves vcm. The reset NMOS
+* pulls ing down by its junction leakage, which a single device with its gate on
+* vcm could not return at ss, 0 C.
+XPRA ing vcm vcm wb sg13_hv_pmos w=0.3u l=16u  $ about 1.5 TOhm each at ff 70 C, 0.01 Hz with Cs
+XPRB vcm ing ing wb sg13_hv_pmos w=0.3u l=16u
+
+* reset to vcm during settle
+XRP ing rstb vcm wb sg13_hv_pmos w=0.3u l=0.45u  $ minimum thick oxide, junctions in the bootstrapped well
+XRN ing rst vcm vss sg13_hv_nmos w=0.3u l=0.45u  $ charges ing within the settle, 0.5 fA off at ff 70 C
+
+* well of the ing devices
+* It follows out while the buffer runs and sits at vcm while out carries vref,
+* which can lie anywhere between the rails and would forward-bias the junctions.
+XWO wb refbufb out vdd sg13_lv_pmos w=0.3u l=0.5u
+XWC wb refbuf vcm vdd sg13_lv_pmos w=0.3u l=0.5u
+
+* bias from ib3, opened while off so that the sink carries nothing
+XMD bp bp vdd vdd sg13_lv_pmos w=20u l=8u ng=2  $ 0.25 uA, 0.1 uA per square as the tail
+XSD bp refbufb ib3 vdd sg13_lv_pmos w=2u l=0.5u
+XPU bp refbuf vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ turns the tail off
+
+* tail
+XMT tail bp vdd vdd sg13_lv_pmos w=560u l=8u ng=56  $ 7 uA, saturated at 0.1 V; long for output resistance, since the tail must follow ing
+
+* input pair
+* The wells sit at the tail, which follows the gates, so the pair's gate
+* capacitance is bootstrapped. M2's drain and gate are both out.
+XM1 d1 ing tail tail sg13_hv_pmos w=1500u l=0.4u ng=150  $ short and wide: VSG near 0.53 V at ss 0 C leaves the tail 0.14 V, where it follows ing
+XM2 out out tail tail sg13_hv_pmos w=1500u l=0.4u ng=150
+
+* cascode of M1
+* Its gate on out keeps M1's drain one VSG above the signal, so M1's VSD stays
+* put and its gate-drain capacitance is bootstrapped too.
+XM1C m out d1 d1 sg13_lv_pmos w=320u l=0.5u ng=32  $ W/L 640, leaves M1 0.1 V or more of VSD at every corner
+
+* NMOS mirror, cascoded
+XNA sa m vss vss sg13_lv_nmos w=16u l=16u  $ moderate inversion, saturated at 0.18 V at ff 70 C; large area for flicker
+XNCA m vbn sa vss sg13_hv_nmos w=40u l=2u ng=4  $ thick oxide for output resistance, weak inversion for headroom
+XNB sb m vss vss sg13_lv_nmos w=16u l=16u
+XNCB out vbn sb vss sg13_hv_nmos w=40u l=2u ng=4
+XPD m refbufb vss vss sg13_lv_nmos w=0.3u l=0.5u  $ holds the mirror off
+
+* cascode gate
+XMV vbn bp vdd vdd sg13_lv_pmos w=20u l=8u ng=2  $ 0.25 uA
+XNV1 vbn vbn nv vss sg13_hv_nmos w=3u l=2u  $ the cascodes' density
+XNV2 nv nv vss vss sg13_lv_nmos w=2u l=16u  $ sets the mirror's VDS near 0.2 V
+
+* wire loads
+* ing runs inside a shield driven by out.
+CWing ing out 5f
+CWwb wb vss 2f
+CWrefbufb refbufb vss 1f
+CWx x vss 1f
+CWbp bp vss 2f
+CWtail tail vss 3f
+CWd1 d1 vss 2f
+CWm m vss 2f
+CWsa sa vss 1f
+CWsb sb vss 1f
+CWvbn vbn vss 1f
+CWnv nv vss 1f
+CWout out vss 5f
+
+.ends refbuf
