@@ -13,6 +13,7 @@ vsig sig dmt dc 0 ac 0
 
 * reference inputs of the 63 other channels on the same electrode
 cothers vref 0 1e-18
+rothers vref 0 1e18
 
 .csparam buffer = {refbuf_pin}
 .option keepopinfo
@@ -23,12 +24,14 @@ set num_threads=1
 if buffer > 0.5
   set cmrr_name = cmrr_buf_db
   set cin_name = cin_buf_pf
+  set gin_name = gin_buf_ns
   set vn_name = vn_refbuf_uvrms
   set nef_name = nef_refbuf
   set itot_name = itot_refbuf_ua
 else
   set cmrr_name = cmrr_nobuf_db
   set cin_name = cin_nobuf_pf
+  set gin_name = gin_nobuf_ns
   set vn_name = vn_nobuf_uvrms
   set nef_name = nef_nobuf
   set itot_name = itot_nobuf_ua
@@ -61,14 +64,20 @@ alter @vsig[acmag] = 0
 alter rsig = 11e3
 alter rref = 11e3
 
-* the channel's reference-input capacitance at 50 Hz, then 63 of it on vref
+* the channel's reference-input admittance at 50 Hz, then 63 of it on vref
 alter @vrefsig[acmag] = 1
 ac lin 1 50 50
 let yref = (v(refsig) - v(vref)) / 11e3 / v(vref)
 let cin_pf = imag(yref) / (2 * pi * 50) * 1e12
+let gin_ns = real(yref) * 1e9
 let cload = 63 * cin_pf * 1e-12
 echo "$cin_name = $&cin_pf"
+echo "$gin_name = $&gin_ns"
 alter cothers capacitance = $&cload
+if gin_ns > 1e-6
+  let rload = 1 / (63 * gin_ns * 1e-9)
+  alter rothers resistance = $&rload
+end
 
 * common-mode gain, then differential gain
 alter @vsig[acmag] = 1
@@ -84,6 +93,7 @@ echo "$cmrr_name = $&cmrr_db"
 alter rsig = 1e3
 alter rref = 1e3
 alter cothers capacitance = 1e-18
+alter rothers resistance = 1e18
 alter @vsig[acmag] = 0
 
 * the same common-mode tone at vref, through the tester's 1 kOhm alone

@@ -7,13 +7,13 @@ XIP refbufb refbuf vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XIN refbufb refbuf vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * bypass switch, closed while refbuf is low
-* The NMOS side is a T: while the buffer runs, x sits at vss, so the off
-* device's subthreshold current no longer depends on vref. Fed from vref, that
-* current would add about 0.3 % to the buffer's gain at ff 70 C.
-XBN1 vref refbufb x vss sg13_lv_nmos w=4u l=0.5u  $ 0.45 kOhm near vss
-XBN2 x refbufb out vss sg13_lv_nmos w=4u l=1u  $ longer, for less drain-induced leakage while off
-XBX x refbuf vss vss sg13_lv_nmos w=0.3u l=0.5u
-XBP vref refbuf out vdd sg13_lv_pmos w=4u l=0.5u  $ carries the electrode levels near vdd
+* A thin-oxide NMOS would leak about 10 nA at ff 70 C with its gate and source
+* at vss, and its channel conductance at that point would load vref about as
+* much as 11 kOhm of electrode can bear, so the NMOS is thick oxide. Between the
+* two thresholds the switch is weak: about 0.2 MOhm at 0.4 V at ss 0 C, under
+* 6 kOhm at typical.
+XBN vref refbufb out vss sg13_hv_nmos w=3u l=0.6u  $ 3 kOhm with vref near vss at ss 0 C; wider would leak more onto vref while off
+XBP vref refbuf out vdd sg13_lv_pmos w=4u l=0.5u  $ carries the electrode levels above mid-supply; small, since its drain conductance loads vref while off
 
 * input coupling
 * vref sits below the buffer's input range, so it reaches the gate through Cs.
@@ -44,8 +44,8 @@ XCS20 vref ing cap_cmim w=25.8u l=25.8u
 * the pair conducts exponentially whichever way ing leaves vcm. The reset NMOS
 * pulls ing down by its junction leakage, which a single device with its gate on
 * vcm could not return at ss, 0 C.
-XPRA ing vcm vcm wb sg13_hv_pmos w=0.3u l=16u  $ about 1.5 TOhm each at ff 70 C, 0.01 Hz with Cs
-XPRB vcm ing ing wb sg13_hv_pmos w=0.3u l=16u
+XPRA ing vcm vcm wb sg13_hv_pmos w=0.3u l=32u  $ about 3 TOhm each at ff 70 C, 5 mHz with Cs
+XPRB vcm ing ing wb sg13_hv_pmos w=0.3u l=32u
 
 * reset to vcm during settle
 XRP ing rstb vcm wb sg13_hv_pmos w=0.3u l=0.45u  $ minimum thick oxide, junctions in the bootstrapped well
@@ -64,23 +64,31 @@ XPU bp refbuf vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ turns the tail off
 
 * tail
 XMT tail bp vdd vdd sg13_lv_pmos w=560u l=8u ng=56  $ 7 uA, saturated at 0.1 V; long for output resistance, since the tail must follow ing
+XTD tail refbufb vss vss sg13_hv_nmos w=0.3u l=0.45u  $ takes the off tail's leakage, 6 nA at ff 70 C, to vss rather than to out
 
 * input pair
 * The wells sit at the tail, which follows the gates, so the pair's gate
-* capacitance is bootstrapped. M2's drain and gate are both out.
+* capacitance is bootstrapped.
 XM1 d1 ing tail tail sg13_hv_pmos w=1500u l=0.4u ng=150  $ short and wide: VSG near 0.53 V at ss 0 C leaves the tail 0.14 V, where it follows ing
-XM2 out out tail tail sg13_hv_pmos w=1500u l=0.4u ng=150
+XM2 ob out tail tail sg13_hv_pmos w=1500u l=0.4u ng=150
 
 * cascode of M1
 * Its gate on out keeps M1's drain one VSG above the signal, so M1's VSD stays
 * put and its gate-drain capacitance is bootstrapped too.
 XM1C m out d1 d1 sg13_lv_pmos w=320u l=0.5u ng=32  $ W/L 640, leaves M1 0.1 V or more of VSD at every corner
 
+* output switch
+* While the buffer is off, out carries the electrode's level, which would
+* otherwise reach the tail through M2 and load vref with M2's leakage. An NMOS
+* here would leak with its source at vref, so the switch is a PMOS alone; it
+* sits inside the loop, which closes at out.
+XSP ob refbufb out ob sg13_lv_pmos w=1000u l=0.2u ng=50  $ well at ob against the body effect; 1.8 kOhm at VSG = vcm at ss 0 C, 0.1 kOhm at typical
+
 * NMOS mirror, cascoded
 XNA sa m vss vss sg13_lv_nmos w=16u l=16u  $ moderate inversion, saturated at 0.18 V at ff 70 C; large area for flicker
 XNCA m vbn sa vss sg13_hv_nmos w=40u l=2u ng=4  $ thick oxide for output resistance, weak inversion for headroom
 XNB sb m vss vss sg13_lv_nmos w=16u l=16u
-XNCB out vbn sb vss sg13_hv_nmos w=40u l=2u ng=4
+XNCB ob vbn sb vss sg13_hv_nmos w=40u l=2u ng=4
 XPD m refbufb vss vss sg13_lv_nmos w=0.3u l=0.5u  $ holds the mirror off
 
 * cascode gate
@@ -93,7 +101,6 @@ XNV2 nv nv vss vss sg13_lv_nmos w=2u l=16u  $ sets the mirror's VDS near 0.2 V
 CWing ing out 5f
 CWwb wb vss 2f
 CWrefbufb refbufb vss 1f
-CWx x vss 1f
 CWbp bp vss 2f
 CWtail tail vss 3f
 CWd1 d1 vss 2f
@@ -102,6 +109,7 @@ CWsa sa vss 1f
 CWsb sb vss 1f
 CWvbn vbn vss 1f
 CWnv nv vss 1f
+CWob ob vss 3f
 CWout out vss 5f
 
 .ends refbuf
