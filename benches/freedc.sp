@@ -19,6 +19,7 @@ let out1_v = v(xdut.out1)
 let inn2_v = v(xdut.xs2.inn)
 let inp2_v = v(xdut.xs2.inp)
 let vfb_v = v(xdut.xs2.vfb)
+let ing_v = v(xdut.xrb.ing)
 let vout_v = v(vout)
 echo "inn1_v = $&inn1_v"
 echo "inp1_v = $&inp1_v"
@@ -26,6 +27,7 @@ echo "out1_v = $&out1_v"
 echo "inn2_v = $&inn2_v"
 echo "inp2_v = $&inp2_v"
 echo "vfb_v = $&vfb_v"
+echo "ing_v = $&ing_v"
 echo "vout_v = $&vout_v"
 
 * vout with 1 fA more into AMP2's inverting input

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from sim.netlist import parameter, si_value, subcircuits  # noqa: E402
 
-CELLS = ["bias", "trimdac", "stage1", "stage2"]
+CELLS = ["bias", "trimdac", "stage1", "stage2", "refbuf"]
 DEVICES = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim", "rppd")
 
 
@@ -46,7 +46,7 @@ def main():
     print(f"stage1 drawn: {width:.1f} x {height:.1f} um = {drawn / 1e6:.4f} mm2, "
           f"{ratio:.2f} times its device area of {devices['stage1']:.0f} um2")
     total = drawn
-    for cell in ("bias", "trimdac", "stage2"):
+    for cell in ("bias", "trimdac", "stage2", "refbuf"):
         estimate = ratio * devices[cell]
         total += estimate
         print(f"{cell} estimated: {estimate / 1e6:.4f} mm2 from {devices[cell]:.0f} um2 of devices")
