@@ -75,3 +75,10 @@ Notes 60 on belong to revision 3's noise and modes: AMP1's bias overhead, AMP2's
 |---|---|---|---|
 | 60 | With AMP1's cascode-gate leg cut to 0.5 uA, the cascodes carried 0.953 to 0.962 uA instead of 1.00 uA. | The chain of 15 rppd units, each 4 times the 13.4 um sink unit, came out short of 15 sink resistances because every rppd unit's heads add a fixed resistance; the difference came out of the cascode branch. | 54.4 um chain units, fitted from two operating points, bring the cascodes back to 1.00 uA at every corner. |
 | 61 | With AMP1's reference diode at 0.25 uA and the 80/8 um tail units kept, the bias start-up at slow rose from 37 to 70 us on the schematic. | ib1 had to charge 13 large tail gates at a quarter of the current. | Tail units, reference diode and cascode-gate source at L = 4 um with the same W/L (40/4 um tail units): 42 us on the schematic and 44 us extracted at slow, with stage1's noise unchanged. |
+| 62 | With the reference buffer on, its loop gain left a gain error of about 0.24 % from vref to the reference-side C0. | The lv NMOS mirror under the pair was too weak in output resistance, and its flicker reached 4.4 uV per device. | A 16/16 um mirror under thick-oxide cascodes, biased by a stacked-diode cascode gate. |
+| 63 | The buffer's gain read 1.0028 at fast. | The bypass switch's thin-oxide NMOS, off, leaked about 10 nA and acted as a transconductance from vref into out. | The bypass NMOS is thick oxide. |
+| 64 | At slow the buffer's tail did not follow ing, and the gain error reached 1.3 %. | The tail had only 0.11 V across it. | The pair is shortened to L = 0.4 um (0.14 V for the tail) and the input capacitor raised from 10 to 20 pF. |
+| 65 | Solved from scratch, the buffer latched with out at 0.84 V. | M1's cascode has its gate on out, which bootstraps M1's gate-drain capacitance but gives a second state. Gating the cascode from vcm removed the latch but left a 1.3 % divider error. | The cascode keeps its gate on out. Every bench in the buffer mode starts from its own power-up in that mode (python3 -m powerup --mode refbuf_pin=1), which never reaches the latched state. |
+| 66 | The buffer mode's operating point did not solve from the default mode's settled levels. | Newton alone is fragile across the mode change. | Each mode gets its own power-up with its pins applied, in its own folder. |
+| 67 | CMRR with the buffer read 20 to 46 dB at fast. | 63 channels' reference inputs loaded vref with 166 nS each: M2's leakage from the off tail and lv devices at VGS = 0 with their source on vref. | A pull-down on the off tail, a PMOS-only output switch with its well at its source, and smaller bypass devices. The cmrr bench applies the reference input's conductance as well as its capacitance. |
+| 68 | The gain change under the common-mode tone read too small. | A linear detrend over one cycle removed part of the tone. | A joint fit of offset, slope and tone. |
