@@ -115,8 +115,7 @@ def compare(model, code, header, netlist, folder):
     with Channel(header, netlist, folder / "modes", log=progress) as channel:
         for mode in MODE_PINS:
             mode_model = ChannelModel(mode_figures(model.f, mode))
-            channel.set_code(code)
-            channel.set_mode(mode)
+            channel.settle(code, mode)
             high_freqs, high_mags = channel.sweep(code, 100.0, 1e6, 40)
             fhi_mode, mid_mode = high_corner(high_freqs, high_mags)
             gain_model, fhi_model = mode_model.gain_db(code), mode_model.high_corner(code)

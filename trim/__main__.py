@@ -51,12 +51,15 @@ def run(args):
         report(channel, result, flo)
 
 
-def corners_in_modes(channel, code):
-    """Low corner at the trimmed code with each mode's pins, the default mode last."""
-    for mode in [name for name in MODES if name != DEFAULT_MODE] + [DEFAULT_MODE]:
-        channel.set_mode(mode)
-        freqs, mags = channel.sweep(code, 0.1, 1000.0, 25)
-        flo = low_corner(freqs, mags)
+def corners_in_modes(channel, code, flo_default):
+    """Low corner at the trimmed code in every mode, each other mode from its own power-up."""
+    for mode in MODES:
+        if mode == DEFAULT_MODE:
+            flo = flo_default
+        else:
+            channel.set_mode(mode)
+            freqs, mags = channel.sweep(code, 0.1, 1000.0, 25)
+            flo = low_corner(freqs, mags)
         progress(f"mode {mode}: {flo:.4g} Hz at code {code}")
         print(f"flo_{mode}_hz = {flo:.5g}")
         print(f"in_range_{mode} = {int(LOW_MIN_HZ <= flo <= LOW_MAX_HZ)}")
@@ -68,7 +71,7 @@ def bench(args):
         progress(f"trimming in mode {DEFAULT_MODE} (gain, band and refbuf low)")
         result, flo = trim_and_sweep(channel, progress)
         report(channel, result, flo)
-        corners_in_modes(channel, result.code)
+        corners_in_modes(channel, result.code, flo)
 
 
 def drift(args):

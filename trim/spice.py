@@ -9,7 +9,7 @@ from powerup.settle import (FALLBACK, NO_TRANSIENT_OP, OP_FAILURE, SettleError, 
 
 from .procedure import BITS, Tone, TrimError
 
-# mode pins (gain, band, refbuf) and the fixture's source of each
+# mode pins (gain, band, refbuf) as the fixture's parameters
 MODES = {
     "139": (0, 0, 0),
     "1100": (1, 0, 0),
@@ -17,7 +17,7 @@ MODES = {
     "1100_4k7": (1, 1, 0),
     "refbuf": (0, 0, 1),
 }
-MODE_SOURCES = ("vgain", "vband", "vrefbuf")
+MODE_PINS = ("gain_pin", "band_pin", "refbuf_pin")
 DEFAULT_MODE = "139"
 
 
@@ -37,10 +37,6 @@ class Channel:
     """
 
     def __init__(self, header, netlist, folder, log=print):
-        supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M)
-        if not supply:
-            raise TrimError("the header sets no supply (.param vdd)")
-        self.vdd = float(supply.group(1))
         self.header = header
         self.netlist = netlist
         self.folder = Path(folder)
@@ -53,32 +49,40 @@ class Channel:
         self.transcript = None
 
     @staticmethod
-    def deck(header, netlist, code, settled):
+    def deck(header, netlist, code, settled, pins=()):
         return "\n".join([
             "* channel trim readings",
-            *channel_lines(header, netlist, code, signal="vsig sig 0 dc 0 ac 1"),
+            *channel_lines(header, netlist, code, signal="vsig sig 0 dc 0 ac 1", pins=pins),
             "* settled levels",
             settled,
             ".end",
             ""])
 
-    def settle(self, code):
-        """Power the channel up at a code and hold an interactive ngspice on its settled levels."""
+    def settle(self, code, mode=DEFAULT_MODE):
+        """Power the channel up at a code and mode and hold an interactive ngspice on its settled levels.
+
+        Each mode has its own power-up, with its pins held from the supply ramp
+        on, because an operating point solved across a mode change from another
+        mode's levels does not always converge.
+        """
         bits(code)
+        if mode not in MODES:
+            raise TrimError(f"unknown mode {mode!r}")
         self.close()
-        folder = self.folder / f"code{code:03d}"
+        pins = [f"{name}={level}" for name, level in zip(MODE_PINS, MODES[mode])]
+        folder = self.folder / (f"code{code:03d}" if mode == DEFAULT_MODE else f"code{code:03d}_{mode}")
         try:
-            levels = settle(folder, self.header, self.netlist, code)
+            levels = settle(folder, self.header, self.netlist, code, pins=pins)
         except SettleError as error:
-            raise TrimError(f"power-up at code {code} failed: {error}") from None
+            raise TrimError(f"power-up at code {code} in mode {mode} failed: {error}") from None
         (folder / "channel.sp").write_text(
-            self.deck(self.header, self.netlist, code, operating_point_start(levels)))
+            self.deck(self.header, self.netlist, code, operating_point_start(levels), pins))
         self.transcript = open(folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "channel.sp"], cwd=folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
         self.code = code
-        self.mode = DEFAULT_MODE
+        self.mode = mode
         self.command(NO_TRANSIENT_OP)
 
     def command(self, text):
@@ -110,18 +114,15 @@ class Channel:
         return out
 
     def set_mode(self, mode):
-        """Drive the mode pins; the channel powers up in the default mode at each code."""
-        if mode not in MODES:
-            raise TrimError(f"unknown mode {mode!r}")
-        if self.process is None:
+        """Drive the mode pins from a power-up in that mode, at the code already set."""
+        if self.code is None:
             raise TrimError("no code is set, so the channel is not powered up")
-        self.command("\n".join(f"alter {source} dc = {pin * self.vdd:g}"
-                               for source, pin in zip(MODE_SOURCES, MODES[mode])))
-        self.mode = mode
+        if mode != self.mode:
+            self.settle(self.code, mode)
 
     def set_code(self, code):
         if code != self.code:
-            self.settle(code)
+            self.settle(code, self.mode)
 
     def measure(self, code, freq_hz):
         """One .ac point: the output amplitude for a 1 V tone at freq_hz."""
