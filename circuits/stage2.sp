@@ -2,45 +2,143 @@
 
 .subckt stage2 vdd vss out1 vcm vpr ib2 rst rstb gain band vout fb2
 
+* mode pins and their complements
+XIG1 gainb gain vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XIG2 gainb gain vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XIB1 bandb band vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XIB2 bandb band vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XIH1 wideb gain vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1  $ wideb low only with gain high and band low
+XIH2 wideb bandb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XIH3 wideb gain nand vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XIH4 nand bandb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XIW1 wide wideb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XIW2 wide wideb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+
 * bias from ib2
 XMB0 ib2 ib2 vdd vdd sg13_lv_pmos w=10u l=2u ng=10  $ 250 nA diode, ten 25 nA units of 1u/2u
-XMT tail ib2 vdd vdd sg13_lv_pmos w=9u l=2u ng=9  $ nine units, 225 nA tail sets the upper corner, moderate inversion for 0.1 V of headroom
-XMB1 bn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2  $ two units into the sink diode
+XMB1 bn ib2 vdd vdd sg13_lv_pmos w=3u l=2u ng=3  $ three units into the sink diode
 XMB2 bcn ib2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2  $ two units into the NMOS cascode bias
 XMB3 otail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the gpr follower
 XMB4 ptail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the midpoint follower
 XMB5 ktail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the inn follower
-XMN0 bn bn vss vss sg13_lv_nmos w=1u l=4u ng=1  $ sink diode, 50 nA unit of every NMOS sink
-XMN5 bcp bn vss vss sg13_lv_nmos w=1u l=4u ng=1  $ one unit out of the PMOS cascode bias
-XMN6 bcn bcn vss vss sg13_lv_nmos w=0.3u l=12u ng=1  $ weak diode, folding nodes one sink VDS above vss
+
+* sink reference
+* The diode, the PMOS cascode feed, the NMOS cascode diode and the vfb sink
+* share one degeneration, 200 nA through three resistor units, so bn sits one
+* sink VGS above the 0.15 V that every slice's own degeneration carries.
+XMN0 bn bn sref vss sg13_lv_nmos w=9u l=4u ng=9  $ nine sink fingers, 8.3 nA each
+XMN5 bcp bn sref vss sg13_lv_nmos w=9u l=4u ng=9  $ matched to XMN0, 75 nA out of the PMOS cascode bias
+XMN6 bcn bcn sref vss sg13_lv_nmos w=0.3u l=12u ng=1  $ weak diode, folding nodes one sink VDS above the degeneration
 XMP5 bcp bcp vdd vdd sg13_lv_pmos w=0.3u l=12u ng=1  $ weak diode, PMOS loads one VSD below vdd
+XRS1 sref rs1 vss rppd w=0.5u l=480u  $ 250 kOhm unit of every degeneration
+XRS2 rs1 rs2 vss rppd w=0.5u l=480u
+XRS3 rs2 vss vss rppd w=0.5u l=480u
 
 * input pair
-XM1 f1 inp tail tail sg13_hv_pmos w=100u l=0.5u ng=10  $ wide and short for tail headroom, 50 um2 for offset
-XM2 f2 inn tail tail sg13_hv_pmos w=100u l=0.5u ng=10  $ matched to XM1
+XM1 f1 inp tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ wide and short, so the pair stays in weak inversion at the 1100 mode's tail
+XM2 f2 inn tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ matched to XM1
 
-* folding sinks and cascodes
-XMN1 f1 bn vss vss sg13_lv_nmos w=3u l=4u ng=3  $ three units, 150 nA
-XMN2 f2 bn vss vss sg13_lv_nmos w=3u l=4u ng=3  $ matched to XMN1
+* slice a, always on: 175 nA tail, 100 nA sinks
+XTa tail ib2 vdd vdd sg13_lv_pmos w=7u l=2u ng=7  $ 7 tail units, 175 nA
+XKa1 f1 bn sa1 vss sg13_lv_nmos w=12u l=4u ng=12  $ 12 sink fingers
+XRa1_1 sa1 sa1_1 vss rppd w=0.5u l=480u
+XRa1_2 sa1_1 sa1_2 vss rppd w=0.5u l=480u
+XRa1_3 sa1_2 sa1_3 vss rppd w=0.5u l=480u
+XRa1_4 sa1_3 sa1_4 vss rppd w=0.5u l=480u
+XRa1_5 sa1_4 sa1_5 vss rppd w=0.5u l=480u
+XRa1_6 sa1_5 vss vss rppd w=0.5u l=480u
+XKa2 f2 bn sa2 vss sg13_lv_nmos w=12u l=4u ng=12
+XRa2_1 sa2 sa2_1 vss rppd w=0.5u l=480u
+XRa2_2 sa2_1 sa2_2 vss rppd w=0.5u l=480u
+XRa2_3 sa2_2 sa2_3 vss rppd w=0.5u l=480u
+XRa2_4 sa2_3 sa2_4 vss rppd w=0.5u l=480u
+XRa2_5 sa2_4 sa2_5 vss rppd w=0.5u l=480u
+XRa2_6 sa2_5 vss vss rppd w=0.5u l=480u
+
+* slice b, on with band low
+XTb tb ib2 vdd vdd sg13_lv_pmos w=11u l=2u ng=11  $ 11 tail units, 275 nA
+XTSb tb band tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XKSb1 f1 bandb kb1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKb1 kb1 bn sb1 vss sg13_lv_nmos w=18u l=4u ng=18  $ 18 sink fingers
+XRb1_1 sb1 sb1_1 vss rppd w=0.5u l=480u
+XRb1_2 sb1_1 sb1_2 vss rppd w=0.5u l=480u
+XRb1_3 sb1_2 sb1_3 vss rppd w=0.5u l=480u
+XRb1_4 sb1_3 vss vss rppd w=0.5u l=480u
+XKSb2 f2 bandb kb2 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKb2 kb2 bn sb2 vss sg13_lv_nmos w=18u l=4u ng=18
+XRb2_1 sb2 sb2_1 vss rppd w=0.5u l=480u
+XRb2_2 sb2_1 sb2_2 vss rppd w=0.5u l=480u
+XRb2_3 sb2_2 sb2_3 vss rppd w=0.5u l=480u
+XRb2_4 sb2_3 vss vss rppd w=0.5u l=480u
+
+* slice g1, on with gain high
+XTg1 tg1 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
+XTSg1 tg1 gainb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XKSg11 f1 gain kg11 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg11 kg11 bn sg11 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
+XRg11_1 sg11 sg11_1 vss rppd w=0.5u l=480u
+XRg11_2 sg11_1 vss vss rppd w=0.5u l=480u
+XKSg12 f2 gain kg12 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg12 kg12 bn sg12 vss sg13_lv_nmos w=36u l=4u ng=36
+XRg12_1 sg12 sg12_1 vss rppd w=0.5u l=480u
+XRg12_2 sg12_1 vss vss rppd w=0.5u l=480u
+
+* slice g2, on with gain high and band low
+XTg2 tg2 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
+XTSg2 tg2 wideb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XKSg21 f1 wide kg21 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg21 kg21 bn sg21 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
+XRg21_1 sg21 sg21_1 vss rppd w=0.5u l=480u
+XRg21_2 sg21_1 vss vss rppd w=0.5u l=480u
+XKSg22 f2 wide kg22 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg22 kg22 bn sg22 vss sg13_lv_nmos w=36u l=4u ng=36
+XRg22_1 sg22 sg22_1 vss rppd w=0.5u l=480u
+XRg22_2 sg22_1 vss vss rppd w=0.5u l=480u
+
+* slice g3, on with gain high and band low
+XTg3 tg3 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
+XTSg3 tg3 wideb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XKSg31 f1 wide kg31 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg31 kg31 bn sg31 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
+XRg31_1 sg31 sg31_1 vss rppd w=0.5u l=480u
+XRg31_2 sg31_1 vss vss rppd w=0.5u l=480u
+XKSg32 f2 wide kg32 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg32 kg32 bn sg32 vss sg13_lv_nmos w=36u l=4u ng=36
+XRg32_1 sg32 sg32_1 vss rppd w=0.5u l=480u
+XRg32_2 sg32_1 vss vss rppd w=0.5u l=480u
+
+* slice g4, on with gain high and band low
+XTg4 tg4 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
+XTSg4 tg4 wideb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XKSg41 f1 wide kg41 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg41 kg41 bn sg41 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
+XRg41_1 sg41 sg41_1 vss rppd w=0.5u l=480u
+XRg41_2 sg41_1 vss vss rppd w=0.5u l=480u
+XKSg42 f2 wide kg42 vss sg13_lv_nmos w=2u l=0.5u ng=1
+XKg42 kg42 bn sg42 vss sg13_lv_nmos w=36u l=4u ng=36
+XRg42_1 sg42 sg42_1 vss rppd w=0.5u l=480u
+XRg42_2 sg42_1 vss vss rppd w=0.5u l=480u
+
+* NMOS cascodes
 XMN3 d1 bcn f1 vss sg13_lv_nmos w=10u l=1u ng=1  $ weak inversion for a low VGS
 XMN4 vout bcn f2 vss sg13_lv_nmos w=10u l=1u ng=1  $ matched to XMN3
 
 * cascoded PMOS load
-XMP1 a1 d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  $ one unit, 50 nA
-XMP2 a2 d1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1  $ matched to XMP1
+XMP1 a1 d1 vdd vdd sg13_lv_pmos w=12u l=12u ng=1  $ 144 um2 for flicker, weak inversion for 0.1 V of headroom
+XMP2 a2 d1 vdd vdd sg13_lv_pmos w=12u l=12u ng=1  $ matched to XMP1
 XMP3 d1 bcp a1 vdd sg13_lv_pmos w=10u l=1u ng=1  $ weak inversion for headroom
 XMP4 vout bcp a2 vdd sg13_lv_pmos w=10u l=1u ng=1  $ matched to XMP3
 
 * follower and its sink
 XMF vdd fb2 vfb vss sg13_lv_nmos w=2u l=2u ng=1  $ vfb one VGS below fb2
-XMS vfb bn vss vss sg13_lv_nmos w=1u l=10u ng=1  $ about 20 nA
+XMS vfb bn sref vss sg13_lv_nmos w=2u l=4u ng=2  $ two sink fingers, 17 nA
 
 * non-inverting input filter
 XF1 vcm vpr q1 vcm sg13_hv_pmos w=0.3u l=1.5u  $ PR unit, well at vcm
 XF2 q1 vpr q2 vcm sg13_hv_pmos w=0.3u l=1.5u
 XF3 q2 vpr q3 vcm sg13_hv_pmos w=0.3u l=1.5u
 XF4 q3 vpr inp vcm sg13_hv_pmos w=0.3u l=1.5u
-XCF1 vss inp cap_cmim w=8.165u l=8.165u  $ 0.1 pF unit
+XCF1 vss inp cap_cmim w=8.165u l=8.165u  $ 3 pF in 0.1 pF units, against the pair's Cgs and the PR units' noise
 XCF2 vss inp cap_cmim w=8.165u l=8.165u
 XCF3 vss inp cap_cmim w=8.165u l=8.165u
 XCF4 vss inp cap_cmim w=8.165u l=8.165u
@@ -50,6 +148,26 @@ XCF7 vss inp cap_cmim w=8.165u l=8.165u
 XCF8 vss inp cap_cmim w=8.165u l=8.165u
 XCF9 vss inp cap_cmim w=8.165u l=8.165u
 XCF10 vss inp cap_cmim w=8.165u l=8.165u
+XCF11 vss inp cap_cmim w=8.165u l=8.165u
+XCF12 vss inp cap_cmim w=8.165u l=8.165u
+XCF13 vss inp cap_cmim w=8.165u l=8.165u
+XCF14 vss inp cap_cmim w=8.165u l=8.165u
+XCF15 vss inp cap_cmim w=8.165u l=8.165u
+XCF16 vss inp cap_cmim w=8.165u l=8.165u
+XCF17 vss inp cap_cmim w=8.165u l=8.165u
+XCF18 vss inp cap_cmim w=8.165u l=8.165u
+XCF19 vss inp cap_cmim w=8.165u l=8.165u
+XCF20 vss inp cap_cmim w=8.165u l=8.165u
+XCF21 vss inp cap_cmim w=8.165u l=8.165u
+XCF22 vss inp cap_cmim w=8.165u l=8.165u
+XCF23 vss inp cap_cmim w=8.165u l=8.165u
+XCF24 vss inp cap_cmim w=8.165u l=8.165u
+XCF25 vss inp cap_cmim w=8.165u l=8.165u
+XCF26 vss inp cap_cmim w=8.165u l=8.165u
+XCF27 vss inp cap_cmim w=8.165u l=8.165u
+XCF28 vss inp cap_cmim w=8.165u l=8.165u
+XCF29 vss inp cap_cmim w=8.165u l=8.165u
+XCF30 vss inp cap_cmim w=8.165u l=8.165u
 XSF inp rst vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ reset, thick oxide and minimum size for low leakage
 XSFP inp rstb vcm vcm sg13_hv_pmos w=0.3u l=0.45u ng=1  $ takes back XSF's charge at the release, junctions at zero bias in the vcm well
 
@@ -122,6 +240,35 @@ XCB2 fb2 inn cap_cmim w=8.165u l=8.165u
 XCB3 fb2 inn cap_cmim w=8.165u l=8.165u
 XCB4 fb2 inn cap_cmim w=8.165u l=8.165u
 XCB5 fb2 inn cap_cmim w=8.165u l=8.165u
+
+* output load of the 139 modes
+* With gain low AMP2 runs four times the current its band needs, for noise; this
+* load brings its corner back. It floats with gain high.
+XCL1 vout cl cap_cmim w=8.165u l=8.165u  $ 0.1 pF unit
+XCL2 vout cl cap_cmim w=8.165u l=8.165u
+XCL3 vout cl cap_cmim w=8.165u l=8.165u
+XCL4 vout cl cap_cmim w=8.165u l=8.165u
+XCL5 vout cl cap_cmim w=8.165u l=8.165u
+XCL6 vout cl cap_cmim w=8.165u l=8.165u
+XCL7 vout cl cap_cmim w=8.165u l=8.165u
+XCL8 vout cl cap_cmim w=8.165u l=8.165u
+XCL9 vout cl cap_cmim w=8.165u l=8.165u
+XCL10 vout cl cap_cmim w=8.165u l=8.165u
+XCL11 vout cl cap_cmim w=8.165u l=8.165u
+XCL12 vout cl cap_cmim w=8.165u l=8.165u
+XCL13 vout cl cap_cmim w=8.165u l=8.165u
+XCL14 vout cl cap_cmim w=8.165u l=8.165u
+XCL15 vout cl cap_cmim w=8.165u l=8.165u
+XCL16 vout cl cap_cmim w=8.165u l=8.165u
+XCL17 vout cl cap_cmim w=8.165u l=8.165u
+XCL18 vout cl cap_cmim w=8.165u l=8.165u
+XCL19 vout cl cap_cmim w=8.165u l=8.165u
+XCL20 vout cl cap_cmim w=8.165u l=8.165u
+XCL21 vout cl cap_cmim w=8.165u l=8.165u
+XCL22 vout cl cap_cmim w=8.165u l=8.165u
+XCL23 vout cl cap_cmim w=8.165u l=8.165u
+XCL24 vout cl cap_cmim w=8.165u l=8.165u
+XSL cl gainb vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a few kOhm, its zero far above the loop's crossover
 
 * PR2 chain
 * Four long units rather than 192 short ones. Every inner node carries two
@@ -233,5 +380,25 @@ CWka ka vss 1f
 CWkb kb vss 1f
 CWinns inns vss 3f
 CWvout vout vss 10f
+CWgain gain vss 2f
+CWband band vss 2f
+CWgainb gainb vss 2f
+CWbandb bandb vss 2f
+CWwide wide vss 2f
+CWwideb wideb vss 2f
+CWsref sref vss 2f
+CWcl cl vss 5f
+CWsa1 sa1 vss 2f
+CWsa2 sa2 vss 2f
+CWsb1 sb1 vss 2f
+CWsb2 sb2 vss 2f
+CWsg11 sg11 vss 2f
+CWsg12 sg12 vss 2f
+CWsg21 sg21 vss 2f
+CWsg22 sg22 vss 2f
+CWsg31 sg31 vss 2f
+CWsg32 sg32 vss 2f
+CWsg41 sg41 vss 2f
+CWsg42 sg42 vss 2f
 
 .ends stage2
