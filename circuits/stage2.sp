@@ -25,107 +25,112 @@ XMB5 ktail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the inn 
 * sink reference
 * The diode, the PMOS cascode feed, the NMOS cascode diode and the vfb sink
 * share one degeneration, 200 nA through three resistor units, so bn sits one
-* sink VGS above the 0.15 V that every slice's own degeneration carries.
+* sink VGS above the 0.12 V that every slice's own degeneration carries.
 XMN0 bn bn sref vss sg13_lv_nmos w=9u l=4u ng=9  $ nine sink fingers, 8.3 nA each
 XMN5 bcp bn sref vss sg13_lv_nmos w=9u l=4u ng=9  $ matched to XMN0, 75 nA out of the PMOS cascode bias
-XMN6 bcn bcn sref vss sg13_lv_nmos w=0.3u l=12u ng=1  $ weak diode, folding nodes one sink VDS above the degeneration
+XMN6 bcn bcn sref vss sg13_lv_nmos w=0.5u l=5u ng=1  $ weak diode, folding nodes one sink VDS above the degeneration
 XMP5 bcp bcp vdd vdd sg13_lv_pmos w=0.3u l=12u ng=1  $ weak diode, PMOS loads one VSD below vdd
-XRS1 sref rs1 vss rppd w=0.5u l=480u  $ 250 kOhm unit of every degeneration
-XRS2 rs1 rs2 vss rppd w=0.5u l=480u
-XRS3 rs2 vss vss rppd w=0.5u l=480u
+XRS1 sref rs1 vss rppd w=0.5u l=340u  $ 177 kOhm unit of every degeneration
+XRS2 rs1 rs2 vss rppd w=0.5u l=340u
+XRS3 rs2 vss vss rppd w=0.5u l=340u
 
 * input pair
-XM1 f1 inp tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ wide and short, so the pair stays in weak inversion at the 1100 mode's tail
+XM1 f1 inp tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ wide and short for tail headroom at the 1100 mode's 2.7 uA
 XM2 f2 inn tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ matched to XM1
 
 * slice a, always on: 175 nA tail, 100 nA sinks
 XTa tail ib2 vdd vdd sg13_lv_pmos w=7u l=2u ng=7  $ 7 tail units, 175 nA
 XKa1 f1 bn sa1 vss sg13_lv_nmos w=12u l=4u ng=12  $ 12 sink fingers
-XRa1_1 sa1 sa1_1 vss rppd w=0.5u l=480u
-XRa1_2 sa1_1 sa1_2 vss rppd w=0.5u l=480u
-XRa1_3 sa1_2 sa1_3 vss rppd w=0.5u l=480u
-XRa1_4 sa1_3 sa1_4 vss rppd w=0.5u l=480u
-XRa1_5 sa1_4 sa1_5 vss rppd w=0.5u l=480u
-XRa1_6 sa1_5 vss vss rppd w=0.5u l=480u
+XRa1_1 sa1 sa1_1 vss rppd w=0.5u l=340u
+XRa1_2 sa1_1 sa1_2 vss rppd w=0.5u l=340u
+XRa1_3 sa1_2 sa1_3 vss rppd w=0.5u l=340u
+XRa1_4 sa1_3 sa1_4 vss rppd w=0.5u l=340u
+XRa1_5 sa1_4 sa1_5 vss rppd w=0.5u l=340u
+XRa1_6 sa1_5 vss vss rppd w=0.5u l=340u
 XKa2 f2 bn sa2 vss sg13_lv_nmos w=12u l=4u ng=12
-XRa2_1 sa2 sa2_1 vss rppd w=0.5u l=480u
-XRa2_2 sa2_1 sa2_2 vss rppd w=0.5u l=480u
-XRa2_3 sa2_2 sa2_3 vss rppd w=0.5u l=480u
-XRa2_4 sa2_3 sa2_4 vss rppd w=0.5u l=480u
-XRa2_5 sa2_4 sa2_5 vss rppd w=0.5u l=480u
-XRa2_6 sa2_5 vss vss rppd w=0.5u l=480u
+XRa2_1 sa2 sa2_1 vss rppd w=0.5u l=340u
+XRa2_2 sa2_1 sa2_2 vss rppd w=0.5u l=340u
+XRa2_3 sa2_2 sa2_3 vss rppd w=0.5u l=340u
+XRa2_4 sa2_3 sa2_4 vss rppd w=0.5u l=340u
+XRa2_5 sa2_4 sa2_5 vss rppd w=0.5u l=340u
+XRa2_6 sa2_5 vss vss rppd w=0.5u l=340u
 
 * slice b, on with band low
-XTb tb ib2 vdd vdd sg13_lv_pmos w=11u l=2u ng=11  $ 11 tail units, 275 nA
-XTSb tb band tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XTb tail tgb vdd vdd sg13_lv_pmos w=11u l=2u ng=11  $ 11 tail units, 275 nA
+XTPb tgb band ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1  $ passes the mirror gate when on
+XTUb tgb bandb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1  $ holds the units off, no floating drain for the solver
 XKSb1 f1 bandb kb1 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKb1 kb1 bn sb1 vss sg13_lv_nmos w=18u l=4u ng=18  $ 18 sink fingers
-XRb1_1 sb1 sb1_1 vss rppd w=0.5u l=480u
-XRb1_2 sb1_1 sb1_2 vss rppd w=0.5u l=480u
-XRb1_3 sb1_2 sb1_3 vss rppd w=0.5u l=480u
-XRb1_4 sb1_3 vss vss rppd w=0.5u l=480u
+XRb1_1 sb1 sb1_1 vss rppd w=0.5u l=340u
+XRb1_2 sb1_1 sb1_2 vss rppd w=0.5u l=340u
+XRb1_3 sb1_2 sb1_3 vss rppd w=0.5u l=340u
+XRb1_4 sb1_3 vss vss rppd w=0.5u l=340u
 XKSb2 f2 bandb kb2 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKb2 kb2 bn sb2 vss sg13_lv_nmos w=18u l=4u ng=18
-XRb2_1 sb2 sb2_1 vss rppd w=0.5u l=480u
-XRb2_2 sb2_1 sb2_2 vss rppd w=0.5u l=480u
-XRb2_3 sb2_2 sb2_3 vss rppd w=0.5u l=480u
-XRb2_4 sb2_3 vss vss rppd w=0.5u l=480u
+XRb2_1 sb2 sb2_1 vss rppd w=0.5u l=340u
+XRb2_2 sb2_1 sb2_2 vss rppd w=0.5u l=340u
+XRb2_3 sb2_2 sb2_3 vss rppd w=0.5u l=340u
+XRb2_4 sb2_3 vss vss rppd w=0.5u l=340u
 
 * slice g1, on with gain high
-XTg1 tg1 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
-XTSg1 tg1 gainb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XTg1 tail tgg1 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTPg1 tgg1 gainb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XTUg1 tgg1 gain vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg11 f1 gain kg11 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg11 kg11 bn sg11 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
-XRg11_1 sg11 sg11_1 vss rppd w=0.5u l=480u
-XRg11_2 sg11_1 vss vss rppd w=0.5u l=480u
+XRg11_1 sg11 sg11_1 vss rppd w=0.5u l=340u
+XRg11_2 sg11_1 vss vss rppd w=0.5u l=340u
 XKSg12 f2 gain kg12 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg12 kg12 bn sg12 vss sg13_lv_nmos w=36u l=4u ng=36
-XRg12_1 sg12 sg12_1 vss rppd w=0.5u l=480u
-XRg12_2 sg12_1 vss vss rppd w=0.5u l=480u
+XRg12_1 sg12 sg12_1 vss rppd w=0.5u l=340u
+XRg12_2 sg12_1 vss vss rppd w=0.5u l=340u
 
 * slice g2, on with gain high and band low
-XTg2 tg2 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
-XTSg2 tg2 wideb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XTg2 tail tgg2 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTPg2 tgg2 wideb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XTUg2 tgg2 wide vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg21 f1 wide kg21 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg21 kg21 bn sg21 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
-XRg21_1 sg21 sg21_1 vss rppd w=0.5u l=480u
-XRg21_2 sg21_1 vss vss rppd w=0.5u l=480u
+XRg21_1 sg21 sg21_1 vss rppd w=0.5u l=340u
+XRg21_2 sg21_1 vss vss rppd w=0.5u l=340u
 XKSg22 f2 wide kg22 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg22 kg22 bn sg22 vss sg13_lv_nmos w=36u l=4u ng=36
-XRg22_1 sg22 sg22_1 vss rppd w=0.5u l=480u
-XRg22_2 sg22_1 vss vss rppd w=0.5u l=480u
+XRg22_1 sg22 sg22_1 vss rppd w=0.5u l=340u
+XRg22_2 sg22_1 vss vss rppd w=0.5u l=340u
 
 * slice g3, on with gain high and band low
-XTg3 tg3 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
-XTSg3 tg3 wideb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XTg3 tail tgg3 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTPg3 tgg3 wideb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XTUg3 tgg3 wide vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg31 f1 wide kg31 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg31 kg31 bn sg31 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
-XRg31_1 sg31 sg31_1 vss rppd w=0.5u l=480u
-XRg31_2 sg31_1 vss vss rppd w=0.5u l=480u
+XRg31_1 sg31 sg31_1 vss rppd w=0.5u l=340u
+XRg31_2 sg31_1 vss vss rppd w=0.5u l=340u
 XKSg32 f2 wide kg32 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg32 kg32 bn sg32 vss sg13_lv_nmos w=36u l=4u ng=36
-XRg32_1 sg32 sg32_1 vss rppd w=0.5u l=480u
-XRg32_2 sg32_1 vss vss rppd w=0.5u l=480u
+XRg32_1 sg32 sg32_1 vss rppd w=0.5u l=340u
+XRg32_2 sg32_1 vss vss rppd w=0.5u l=340u
 
 * slice g4, on with gain high and band low
-XTg4 tg4 ib2 vdd vdd sg13_lv_pmos w=22u l=2u ng=22  $ 22 tail units, 550 nA
-XTSg4 tg4 wideb tail vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XTg4 tail tgg4 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTPg4 tgg4 wideb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XTUg4 tgg4 wide vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg41 f1 wide kg41 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg41 kg41 bn sg41 vss sg13_lv_nmos w=36u l=4u ng=36  $ 36 sink fingers
-XRg41_1 sg41 sg41_1 vss rppd w=0.5u l=480u
-XRg41_2 sg41_1 vss vss rppd w=0.5u l=480u
+XRg41_1 sg41 sg41_1 vss rppd w=0.5u l=340u
+XRg41_2 sg41_1 vss vss rppd w=0.5u l=340u
 XKSg42 f2 wide kg42 vss sg13_lv_nmos w=2u l=0.5u ng=1
 XKg42 kg42 bn sg42 vss sg13_lv_nmos w=36u l=4u ng=36
-XRg42_1 sg42 sg42_1 vss rppd w=0.5u l=480u
-XRg42_2 sg42_1 vss vss rppd w=0.5u l=480u
+XRg42_1 sg42 sg42_1 vss rppd w=0.5u l=340u
+XRg42_2 sg42_1 vss vss rppd w=0.5u l=340u
 
 * NMOS cascodes
 XMN3 d1 bcn f1 vss sg13_lv_nmos w=10u l=1u ng=1  $ weak inversion for a low VGS
 XMN4 vout bcn f2 vss sg13_lv_nmos w=10u l=1u ng=1  $ matched to XMN3
 
 * cascoded PMOS load
-XMP1 a1 d1 vdd vdd sg13_lv_pmos w=12u l=12u ng=1  $ 144 um2 for flicker, weak inversion for 0.1 V of headroom
-XMP2 a2 d1 vdd vdd sg13_lv_pmos w=12u l=12u ng=1  $ matched to XMP1
+XMP1 a1 d1 vdd vdd sg13_lv_pmos w=8u l=24u ng=1  $ 192 um2 for flicker; its VSG keeps XMP3 and XMP4 saturated at ff, 70 C
+XMP2 a2 d1 vdd vdd sg13_lv_pmos w=8u l=24u ng=1  $ matched to XMP1
 XMP3 d1 bcp a1 vdd sg13_lv_pmos w=10u l=1u ng=1  $ weak inversion for headroom
 XMP4 vout bcp a2 vdd sg13_lv_pmos w=10u l=1u ng=1  $ matched to XMP3
 
@@ -238,11 +243,56 @@ XCI63 out1 inn cap_cmim w=8.165u l=8.165u
 XCB1 fb2 inn cap_cmim w=8.165u l=8.165u
 XCB2 fb2 inn cap_cmim w=8.165u l=8.165u
 XCB3 fb2 inn cap_cmim w=8.165u l=8.165u
-XCB4 fb2 inn cap_cmim w=8.165u l=8.165u
-XCB5 fb2 inn cap_cmim w=8.165u l=8.165u
+XCB4 gp2 inn cap_cmim w=8.165u l=8.165u  $ off with gain high, so C2fb is 0.3 pF there
+XCB5 gp2 inn cap_cmim w=8.165u l=8.165u
+* With gain high gp2 floats and its switch's junctions sit in the vcm well at
+* zero bias, which hold it at vcm.
+XSFB fb2 gain gp2 vcm sg13_hv_pmos w=2u l=0.45u ng=1  $ thick oxide, its pole with 0.2 pF far above AMP2's crossover
+
+* gain units
+* Switched onto out1 with gain high. With gain low they float, so the 139 mode's
+* noise gain stays near 14. 1 pF units, because with 0.1 pF ones the 55 mOhm on
+* each of 440 plus pins left the floating plate's current balance so inexact that
+* the power-up ended with vout 25 mV off.
+XCGU1 gp1 inn cap_cmim w=25.8u l=25.8u  $ 1 pF unit, minus plate on inn
+XCGU2 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU3 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU4 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU5 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU6 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU7 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU8 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU9 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU10 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU11 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU12 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU13 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU14 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU15 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU16 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU17 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU18 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU19 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU20 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU21 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU22 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU23 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU24 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU25 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU26 gp1 inn cap_cmim w=25.8u l=25.8u
+XCGU27 gp1 inn cap_cmim w=25.8u l=25.8u
+XSGP gp1 gainb out1 gw sg13_hv_pmos w=60u l=0.45u ng=6  $ gain switch, thick oxide, 22 kOhm at ss, 0 C with its well pulled down
+* The switch's well (gw) sits at vcm with gain low, so the only junctions on gp1
+* are at zero bias and hold it at vcm. With gain high it is pulled toward vss
+* and forward-biases them, which lowers the threshold; one sink finger limits
+* the well current at ff, 70 C, where the switch needs no help.
+XSWC gw gainb vcm vss sg13_hv_nmos w=1u l=0.45u ng=1  $ thick oxide, no gate current into the well
+XSWS gw gain ws vss sg13_lv_nmos w=1u l=0.5u ng=1
+XSWN ws bn sref vss sg13_lv_nmos w=1u l=4u ng=1  $ one sink finger, 8 nA
+XSGR gp1 rstb vcm vcm sg13_hv_pmos w=0.3u l=0.45u ng=1  $ reset to vcm, junctions at zero bias in the vcm well
 
 * output load of the 139 modes
-* With gain low AMP2 runs four times the current its band needs, for noise; this
+* With gain low AMP2 runs more current than its band needs, for noise; this
 * load brings its corner back. It floats with gain high.
 XCL1 vout cl cap_cmim w=8.165u l=8.165u  $ 0.1 pF unit
 XCL2 vout cl cap_cmim w=8.165u l=8.165u
@@ -380,6 +430,7 @@ CWka ka vss 1f
 CWkb kb vss 1f
 CWinns inns vss 3f
 CWvout vout vss 10f
+CWgp1 gp1 vss 40f
 CWgain gain vss 2f
 CWband band vss 2f
 CWgainb gainb vss 2f
@@ -388,16 +439,24 @@ CWwide wide vss 2f
 CWwideb wideb vss 2f
 CWsref sref vss 2f
 CWcl cl vss 5f
+CWgw gw vss 5f
+CWgp2 gp2 vss 3f
+CWws ws vss 1f
 CWsa1 sa1 vss 2f
 CWsa2 sa2 vss 2f
+CWtgb tgb vss 2f
 CWsb1 sb1 vss 2f
 CWsb2 sb2 vss 2f
+CWtgg1 tgg1 vss 2f
 CWsg11 sg11 vss 2f
 CWsg12 sg12 vss 2f
+CWtgg2 tgg2 vss 2f
 CWsg21 sg21 vss 2f
 CWsg22 sg22 vss 2f
+CWtgg3 tgg3 vss 2f
 CWsg31 sg31 vss 2f
 CWsg32 sg32 vss 2f
+CWtgg4 tgg4 vss 2f
 CWsg41 sg41 vss 2f
 CWsg42 sg42 vss 2f
 

@@ -1,5 +1,6 @@
 """Block simulations that give the channel model its parameters"""
 
+from collections import Counter
 import re
 import subprocess
 from dataclasses import dataclass
@@ -112,6 +113,13 @@ def capacitor_lines(units):
     return "\n".join(lines) + "\n", "\n".join(control) + "\n"
 
 
+def c2fb_units(cells):
+    """C2fb in the default mode: the units on fb2 and those switched onto it (gp2) while gain is low."""
+    units = Counter(cells_text.capacitor_units(cells, "stage2", "fb2", "inn"))
+    units.update(cells_text.capacitor_units(cells, "stage2", "gp2", "inn"))
+    return dict(units)
+
+
 def capacitors(header, netlist_text, netlist, folder):
     """C0, C1, C2in and C2fb from the netlist's units and each unit's value at the corner."""
     cells = cells_text.subcircuits(netlist_text)
@@ -119,7 +127,7 @@ def capacitors(header, netlist_text, netlist, folder):
         "c0_f": cells_text.capacitor_units(cells, "stage1", "inn", "vin"),
         "c1_f": cells_text.capacitor_units(cells, "stage1", "inn", "fb1"),
         "c2in_f": cells_text.capacitor_units(cells, "stage2", "out1", "inn"),
-        "c2fb_f": cells_text.capacitor_units(cells, "stage2", "fb2", "inn"),
+        "c2fb_f": c2fb_units(cells),
     }
     sizes = sorted({size for group in groups.values() for size in group})
     instances, control = capacitor_lines(sizes)

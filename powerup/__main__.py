@@ -47,6 +47,51 @@ def run_from_settled(folder, args, header, netlist, title, body, code):
     return run_deck_from(folder, "bench", args, header, netlist, title, body, levels, hold=True)
 
 
+def parse_modes(text):
+    """Modes as (name, gain pin, band pin); an empty name keeps the deck's own figure names."""
+    modes = []
+    for item in filter(None, text.split(",")):
+        name, _, pins = item.partition("=")
+        gain, _, band = pins.partition(":")
+        if gain not in ("0", "1") or band not in ("0", "1"):
+            raise SettleError(f"unreadable mode {item!r} (NAME=GAIN:BAND, each pin 0 or 1)")
+        modes.append((name, gain, band))
+    if not modes:
+        raise SettleError("--modes lists no mode")
+    return modes
+
+
+def mode_figure(name, mode):
+    """A figure's name in one mode: gain_db becomes gain_1100_db."""
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{mode}_{unit}" if stem else f"{name}_{mode}"
+
+
+def run_modes(folder, args, header, netlist, title, body, code):
+    """Power up and run the deck once in each mode, its pins set from the start.
+
+    Newton does not reach another mode's operating point from the settled
+    levels of the default one, so each mode has its own power-up.
+    """
+    lines = []
+    for name, gain, band in parse_modes(args.modes):
+        label = name or "default"
+        pins = f".param gain_pin={gain} band_pin={band}"
+        print(f"settling the channel in mode {label}", flush=True)
+        levels = settle(folder / f"powerup_{label}", header, netlist, code, pins=pins)
+        if args.loop:
+            levels["xdut.fb1"] = levels["xdut.out1"]
+            levels["fb2"] = levels["vout"]
+        head, marker, control = body.partition("\n.control")
+        out = run_deck_from(folder, f"bench_{label}", args, header, netlist, title,
+                            head + "\n" + pins + marker + control, levels, hold=True)
+        for line in figure_lines(out):
+            figure, _, value = line.partition("=")
+            figure = figure.strip()
+            lines.append(f"{mode_figure(figure, name) if name else figure} = {value.strip()}")
+    return "\n".join(lines) + "\n"
+
+
 def run_deck_from(folder, name, args, header, netlist, title, body, levels, hold):
     """The bench itself, its operating point started from the settled levels."""
     rename = in_loop_fixture if args.loop else (lambda node: node)
@@ -109,6 +154,7 @@ def main():
                         help="run the deck held and with every pseudo-resistor node free, and compare")
     parser.add_argument("--transient", action="store_true",
                         help="the deck powers the channel up itself in its transient")
+    parser.add_argument("--modes", help="run the deck once in each mode, NAME=GAIN:BAND,... (NAME empty: figure names as printed)")
     parser.add_argument("--operating-point", action="store_true",
                         help="also solve the free operating point and write it to operating_point.txt")
     args = parser.parse_args()
@@ -127,6 +173,8 @@ def main():
             out = run_powerup_deck(folder, "\n".join([title, header, netlist, body]))
             if args.operating_point:
                 write_operating_point(folder, header, netlist, code.group(1))
+        elif args.modes is not None:
+            out = run_modes(folder, args, header, netlist, title, body, code.group(1))
         else:
             out = run_from_settled(folder, args, header, netlist, title, body, code.group(1))
     except SettleError as error:

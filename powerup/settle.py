@@ -29,20 +29,23 @@ class SettleError(RuntimeError):
     pass
 
 
-def channel_lines(header, netlist, code, supply="vsup vdd 0 {vdd}", signal="vsig sig 0 0"):
-    """The channel in its test fixture, with the tester's supply, sink and signal."""
+def channel_lines(header, netlist, code, supply="vsup vdd 0 {vdd}", signal="vsig sig 0 0", pins=""):
+    """The channel in its test fixture, with the tester's supply, sink and signal.
+
+    pins, a .param line after the fixture, sets the mode pins.
+    """
     return [header, netlist, f".include {ROOT}/circuits/channel.sp", f".param code={code}", supply,
-            f".include {ROOT}/benches/sink.sp", signal, f".include {ROOT}/benches/fixture.sp"]
+            f".include {ROOT}/benches/sink.sp", signal, f".include {ROOT}/benches/fixture.sp", pins]
 
 
-def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
+def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S, pins=""):
     """The channel in its fixture, from a supply ramp to the end of the fast settle.
 
     Only the last 10 us are kept, with every node, as the settled levels.
     """
     return "\n".join([
         "* channel power-up",
-        *channel_lines(header, netlist, code, supply=f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})"),
+        *channel_lines(header, netlist, code, supply=f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})", pins=pins),
         ".option method=gear reltol=1e-4",
         ".control",
         "set filetype=ascii",
@@ -53,7 +56,7 @@ def powerup_deck(header, netlist, code, step, ramp="10u", stop=POWERUP_S):
         ""])
 
 
-def settle(folder, header, netlist, code, ramp="10u", stop=POWERUP_S):
+def settle(folder, header, netlist, code, ramp="10u", stop=POWERUP_S, pins=""):
     """Levels of every node at the end of a power-up, run in its own folder.
 
     A 1 us step settles every corner in about 60 % of the time that 0.5 us takes;
@@ -62,7 +65,7 @@ def settle(folder, header, netlist, code, ramp="10u", stop=POWERUP_S):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step, ramp, stop),
+    run_halving_step(folder, "powerup", lambda step: powerup_deck(header, netlist, code, step, ramp, stop, pins),
                      "1u", halvings=2)
     return node_levels(folder / "settled.raw")
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from powerup.__main__ import free_against_held
+from powerup.__main__ import free_against_held, mode_figure, parse_modes
 from powerup.ramp import distances_mv
 from powerup.settle import SettleError
 
@@ -41,3 +41,19 @@ def test_ramp_distances_take_each_node_against_its_own_level():
 def test_ramp_distance_needs_every_node():
     with pytest.raises(SettleError):
         distances_mv({"vout": 0.6}, {"vout": 0.6, "xdut.out1": 0.45, "xdut.xs1.inn": 0.45, "xdut.xs1.inp": 0.45})
+
+
+def test_modes_read_name_and_pins():
+    assert parse_modes("=0:0,1100_4k7=1:1") == [("", "0", "0"), ("1100_4k7", "1", "1")]
+
+
+@pytest.mark.parametrize("text", ["", "1100=1", "1100=2:0", "4k7=0:x", ","])
+def test_garbled_modes_fail(text):
+    with pytest.raises(SettleError):
+        parse_modes(text)
+
+
+def test_mode_goes_before_the_unit():
+    assert mode_figure("gain_db", "1100") == "gain_1100_db"
+    assert mode_figure("pm_deg", "1100_4k7") == "pm_1100_4k7_deg"
+    assert mode_figure("code", "4k7") == "code_4k7"
