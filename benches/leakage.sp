@@ -47,5 +47,12 @@ echo "pr1_forward_pa = $&pr1_forward_pa"
 echo "leak_inn_pct = $&leak_inn_pct"
 echo "leak_inp_pct = $&leak_inp_pct"
 echo "leak_pr2_pct = $&leak_pr2_pct"
+
+* net current into the floating plate of the gain units
+* With gain low it flows through the units into AMP2's inverting input. The 55
+* mOhm on each unit's plus pin rounds this balance to about 10 fA, so the figure
+* is read as the sum of the devices' currents only with ideal capacitors.
+let leak_gp1_fa = 1e15 * op1.i(vhold_xdut_xs2_gp1)
+echo "leak_gp1_fa = $&leak_gp1_fa"
 .endc
 .end

@@ -16,8 +16,8 @@ xsr sr rst lo 0 sg13_hv_nmos w=0.3u l=0.45u
 * inverting input device, gate current
 vgi vcm gi 0
 vtail tail 0 {0.375*vdd+0.45}
-vdrain drain 0 0.19
-xm2 drain gi tail tail sg13_hv_pmos w=100u l=0.5u ng=10
+vdrain drain 0 0.26
+xm2 drain gi tail tail sg13_hv_pmos w=200u l=0.5u ng=20
 
 .control
 op
