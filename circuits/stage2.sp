@@ -35,8 +35,8 @@ XRS2 rs1 rs2 vss rppd w=0.5u l=340u
 XRS3 rs2 vss vss rppd w=0.5u l=340u
 
 * input pair
-XM1 f1 inp tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ wide and short for tail headroom at the 1100 mode's 2.7 uA
-XM2 f2 inn tail tail sg13_hv_pmos w=200u l=0.5u ng=20  $ matched to XM1
+XM1 f1 inp tail tail sg13_hv_pmos w=400u l=0.5u ng=40  $ wide and short for tail headroom at the 1100 mode's 2.8 uA
+XM2 f2 inn tail tail sg13_hv_pmos w=400u l=0.5u ng=40  $ matched to XM1
 
 * slice a, always on: 175 nA tail, 100 nA sinks
 XTa tail ib2 vdd vdd sg13_lv_pmos w=7u l=2u ng=7  $ 7 tail units, 175 nA
@@ -73,7 +73,7 @@ XRb2_3 sb2_2 sb2_3 vss rppd w=0.5u l=340u
 XRb2_4 sb2_3 vss vss rppd w=0.5u l=340u
 
 * slice g1, on with gain high
-XTg1 tail tgg1 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTg1 tail tgg1 vdd vdd sg13_lv_pmos w=24u l=2u ng=24  $ 24 tail units, 600 nA
 XTPg1 tgg1 gainb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XTUg1 tgg1 gain vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg11 f1 gain kg11 vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -86,7 +86,7 @@ XRg12_1 sg12 sg12_1 vss rppd w=0.5u l=340u
 XRg12_2 sg12_1 vss vss rppd w=0.5u l=340u
 
 * slice g2, on with gain high and band low
-XTg2 tail tgg2 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTg2 tail tgg2 vdd vdd sg13_lv_pmos w=24u l=2u ng=24  $ 24 tail units, 600 nA
 XTPg2 tgg2 wideb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XTUg2 tgg2 wide vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg21 f1 wide kg21 vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -99,7 +99,7 @@ XRg22_1 sg22 sg22_1 vss rppd w=0.5u l=340u
 XRg22_2 sg22_1 vss vss rppd w=0.5u l=340u
 
 * slice g3, on with gain high and band low
-XTg3 tail tgg3 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTg3 tail tgg3 vdd vdd sg13_lv_pmos w=24u l=2u ng=24  $ 24 tail units, 600 nA
 XTPg3 tgg3 wideb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XTUg3 tgg3 wide vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg31 f1 wide kg31 vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -112,7 +112,7 @@ XRg32_1 sg32 sg32_1 vss rppd w=0.5u l=340u
 XRg32_2 sg32_1 vss vss rppd w=0.5u l=340u
 
 * slice g4, on with gain high and band low
-XTg4 tail tgg4 vdd vdd sg13_lv_pmos w=23u l=2u ng=23  $ 23 tail units, 575 nA
+XTg4 tail tgg4 vdd vdd sg13_lv_pmos w=24u l=2u ng=24  $ 24 tail units, 600 nA
 XTPg4 tgg4 wideb ib2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XTUg4 tgg4 wide vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XKSg41 f1 wide kg41 vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -125,14 +125,14 @@ XRg42_1 sg42 sg42_1 vss rppd w=0.5u l=340u
 XRg42_2 sg42_1 vss vss rppd w=0.5u l=340u
 
 * NMOS cascodes
-XMN3 d1 bcn f1 vss sg13_lv_nmos w=10u l=1u ng=1  $ weak inversion for a low VGS
-XMN4 vout bcn f2 vss sg13_lv_nmos w=10u l=1u ng=1  $ matched to XMN3
+XMN3 d1 bcn f1 vss sg13_lv_nmos w=20u l=2u ng=2  $ weak inversion for a low VGS, 2 um for the 1100 mode's loop gain
+XMN4 vout bcn f2 vss sg13_lv_nmos w=20u l=2u ng=2  $ matched to XMN3
 
 * cascoded PMOS load
 XMP1 a1 d1 vdd vdd sg13_lv_pmos w=8u l=24u ng=1  $ 192 um2 for flicker; its VSG keeps XMP3 and XMP4 saturated at ff, 70 C
 XMP2 a2 d1 vdd vdd sg13_lv_pmos w=8u l=24u ng=1  $ matched to XMP1
-XMP3 d1 bcp a1 vdd sg13_lv_pmos w=10u l=1u ng=1  $ weak inversion for headroom
-XMP4 vout bcp a2 vdd sg13_lv_pmos w=10u l=1u ng=1  $ matched to XMP3
+XMP3 d1 bcp a1 vdd sg13_lv_pmos w=20u l=2u ng=2  $ weak inversion for headroom, 2 um for the 1100 mode's loop gain
+XMP4 vout bcp a2 vdd sg13_lv_pmos w=20u l=2u ng=2  $ matched to XMP3
 
 * follower and its sink
 XMF vdd fb2 vfb vss sg13_lv_nmos w=2u l=2u ng=1  $ vfb one VGS below fb2
