@@ -318,7 +318,7 @@ XCL21 vout cl cap_cmim w=8.165u l=8.165u
 XCL22 vout cl cap_cmim w=8.165u l=8.165u
 XCL23 vout cl cap_cmim w=8.165u l=8.165u
 XCL24 vout cl cap_cmim w=8.165u l=8.165u
-XSL cl gainb vss vss sg13_lv_nmos w=4u l=0.13u ng=2  $ a few kOhm, its zero far above the loop's crossover
+XSL cl gainb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ thick oxide: a thin-oxide switch conducts about 50 nS when off at ff, 70 C, which kept the load on below 4 kHz
 
 * PR2 chain
 * Four long units rather than 192 short ones. Every inner node carries two
