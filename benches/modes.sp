@@ -22,6 +22,12 @@ echo "fhi_khz = $&fhi_khz"
 echo "flo_hz = $&flo"
 echo "idd_ua = $&idd_ua"
 
+* headroom of AMP2's tail and of its folding sinks
+let tail2_headroom_v = op1.v(vdd) - op1.v(xdut.xs2.tail)
+let fold2_v = op1.v(xdut.xs2.f1)
+echo "tail2_headroom_v = $&tail2_headroom_v"
+echo "fold2_v = $&fold2_v"
+
 * input-referred noise from 100 Hz to the mode's nominal upper corner
 if band_high > 0.5
   noise v(vout) vsig dec 10 100 4.7k
