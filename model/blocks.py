@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from collections import Counter
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -17,9 +18,8 @@ BIT_CODES = [1, 2, 4, 8, 16, 32, 64, 128]
 HIGH_CODES = [160, 192, 224]
 FULL_SCALE = 255
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-# gain and band pins of each mode other than the default; the gain units' plates
+# gain and band pins of each mode other than the default
 MODE_PINS = {"1100": (1, 0), "4k7": (0, 1), "1100_4k7": (1, 1)}
-GAIN_PLATES = r"gp\d*"
 
 
 class BlockError(RuntimeError):
@@ -39,8 +39,9 @@ class BlockFigures:
     c0_f: float
     c1_f: float
     c2in_f: float
-    c2fb_f: float
-    c2gain_f: float        # the units that the gain pin switches onto AMP2's input
+    c2fb_f: float          # in the default mode
+    c2gain_f: float        # the units that gain high switches onto out1 (plate gp1)
+    c2fb_gain_f: float     # the C2fb units that gain high leaves floating (plate gp2)
     pr2_units: int
     vos1_mv: float = None  # from the stage runs at the model's code
     loop1: tuple = None    # (frequency, complex loop gain)
@@ -117,6 +118,13 @@ def capacitor_lines(units):
     return "\n".join(lines) + "\n", "\n".join(control) + "\n"
 
 
+def c2fb_units(cells):
+    """C2fb in the default mode: the units on fb2 and those switched onto it (gp2) while gain is low."""
+    units = Counter(cells_text.capacitor_units(cells, "stage2", "fb2", "inn"))
+    units.update(cells_text.capacitor_units(cells, "stage2", "gp2", "inn"))
+    return dict(units)
+
+
 def capacitors(header, netlist_text, netlist, folder):
     """C0, C1, C2in and C2fb from the netlist's units and each unit's value at the corner."""
     cells = cells_text.subcircuits(netlist_text)
@@ -124,8 +132,9 @@ def capacitors(header, netlist_text, netlist, folder):
         "c0_f": cells_text.capacitor_units(cells, "stage1", "inn", "vin"),
         "c1_f": cells_text.capacitor_units(cells, "stage1", "inn", "fb1"),
         "c2in_f": cells_text.capacitor_units(cells, "stage2", "out1", "inn"),
-        "c2fb_f": cells_text.capacitor_units(cells, "stage2", "fb2", "inn"),
-        "c2gain_f": cells_text.switched_capacitor_units(cells, "stage2", GAIN_PLATES, "inn"),
+        "c2fb_f": c2fb_units(cells),
+        "c2gain_f": cells_text.capacitor_units(cells, "stage2", "gp1", "inn"),
+        "c2fb_gain_f": cells_text.capacitor_units(cells, "stage2", "gp2", "inn"),
     }
     sizes = sorted({size for group in groups.values() for size in group})
     instances, control = capacitor_lines(sizes)
@@ -211,4 +220,5 @@ def mode_figures(figures, mode):
         raise BlockError(f"the blocks were not characterised in mode {mode}")
     gain, _ = MODE_PINS[mode]
     loop1, loop2 = figures.modes[mode]
-    return replace(figures, c2in_f=figures.c2in_f + gain * figures.c2gain_f, loop1=loop1, loop2=loop2)
+    return replace(figures, c2in_f=figures.c2in_f + gain * figures.c2gain_f,
+                   c2fb_f=figures.c2fb_f - gain * figures.c2fb_gain_f, loop1=loop1, loop2=loop2)

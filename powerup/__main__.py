@@ -71,12 +71,42 @@ def write_operating_point(folder, header, netlist, code):
     (folder / "operating_point.txt").write_text("".join(f"{node} {value:.9g}\n" for node, value in reference.items()))
 
 
+def parse_mode(text):
+    """One --mode: an optional name and a colon, then pin levels such as gain_pin=1,band_pin=0.
+
+    Without a name the deck's figures keep the names it prints.
+    """
+    name, colon, pins_text = text.rpartition(":")
+    if colon and not re.fullmatch(r"\w+", name):
+        raise SettleError(f"unreadable mode name in {text!r}")
+    pins = pins_text.split(",")
+    for pin in pins:
+        if not re.fullmatch(r"\w+_pin=[01]", pin):
+            raise SettleError(f"a mode is a pin level such as refbuf_pin=1, not {pin!r}")
+    return name, pins
+
+
 def mode_folder_name(pins):
     """Folder of one mode's run, such as refbuf_pin_1."""
     for pin in pins:
         if not re.fullmatch(r"\w+_pin=[01]", pin):
             raise SettleError(f"a mode is a pin level such as refbuf_pin=1, not {pin!r}")
     return "_".join(pin.replace("=", "_") for pin in pins)
+
+
+def mode_figure(name, mode):
+    """A figure's name in one mode: gain_db becomes gain_1100_db."""
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{mode}_{unit}" if stem else f"{name}_{mode}"
+
+
+def named_figures(out, mode):
+    """The figure lines of one mode's run, renamed for that mode."""
+    lines = []
+    for line in figure_lines(out):
+        figure, _, value = line.partition("=")
+        lines.append(f"{mode_figure(figure.strip(), mode)} = {value.strip()}")
+    return "\n".join(lines) + "\n"
 
 
 def figure_lines(out):
@@ -120,8 +150,9 @@ def main():
     parser.add_argument("--operating-point", action="store_true",
                         help="also solve the free operating point and write it to operating_point.txt")
     parser.add_argument("--mode", action="append", default=[],
-                        help="mode pin levels such as refbuf_pin=1; the deck runs once for each --mode, "
-                             "from a power-up in that mode, in a folder of its own")
+                        help="mode pin levels such as refbuf_pin=1, or NAME:gain_pin=1,band_pin=0 to add NAME "
+                             "to the figures' names; the deck runs once for each --mode, from a power-up in "
+                             "that mode, in a folder of its own")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = signoff_header()
@@ -141,10 +172,11 @@ def main():
         elif args.mode:
             out = ""
             for mode in args.mode:
-                pins = mode.split(",")
-                mode_folder = folder / mode_folder_name(pins)
+                name, pins = parse_mode(mode)
+                mode_folder = folder / (name or mode_folder_name(pins))
                 mode_folder.mkdir(parents=True, exist_ok=True)
-                out += run_from_settled(mode_folder, args, header, netlist, title, body, code.group(1), pins)
+                mode_out = run_from_settled(mode_folder, args, header, netlist, title, body, code.group(1), pins)
+                out += named_figures(mode_out, name) if name else mode_out
         else:
             out = run_from_settled(folder, args, header, netlist, title, body, code.group(1))
     except SettleError as error:

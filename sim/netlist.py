@@ -62,25 +62,6 @@ def capacitor_units(cells, cell, net_a, net_b):
     return dict(units)
 
 
-def switched_capacitor_units(cells, cell, plate_pattern, net_b):
-    """Count of cap_cmim units between nets that match a pattern (switched plates) and a net of a cell, by (w, l)."""
-    if cell not in cells:
-        raise NetlistError(f"the netlist has no subcircuit {cell}")
-    plate = re.compile(plate_pattern)
-    units = Counter()
-    for fields in cells[cell]:
-        if len(fields) < 4 or fields[3] != "cap_cmim":
-            continue
-        ends = [fields[1], fields[2]]
-        if net_b in ends:
-            ends.remove(net_b)
-            if plate.fullmatch(ends[0]):
-                units[(parameter(fields, "w"), parameter(fields, "l"))] += 1
-    if not units:
-        raise NetlistError(f"no cap_cmim between a net matching {plate_pattern} and {net_b} in {cell}")
-    return dict(units)
-
-
 def gate_count(cells, cell, gate, model):
     """Devices of one model in a cell whose gate is the given net."""
     if cell not in cells:

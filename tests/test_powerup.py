@@ -2,7 +2,7 @@
 
 import pytest
 
-from powerup.__main__ import free_against_held, mode_folder_name
+from powerup.__main__ import free_against_held, mode_figure, mode_folder_name, parse_mode
 from powerup.ramp import distances_mv
 from powerup.settle import SettleError
 
@@ -52,3 +52,20 @@ def test_mode_folder_names_each_pin():
 def test_mode_that_is_not_a_pin_level_fails(pin):
     with pytest.raises(SettleError):
         mode_folder_name([pin])
+
+
+def test_mode_reads_name_and_pins():
+    assert parse_mode("1100_4k7:gain_pin=1,band_pin=1") == ("1100_4k7", ["gain_pin=1", "band_pin=1"])
+    assert parse_mode("refbuf_pin=1") == ("", ["refbuf_pin=1"])
+
+
+@pytest.mark.parametrize("text", ["", "1100:", "1100:gain_pin=2", "4k7:band=1", "a b:gain_pin=1"])
+def test_garbled_modes_fail(text):
+    with pytest.raises(SettleError):
+        parse_mode(text)
+
+
+def test_mode_goes_before_the_unit():
+    assert mode_figure("gain_db", "1100") == "gain_1100_db"
+    assert mode_figure("pm_deg", "1100_4k7") == "pm_1100_4k7_deg"
+    assert mode_figure("code", "4k7") == "code_4k7"
