@@ -17,7 +17,7 @@ from trim.procedure import TrimError
 from trim.spice import Channel
 from trim.sweep import high_corner, low_corner
 
-from .blocks import MODE_PINS, BlockError, characterise, characterise_modes, characterise_stages, mode_figures
+from .blocks import MODE_PINS, BlockError, characterise, characterise_mode, characterise_stages, mode_figures
 from .channel import CODES, ModelError, ChannelModel
 from .mismatch import predict_yield, seed_deviations, spread_of
 
@@ -55,13 +55,6 @@ def build_model(header, netlist, folder):
     characterise_stages(figures, header, netlist, folder, vpr)
     model = ChannelModel(figures)
     return model, model.pick_code()
-
-
-def build_modes(model, code, header, netlist, folder):
-    """The stages' loop gains in every other mode, at the PR gates of the chosen code."""
-    vpr = model.f.vcm_v - float(model.replica_vsg(code))
-    progress(f"characterising both stages in modes {', '.join(MODE_PINS)} at code {code}")
-    characterise_modes(model.f, header, netlist, folder, vpr)
 
 
 def write_columns(path, names, columns):
@@ -112,10 +105,13 @@ def compare(model, code, header, netlist, folder):
         print(f"flo_{name}_code_err_pct = {100 * abs(model.low_corner(trial) / results[trial][0] - 1):.4g}")
 
     # gain and upper corner in every other mode, model beside transistors
+    vpr = model.f.vcm_v - float(model.replica_vsg(code))
     with Channel(header, netlist, folder / "modes", log=progress) as channel:
         for mode in MODE_PINS:
-            mode_model = ChannelModel(mode_figures(model.f, mode))
             channel.settle(code, mode)
+            progress(f"characterising both stages in mode {mode} at code {code}")
+            characterise_mode(model.f, header, netlist, folder, vpr, mode, channel.levels)
+            mode_model = ChannelModel(mode_figures(model.f, mode))
             high_freqs, high_mags = channel.sweep(code, 100.0, 1e6, 40)
             fhi_mode, mid_mode = high_corner(high_freqs, high_mags)
             gain_model, fhi_model = mode_model.gain_db(code), mode_model.high_corner(code)
@@ -148,7 +144,6 @@ def bench(args):
     header, netlist = signoff_header()
     folder = Path(os.environ["SIGNOFF_DIR"])
     model, code = build_model(header, netlist, folder)
-    build_modes(model, code, header, netlist, folder)
     compare(model, code, header, netlist, folder)
 
 
@@ -157,7 +152,6 @@ def run(args):
     folder = ROOT / "build" / "model" / args.corner
     progress(f"model at the {args.corner} corner in {folder}")
     model, code = build_model(header, netlist, folder)
-    build_modes(model, code, header, netlist, folder)
     compare(model, code, header, netlist, folder)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from powerup.settle import OP_FAILURE
+from powerup.settle import FAILURE, nodeset_lines
 from sim.corners import ROOT, write_spiceinit
 
 from sim import netlist as cells_text
@@ -20,6 +20,11 @@ FULL_SCALE = 255
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 # gain and band pins of each mode other than the default
 MODE_PINS = {"1100": (1, 0), "4k7": (0, 1), "1100_4k7": (1, 1)}
+# A block deck starts from a few nodesets only. Newton from there can meet a
+# singular matrix on the long degeneration resistors, and dynamic gmin stepping
+# then reaches the operating point at the deck's own gmin; a stepping that does
+# not complete, or a transient operating point, is a failure.
+DECK_FAILURE = re.compile(FAILURE.pattern + r"|transient op|stepping failed|too many iterations", re.I | re.M)
 
 
 class BlockError(RuntimeError):
@@ -51,8 +56,11 @@ class BlockFigures:
     modes: dict = None     # mode: (loop1, loop2) at the model's code
 
 
-def run_deck(name, header, netlist, folder, params=None, extra=None):
-    """Run one model deck at the header's corner; returns its printed figures."""
+def run_deck(name, header, netlist, folder, params=None, extra=None, start=""):
+    """Run one model deck at the header's corner; returns its printed figures.
+
+    start, nodeset lines, goes in after the deck's own, just before its control section.
+    """
     source = DECKS / f"{name}.sp"
     title, _, body = source.read_text().partition("\n")
     folder = Path(folder) / name
@@ -62,15 +70,25 @@ def run_deck(name, header, netlist, folder, params=None, extra=None):
         (folder / file_name).write_text(text)
     param_lines = "".join(f".param {key}={value:.9g}\n" for key, value in (params or {}).items())
     deck = folder / "run.sp"
-    deck.write_text(title + "\n" + header + param_lines + netlist + body.replace("$ROOT", str(ROOT)))
+    head, marker, control = body.replace("$ROOT", str(ROOT)).partition("\n.control")
+    deck.write_text(title + "\n" + header + param_lines + netlist + head + "\n" + start + marker + control)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    failed = OP_FAILURE.search(log)
+    failed = deck_failure(log)
     if done.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit {done.returncode}"
-        raise BlockError(f"model deck {name} failed: {reason} (see {folder / 'run.log'})")
+        raise BlockError(f"model deck {name} failed: {failed or f'exit {done.returncode}'} (see {folder / 'run.log'})")
     return read_figures(done.stdout, name), folder
+
+
+def deck_failure(log):
+    """What went wrong in a block deck's log, or None; a singular matrix must end in a completed stepping."""
+    failed = DECK_FAILURE.search(log)
+    if failed:
+        return failed.group(0).strip()
+    if len(re.findall(r"singular matrix", log, re.I)) > len(re.findall(r"stepping completed", log, re.I)):
+        return "singular matrix"
+    return None
 
 
 def read_figures(text, name="deck"):
@@ -167,8 +185,8 @@ def pr_unit(header, netlist, folder, vcm_v):
     return vsg, g
 
 
-def stage(name, header, netlist, folder, params):
-    figures, run_folder = run_deck(name, header, netlist, folder, params=params)
+def stage(name, header, netlist, folder, params, start=""):
+    figures, run_folder = run_deck(name, header, netlist, folder, params=params, start=start)
     loop = read_table(run_folder / f"{name}_loop.txt", 2)
     noise = read_table(run_folder / f"{name}_noise.txt", 1)
     return figures, (loop[:, 0], loop[:, 1] + 1j * loop[:, 2]), (noise[:, 0], noise[:, 1])
@@ -201,17 +219,35 @@ def characterise_stages(figures, header, netlist, folder, vpr_v):
     return figures
 
 
-def characterise_modes(figures, header, netlist, folder, vpr_v):
-    """Both stages' loop gain in every other mode: AMP1 loaded by the gain units, AMP2 with its pins."""
-    loop1 = {0: figures.loop1}
-    figures.modes = {}
-    for mode, (gain, band) in MODE_PINS.items():
-        mode_folder = Path(folder) / f"mode_{mode}"
-        if gain not in loop1:
-            _, loop1[gain], _ = stage("stage1", header, netlist, mode_folder, stage1_params(figures, vpr_v, gain))
-        _, loop2, _ = stage("stage2", header, netlist, mode_folder, stage2_params(figures, vpr_v, gain, band))
-        figures.modes[mode] = (loop1[gain], loop2)
-    return figures
+def stage2_start(levels):
+    """Nodesets for the stage2 deck from the channel's settled levels in the same mode.
+
+    From its few nodesets alone the stage2 deck finds no operating point with
+    the gain slices on. The plates of the gain units that a mode leaves
+    floating are held at their settled levels through 1e18 H, as the channel's
+    benches hold them.
+    """
+    prefix = "xdut.xs2."
+    inside = {"xs." + node[len(prefix):]: value for node, value in levels.items() if node.startswith(prefix)}
+    if not inside:
+        raise BlockError("the settled levels hold no stage2 node")
+    holds = [f"lhold_{node[3:]} {node} hold_{node[3:]} 1e18\nvhold_{node[3:]} hold_{node[3:]} 0 {value:.9g}\n"
+             for node, value in inside.items() if re.fullmatch(r"xs\.gp\d*", node)]
+    return nodeset_lines(inside) + "".join(holds)
+
+
+def characterise_mode(figures, header, netlist, folder, vpr_v, mode, levels):
+    """Both stages' loop gain in one mode: AMP1 loaded by the gain units, AMP2 with its pins."""
+    gain, band = MODE_PINS[mode]
+    mode_folder = Path(folder) / f"mode_{mode}"
+    loop1 = figures.loop1
+    if gain:
+        _, loop1, _ = stage("stage1", header, netlist, mode_folder, stage1_params(figures, vpr_v, gain))
+    _, loop2, _ = stage("stage2", header, netlist, mode_folder, stage2_params(figures, vpr_v, gain, band),
+                        start=stage2_start(levels))
+    if figures.modes is None:
+        figures.modes = {}
+    figures.modes[mode] = (loop1, loop2)
 
 
 def mode_figures(figures, mode):

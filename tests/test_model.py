@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model.blocks import BlockError, BlockFigures, mode_figures, read_figures, read_table
+from model.blocks import BlockError, BlockFigures, deck_failure, mode_figures, read_figures, read_table, stage2_start
 from model.channel import ChannelModel, Mismatch, ModelError
 from model.mismatch import Spread, predict_yield
 from sim.netlist import NetlistError, capacitor_units, gate_count, pr2_replica_units, si_value, subcircuits
@@ -230,3 +230,23 @@ def test_compression_at_high_codes():
     model = ChannelModel(compressed)
     assert model.replica_current(255) == pytest.approx(0.9 * 1e-12 * (1e-6 + PER_CODE_PA * 255), rel=1e-3)
     assert model.replica_current(100) == pytest.approx(1e-12 * (1e-6 + PER_CODE_PA * 100), rel=1e-3)
+
+
+def test_deck_log_failures():
+    stepped = "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert deck_failure("vout_v = 0.6\n" + stepped) is None
+    assert deck_failure("Warning: singular matrix:  check node x\n") == "singular matrix"
+    assert deck_failure(stepped + "Warning: singular matrix:  check node x\n") == "singular matrix"
+    assert deck_failure("Note: Starting transient op\n") == "transient op"
+    assert deck_failure("Warning: Dynamic gmin stepping failed\n") == "stepping failed"
+    assert deck_failure("Error: no such vector\n") == "Error"
+
+
+def test_stage2_start_takes_only_stage2_nodes():
+    lines = stage2_start({"xdut.xs2.inn": 0.45, "xdut.xs1.inn": 0.44, "vout": 0.6})
+    assert lines.strip() == ".nodeset v(xs.inn)=0.45"
+    held = stage2_start({"xdut.xs2.gp2": 0.62, "xdut.xs2.gpr": 0.2})
+    assert "lhold_gp2 xs.gp2 hold_gp2 1e18\nvhold_gp2 hold_gp2 0 0.62" in held
+    assert "hold_gpr" not in held
+    with pytest.raises(BlockError):
+        stage2_start({"xdut.xs1.inn": 0.44})

@@ -45,6 +45,7 @@ class Channel:
         self.commands = 0
         self.code = None
         self.mode = DEFAULT_MODE
+        self.levels = None
         self.process = None
         self.transcript = None
 
@@ -75,6 +76,7 @@ class Channel:
             levels = settle(folder, self.header, self.netlist, code, pins=pins)
         except SettleError as error:
             raise TrimError(f"power-up at code {code} in mode {mode} failed: {error}") from None
+        self.levels = levels
         (folder / "channel.sp").write_text(
             self.deck(self.header, self.netlist, code, operating_point_start(levels), pins))
         self.transcript = open(folder / "ngspice.log", "w")

@@ -10,7 +10,6 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 * mode pins
-.param gain_pin=0 band_pin=0
 vgain gain 0 {gain_pin*vdd}
 vband band 0 {band_pin*vdd}
 
