@@ -82,3 +82,13 @@ Notes 60 on belong to revision 3's noise and modes: AMP1's bias overhead, AMP2's
 | 66 | The buffer mode's operating point did not solve from the default mode's settled levels. | Newton alone is fragile across the mode change. | Each mode gets its own power-up with its pins applied, in its own folder. |
 | 67 | CMRR with the buffer read 20 to 46 dB at fast. | 63 channels' reference inputs loaded vref with 166 nS each: M2's leakage from the off tail and lv devices at VGS = 0 with their source on vref. | A pull-down on the off tail, a PMOS-only output switch with its well at its source, and smaller bypass devices. The cmrr bench applies the reference input's conductance as well as its capacitance. |
 | 68 | The gain change under the common-mode tone read too small. | A linear detrend over one cycle removed part of the tone. | A joint fit of offset, slope and tone. |
+| 69 | The first cut of AMP2 in degenerated slices left the channel at 3.22 uVrms. | Each tail's voltage noise reached AMP2's non-inverting input through the pair's gate-source capacitance, because inp carried only 1 pF, and the input filter's PR units added their own noise there. | 3 pF on inp, 450 nA in the default mode's tail from the same 25 nA units, and a switched 2.4 pF load on vout (cl) that brings the upper corner back. |
+| 70 | THD at 70 C read 1.37 % in the 139 V/V mode with the first degeneration. | The degeneration lifted the folding nodes to 0.36 V and the output's negative peak ran into them. | 0.12 V of degeneration and a stronger cascode-bias diode put the folding nodes near 0.26 V. |
+| 71 | A thick-oxide NMOS gain switch could not be both low in resistance at ss, 0 C and low in leakage at ff, 70 C (about 4.2 MOhm um against 1 to 2 fA/um). | The gain units' plate (gp1) floats in the default mode, and its junction leakage flows into AMP2's inverting input through the units. | A thick-oxide PMOS switch whose well (gw) sits at vcm with gain low, so every junction on gp1 is at zero bias. With gain high the well is pulled down through an 8 nA limit, which gives 13 kOhm per 100 um at ss, 0 C. |
+| 72 | With 0.1 pF gain units vout moved by 25 mV after the power-up, and PR1's corner over PR2's read 4 to 6. | The 55 mOhm series resistors of 440 PLUS pins on the floating plate summed terms of amperes in its current balance; ideal capacitors did not show it. | 27 units of 1 pF. |
+| 73 | The upper corner in the 1100 mode read 7.9 kHz at fast with 53 pF on out1. | AMP1's closed loop fell to about 11.5 kHz. | C2fb falls to 0.3 pF with gain high (two of its five units move to gp2, which a thick-oxide PMOS in the vcm well opens), so AMP1 drives 33 pF. PR2 then sits about 14 times below PR1 in that mode, and the trimmed corner holds. |
+| 74 | An operating point solved in another mode from the default mode's settled levels returned NaN, even after an alter to the same pin level. | Newton does not cross the mode change from those levels. | Every bench in a mode powers up in that mode (python3 -m powerup --mode NAME:gain_pin=1,band_pin=0), and so do the trim's and the model's readings in each mode. |
+| 75 | Slices that were off left floating drains for the solver, and a thin-oxide NMOS sink at VGS = 0 leaked about 2 nA per finger at fast. | Switching only the gates. | Each tail unit group has a pass gate and a pull-up, each sink a series NMOS switch. |
+| 76 | AMP2's tail kept 86 mV at ss, 0 C in the 1100 mode. | The pair's VSG rises with the tail current of the gain slices. | A 400/0.5 um pair: 109 mV. |
+| 77 | The upper corner with gain and band high read 3.2 kHz at fast. | The thin-oxide NMOS switch of the 2.4 pF load conducted about 50 nS when off at ff, 70 C, so the load stayed on below 4 kHz. | A thick-oxide NMOS switch: 4.57 kHz. THD in the 1100 mode at typical, 70 C fell from 1.44 to 0.92 % with it. |
+| 78 | The model's stage2 run found no operating point with the gain slices on, and met a singular matrix on the long degeneration resistors in every mode. | The deck starts from a few nodesets, and the gain units' plates float where the channel's benches hold them. | In each mode the stage2 run starts from the channel's settled levels in that mode and holds the plates there; a singular matrix that dynamic gmin stepping resolves is accepted, a failed stepping or a transient operating point is not. |
