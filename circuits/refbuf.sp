@@ -18,7 +18,10 @@ XBP vref refbuf out vdd sg13_lv_pmos w=4u l=0.5u  $ carries the electrode levels
 * input coupling
 * vref sits below the buffer's input range, so it reaches the gate through Cs.
 * Only minus plates go on ing.
-XCS1 vref ing cap_cmim w=25.8u l=25.8u  $ 1 pF unit, twenty of them
+* Cs is 40 pF because the tail's noise reaches ing through the pair's
+* bootstrapped gate capacitance, in the ratio of that capacitance to Cs; at
+* 20 pF the tail and its bias diode added about 0.9 uVrms.
+XCS1 vref ing cap_cmim w=25.8u l=25.8u  $ 1 pF unit, forty of them
 XCS2 vref ing cap_cmim w=25.8u l=25.8u
 XCS3 vref ing cap_cmim w=25.8u l=25.8u
 XCS4 vref ing cap_cmim w=25.8u l=25.8u
@@ -38,13 +41,33 @@ XCS17 vref ing cap_cmim w=25.8u l=25.8u
 XCS18 vref ing cap_cmim w=25.8u l=25.8u
 XCS19 vref ing cap_cmim w=25.8u l=25.8u
 XCS20 vref ing cap_cmim w=25.8u l=25.8u
+XCS21 vref ing cap_cmim w=25.8u l=25.8u
+XCS22 vref ing cap_cmim w=25.8u l=25.8u
+XCS23 vref ing cap_cmim w=25.8u l=25.8u
+XCS24 vref ing cap_cmim w=25.8u l=25.8u
+XCS25 vref ing cap_cmim w=25.8u l=25.8u
+XCS26 vref ing cap_cmim w=25.8u l=25.8u
+XCS27 vref ing cap_cmim w=25.8u l=25.8u
+XCS28 vref ing cap_cmim w=25.8u l=25.8u
+XCS29 vref ing cap_cmim w=25.8u l=25.8u
+XCS30 vref ing cap_cmim w=25.8u l=25.8u
+XCS31 vref ing cap_cmim w=25.8u l=25.8u
+XCS32 vref ing cap_cmim w=25.8u l=25.8u
+XCS33 vref ing cap_cmim w=25.8u l=25.8u
+XCS34 vref ing cap_cmim w=25.8u l=25.8u
+XCS35 vref ing cap_cmim w=25.8u l=25.8u
+XCS36 vref ing cap_cmim w=25.8u l=25.8u
+XCS37 vref ing cap_cmim w=25.8u l=25.8u
+XCS38 vref ing cap_cmim w=25.8u l=25.8u
+XCS39 vref ing cap_cmim w=25.8u l=25.8u
+XCS40 vref ing cap_cmim w=25.8u l=25.8u
 
 * pseudo-resistor to vcm
 * No trimmed gate level reaches this block, so both devices sit at VSG = 0 and
 * the pair conducts exponentially whichever way ing leaves vcm. The reset NMOS
 * pulls ing down by its junction leakage, which a single device with its gate on
 * vcm could not return at ss, 0 C.
-XPRA ing vcm vcm wb sg13_hv_pmos w=0.3u l=32u  $ about 3 TOhm each at ff 70 C, 5 mHz with Cs
+XPRA ing vcm vcm wb sg13_hv_pmos w=0.3u l=32u  $ about 3 TOhm each at ff 70 C, 2.5 mHz with Cs
 XPRB vcm ing ing wb sg13_hv_pmos w=0.3u l=32u
 
 * reset to vcm during settle
@@ -69,13 +92,13 @@ XTD tail refbufb vss vss sg13_hv_nmos w=0.3u l=0.45u  $ takes the off tail's lea
 * input pair
 * The wells sit at the tail, which follows the gates, so the pair's gate
 * capacitance is bootstrapped.
-XM1 d1 ing tail tail sg13_hv_pmos w=1500u l=0.4u ng=150  $ short and wide: VSG near 0.53 V at ss 0 C leaves the tail 0.14 V, where it follows ing
-XM2 ob out tail tail sg13_hv_pmos w=1500u l=0.4u ng=150
+XM1 d1 ing tail tail sg13_hv_pmos w=3000u l=0.4u ng=300  $ short and wide: VSG near 0.51 V at ss 0 C leaves the tail 0.17 V; 1200 um2 for flicker
+XM2 ob out tail tail sg13_hv_pmos w=3000u l=0.4u ng=300
 
 * cascode of M1
 * Its gate on out keeps M1's drain one VSG above the signal, so M1's VSD stays
 * put and its gate-drain capacitance is bootstrapped too.
-XM1C m out d1 d1 sg13_lv_pmos w=320u l=0.5u ng=32  $ W/L 640, leaves M1 0.1 V or more of VSD at every corner
+XM1C m out d1 d1 sg13_lv_pmos w=640u l=0.5u ng=64  $ W/L 1280 to match the pair's, leaves M1 0.1 V or more of VSD at every corner
 
 * output switch
 * While the buffer is off, out carries the electrode's level, which would
@@ -84,11 +107,24 @@ XM1C m out d1 d1 sg13_lv_pmos w=320u l=0.5u ng=32  $ W/L 640, leaves M1 0.1 V or
 * sits inside the loop, which closes at out.
 XSP ob refbufb out ob sg13_lv_pmos w=1000u l=0.2u ng=50  $ well at ob against the body effect; 1.8 kOhm at VSG = vcm at ss 0 C, 0.1 kOhm at typical
 
-* NMOS mirror, cascoded
-XNA sa m vss vss sg13_lv_nmos w=16u l=16u  $ moderate inversion, saturated at 0.18 V at ff 70 C; large area for flicker
-XNCA m vbn sa vss sg13_hv_nmos w=40u l=2u ng=4  $ thick oxide for output resistance, weak inversion for headroom
-XNB sb m vss vss sg13_lv_nmos w=16u l=16u
-XNCB ob vbn sb vss sg13_hv_nmos w=40u l=2u ng=4
+* NMOS mirror, cascoded and degenerated
+XNA sa m ra vss sg13_lv_nmos w=16u l=16u  $ moderate inversion, 0.15 V or more of VDS at every corner
+XNCA m vbn sa vss sg13_hv_nmos w=80u l=4u ng=8  $ thick oxide and long for output resistance, which sets the loop gain at ff 70 C
+XNB sb m rb vss sg13_lv_nmos w=16u l=16u
+XNCB ob vbn sb vss sg13_hv_nmos w=80u l=4u ng=8
+
+* mirror degeneration
+* Undegenerated, the mirror carried a third of the buffer's noise power, half
+* of it flicker. A larger drop than 0.1 V leaves NB too little VDS at ff 70 C
+* and costs loop gain there.
+XRA1 ra ra1 vss rppd w=0.5u l=13.4u  $ 4 resistor units, 0.1 V at 3.5 uA
+XRA2 ra1 ra2 vss rppd w=0.5u l=13.4u
+XRA3 ra2 ra3 vss rppd w=0.5u l=13.4u
+XRA4 ra3 vss vss rppd w=0.5u l=13.4u
+XRB1 rb rb1 vss rppd w=0.5u l=13.4u
+XRB2 rb1 rb2 vss rppd w=0.5u l=13.4u
+XRB3 rb2 rb3 vss rppd w=0.5u l=13.4u
+XRB4 rb3 vss vss rppd w=0.5u l=13.4u
 XPD m refbufb vss vss sg13_lv_nmos w=0.3u l=0.5u  $ holds the mirror off
 
 * cascode gate
@@ -107,6 +143,8 @@ CWd1 d1 vss 2f
 CWm m vss 2f
 CWsa sa vss 1f
 CWsb sb vss 1f
+CWra ra vss 1f
+CWrb rb vss 1f
 CWvbn vbn vss 1f
 CWnv nv vss 1f
 CWob ob vss 3f
