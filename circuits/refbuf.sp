@@ -18,9 +18,9 @@ XBP vref refbuf out vdd sg13_lv_pmos w=4u l=0.5u  $ carries the electrode levels
 * input coupling
 * vref sits below the buffer's input range, so it reaches the gate through Cs.
 * Only minus plates go on ing.
-* Cs is 40 pF because the tail's noise reaches ing through the pair's
-* bootstrapped gate capacitance, in the ratio of that capacitance to Cs; at
-* 20 pF the tail and its bias diode added about 0.9 uVrms.
+* Cs is 40 pF because the tail's current noise reaches ing through the pair's
+* bootstrapped gate capacitance, in the ratio of that capacitance to Cs. At
+* 20 pF the tail and its bias diode added about 0.5 uVrms.
 XCS1 vref ing cap_cmim w=25.8u l=25.8u  $ 1 pF unit, forty of them
 XCS2 vref ing cap_cmim w=25.8u l=25.8u
 XCS3 vref ing cap_cmim w=25.8u l=25.8u
@@ -91,14 +91,16 @@ XTD tail refbufb vss vss sg13_hv_nmos w=0.3u l=0.45u  $ takes the off tail's lea
 
 * input pair
 * The wells sit at the tail, which follows the gates, so the pair's gate
-* capacitance is bootstrapped.
-XM1 d1 ing tail tail sg13_hv_pmos w=3000u l=0.4u ng=300  $ short and wide: VSG near 0.51 V at ss 0 C leaves the tail 0.17 V; 1200 um2 for flicker
-XM2 ob out tail tail sg13_hv_pmos w=3000u l=0.4u ng=300
+* capacitance is bootstrapped. Twice the width brings the buffer from 2.8 to
+* 2.6 uVrms at typical, but the operating point with ing free then fails to
+* converge at ss 0 C, so the pair keeps its size.
+XM1 d1 ing tail tail sg13_hv_pmos w=1500u l=0.4u ng=150  $ short and wide: VSG near 0.53 V at ss 0 C leaves the tail 0.14 V, where it follows ing
+XM2 ob out tail tail sg13_hv_pmos w=1500u l=0.4u ng=150
 
 * cascode of M1
 * Its gate on out keeps M1's drain one VSG above the signal, so M1's VSD stays
 * put and its gate-drain capacitance is bootstrapped too.
-XM1C m out d1 d1 sg13_lv_pmos w=640u l=0.5u ng=64  $ W/L 1280 to match the pair's, leaves M1 0.1 V or more of VSD at every corner
+XM1C m out d1 d1 sg13_lv_pmos w=640u l=0.5u ng=64  $ W/L 1280, leaves M1 0.13 V or more of VSD at every corner
 
 * output switch
 * While the buffer is off, out carries the electrode's level, which would
