@@ -92,3 +92,6 @@ Notes 60 on belong to revision 3's noise and modes: AMP1's bias overhead, AMP2's
 | 76 | AMP2's tail kept 86 mV at ss, 0 C in the 1100 mode. | The pair's VSG rises with the tail current of the gain slices. | A 400/0.5 um pair: 109 mV. |
 | 77 | The upper corner with gain and band high read 3.2 kHz at fast. | The thin-oxide NMOS switch of the 2.4 pF load conducted about 50 nS when off at ff, 70 C, so the load stayed on below 4 kHz. | A thick-oxide NMOS switch: 4.57 kHz. THD in the 1100 mode at typical, 70 C fell from 1.44 to 0.92 % with it. |
 | 78 | The model's stage2 run found no operating point with the gain slices on, and met a singular matrix on the long degeneration resistors in every mode. | The deck starts from a few nodesets, and the gain units' plates float where the channel's benches hold them. | In each mode the stage2 run starts from the channel's settled levels in that mode and holds the plates there; a singular matrix that dynamic gmin stepping resolves is accepted, a failed stepping or a transient operating point is not. |
+| 79 | The reference buffer added 3.38 uVrms at typical against its 1.5 uVrms budget. | Its pair (1.96 and 1.87 uVrms, thermal and flicker about equal) and its NMOS mirror (1.39 and 1.38). The pair's thermal noise alone is 1.81 uVrms at 7 uA, because the thick-oxide PMOS runs at a slope factor near 1.6, not 1.3. | Each mirror side gets 4 rppd units (about 0.1 V) in its source, the mirror's cascodes 80/4 um, and the input capacitor 40 pF, which halves the tail's noise coupled onto ing through the pair's gate capacitance: 2.82 uVrms. Still open (signoff/pending). |
+| 80 | A 14 uA tail gave 2.13 uVrms, and a 3000/0.4 um pair 2.63 uVrms. | More current and area lower the pair's noise. | Neither is kept: the 14 uA tail raises NEF in that mode from 8.92 to 9.29, and with the 3000 um pair the free operating point at slow did not converge. |
+| 81 | A filter on the buffer's tail gate, a cascode on M2 and a narrower M1 cascode each made the buffer worse. | The filter's thick-oxide resistor added 2.4 uVrms and its gate leakage moved the bias by 11 mV; the M2 cascode opened the loop at ss; the narrow M1 cascode left M1 0.056 V at ff. | Dropped; M1's cascode is 640/0.5 um. |
