@@ -29,7 +29,7 @@ XMB5 ktail ib2 vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ one unit, tail of the inn 
 XMN0 bn bn sref vss sg13_lv_nmos w=9u l=4u ng=9  $ nine sink fingers, 8.3 nA each
 XMN5 bcp bn sref vss sg13_lv_nmos w=9u l=4u ng=9  $ matched to XMN0, 75 nA out of the PMOS cascode bias
 XMN6 bcn bcn sref vss sg13_lv_nmos w=0.5u l=5u ng=1  $ weak diode, folding nodes one sink VDS above the degeneration
-XMP5 bcp bcp vdd vdd sg13_lv_pmos w=0.3u l=12u ng=1  $ weak diode, PMOS loads one VSD below vdd
+XMP5 bcp bcp vdd vdd sg13_lv_pmos w=1.5u l=12u ng=1  $ loads 0.14 V below vdd at ff, 70 C and 0.12 V at ss, 0 C, room above the 1100 mode's raised vout
 XRS1 sref rs1 vss rppd w=0.5u l=340u  $ 177 kOhm unit of every degeneration
 XRS2 rs1 rs2 vss rppd w=0.5u l=340u
 XRS3 rs2 vss vss rppd w=0.5u l=340u
@@ -137,6 +137,19 @@ XMP4 vout bcp a2 vdd sg13_lv_pmos w=20u l=2u ng=2  $ matched to XMP3
 * follower and its sink
 XMF vdd fb2 vfb vss sg13_lv_nmos w=2u l=2u ng=1  $ vfb one VGS below fb2
 XMS vfb bn sref vss sg13_lv_nmos w=2u l=4u ng=2  $ two sink fingers, 17 nA
+
+* follower boost, on with gain high
+* At ff, 70 C, 1.08 V the 1100 mode's negative peak left the NMOS cascode 75 mV,
+* and THD reached 1.2 %. Six times the follower current lifts vout by about 60 mV
+* in that mode alone, so the 139 mode keeps its upper headroom at ss, 0 C.
+XKSf vfb gain kf vss sg13_lv_nmos w=1u l=4u ng=1  $ long, for little leakage when off at ff, 70 C
+XKf kf bn sf vss sg13_lv_nmos w=12u l=4u ng=12  $ 12 sink fingers, 100 nA, as slice a
+XRf_1 sf sf_1 vss rppd w=0.5u l=340u
+XRf_2 sf_1 sf_2 vss rppd w=0.5u l=340u
+XRf_3 sf_2 sf_3 vss rppd w=0.5u l=340u
+XRf_4 sf_3 sf_4 vss rppd w=0.5u l=340u
+XRf_5 sf_4 sf_5 vss rppd w=0.5u l=340u
+XRf_6 sf_5 vss vss rppd w=0.5u l=340u
 
 * non-inverting input filter
 XF1 vcm vpr q1 vcm sg13_hv_pmos w=0.3u l=1.5u  $ PR unit, well at vcm
@@ -459,5 +472,7 @@ CWsg32 sg32 vss 2f
 CWtgg4 tgg4 vss 2f
 CWsg41 sg41 vss 2f
 CWsg42 sg42 vss 2f
+CWkf kf vss 2f
+CWsf sf vss 2f
 
 .ends stage2
