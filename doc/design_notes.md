@@ -95,3 +95,4 @@ Notes 60 on belong to revision 3's noise and modes: AMP1's bias overhead, AMP2's
 | 79 | The reference buffer added 3.38 uVrms at typical against its 1.5 uVrms budget. | Its pair (1.96 and 1.87 uVrms, thermal and flicker about equal) and its NMOS mirror (1.39 and 1.38). The pair's thermal noise alone is 1.81 uVrms at 7 uA, because the thick-oxide PMOS runs at a slope factor near 1.6, not 1.3. | Each mirror side gets 4 rppd units (about 0.1 V) in its source, the mirror's cascodes 80/4 um, and the input capacitor 40 pF, which halves the tail's noise coupled onto ing through the pair's gate capacitance: 2.82 uVrms. Still open (signoff/pending). |
 | 80 | A 14 uA tail gave 2.13 uVrms, and a 3000/0.4 um pair 2.63 uVrms. | More current and area lower the pair's noise. | Neither is kept: the 14 uA tail raises NEF in that mode from 8.92 to 9.29, and with the 3000 um pair the free operating point at slow did not converge. |
 | 81 | A filter on the buffer's tail gate, a cascode on M2 and a narrower M1 cascode each made the buffer worse. | The filter's thick-oxide resistor added 2.4 uVrms and its gate leakage moved the bias by 11 mV; the M2 cascode opened the loop at ss; the narrow M1 cascode left M1 0.056 V at ff. | Dropped; M1's cascode is 640/0.5 um. |
+| 82 | THD in the 1100 mode read 1.23 % at ff, 70 C, 1.08 V. | The negative peak left AMP2's NMOS cascode 75 mV, and the PMOS loads sat 0.27 V below vdd, so vout could not simply move up. The loop gain at 1 kHz is set by the bandwidth in that mode (about 20 dB), so more output resistance buys little. | A 1.5/12 um PMOS cascode bias diode (the loads sit 0.14 V below vdd at ff, 70 C), and 100 nA more in the vout follower with gain high, through its own degenerated sink, which lifts vout by about 63 mV in the gain modes only: 0.54 %. |
