@@ -71,7 +71,8 @@ def bench(args):
         progress(f"trimming in mode {DEFAULT_MODE} (gain, band and refbuf low)")
         result, flo = trim_and_sweep(channel, progress)
         report(channel, result, flo)
-        corners_in_modes(channel, result.code, flo)
+        if args.modes:
+            corners_in_modes(channel, result.code, flo)
 
 
 def drift(args):
@@ -160,7 +161,9 @@ def main():
     verb.add_argument("--corner", default="typical")
     verb.add_argument("--temp", type=float)
     verb.add_argument("--vdd", type=float)
-    verbs.add_parser("bench", help="trim bench under the sign-off")
+    verb = verbs.add_parser("bench", help="trim bench under the sign-off")
+    verb.add_argument("--modes", action="store_true",
+                      help="then read the low corner at the trimmed code in every mode")
     verbs.add_parser("drift", help="trim at 27 C, sweep at 0 and 70 C, under the sign-off")
     verb = verbs.add_parser("mc", help="trim fixed-seed mismatch samples at the slow corner")
     verb.add_argument("--samples", type=int, default=200)

@@ -4,32 +4,34 @@ ilotrimfrontend is a hard macro for IHP SG13G2: one low-noise neural-recording c
 
 The circuits use sg13_lv MOS, cap_cmim and rppd, as the specification lists, except that every gate touching a pseudo-resistor node is a thick-oxide sg13_hv_pmos (both input pairs, every pseudo-resistor unit and the replica), because the thin-oxide gate tunnelling current is larger than the picoamperes the pseudo-resistors carry. A few more thick-oxide devices stand where a row cannot be met with thin oxide, each with its reason beside it in the netlist: the reset switches on pseudo-resistor nodes and the follower that drives PR2's gate during the fast settle (thin-oxide switches leak through their gate overlap), AMP1's NMOS cascodes (output resistance), the trim DAC's divider (a thin-oxide NMOS conducts nanoamperes at VGS = 0 at ff, 70 C) and the input pairs of the vcm buffer and the timer comparator (they sit on a ladder tap of about 1 GOhm).
 
-This is revision 3: every pseudo-resistor node has its own DC point, and a supply-good detector and a settle pin restore the channel after slow supply ramps and input artefacts. stage1 (AMP1 with its capacitors and pseudo-resistors) is drawn (layout/stage1.py, `make layout`), 453 by 604 um (0.273 mm2), and simulated as extracted; the other blocks are schematics with estimated wire loads. The macro has no logic (the trim code is a pin), so no logic bench or OpenROAD flow applies to it.
+This is revision 3: every pseudo-resistor node has its own DC point, a supply-good detector and a settle pin restore the channel after slow supply ramps and input artefacts, and three static mode pins select a gain of 1100 V/V, a 4.7 kHz spike band and a per-channel reference buffer. stage1 (AMP1 with its capacitors and pseudo-resistors) is drawn (layout/stage1.py, `make layout`), 453 by 585 um (0.265 mm2), and simulated as extracted; the other blocks are schematics with estimated wire loads. The macro has no logic (the trim code and the mode pins are static pins), so no logic bench or OpenROAD flow applies to it.
 
 The ilotrimfrontend datasheet is the user guide: ports, biasing, the trim procedure, every figure at each corner, and the plots.
 
 ```
- vin --C0--+--[AMP1]--+--C2in--+--[AMP2]--+-------------- vout (2 pF)
-           | C1, PR1  |        | C2fb     |
- vref --C0-+ (mirror) |        +-PR2--vfb-[follower]-+
-           |          |
+ vin ----------C0--+--[AMP1]--+--C2in (+ gain units)--+--[AMP2 in slices]--+---- vout (2 pF)
+                   | C1, PR1  |                       | C2fb               |
+ vref -[refbuf]-C0-+ (mirror) |                       +-PR2--vfb-[follower]+
+                   |          |
  trim7..0 -> [trimdac: 8-bit DAC -> 64:1 divider -> hv replica at vcm] -> vpr (PR gates)
- ibias ----> [bias: cascode mirrors, vcm = 3/8 vdd, fast settle with reset switches] -> every block
+ ibias, settle -> [bias: cascode mirrors, vcm = 3/8 vdd, supply-good, fast settle] -> every block
+ gain, band, refbuf: static mode pins
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| stage1 | circuits/stage1.sp | AMP1, a folded-cascode OTA with a 3000/0.6 um thick-oxide PMOS pair at 6.5 uA per side and rppd folding sinks; C0 = 44 pF and C1 = 4 pF per side in 1 pF cap_cmim units; one PR unit across each C1; complementary reset switches |
-| stage2 | circuits/stage2.sp | AMP2, a folded-cascode OTA with a thick-oxide pair; C2in/C2fb = 6.3/0.5 pF; PR2, four 0.3/54 um thick-oxide units from the inverting input to vfb, whose common gate sits one unit VSG below the midpoint of the inverting input and vfb and follows the output swing; the vout follower; AMP2's reference input at vcm through its own filter |
+| stage1 | circuits/stage1.sp | AMP1, a folded-cascode OTA with a 3000/0.6 um thick-oxide PMOS pair at 6.5 uA per side and rppd folding sinks, biased from a 0.25 uA reference; C0 = 44 pF and C1 = 4 pF per side in 1 pF cap_cmim units; one PR unit across each C1; complementary reset switches |
+| stage2 | circuits/stage2.sp | AMP2, a folded-cascode OTA with a 400/0.5 um thick-oxide pair whose tail and rppd-degenerated folding sinks come in slices that the gain and band pins switch; C2in/C2fb = 6.3/0.5 pF, and with gain high 27 more 1 pF units onto out1 and C2fb at 0.3 pF; PR2, four 0.3/54 um thick-oxide units from the inverting input to vfb, whose common gate sits one unit VSG below the midpoint of the inverting input and vfb and follows the output swing; the vout follower; AMP2's reference input at vcm through its own filter |
 | trimdac | circuits/trimdac.sp | 8-bit binary current DAC with a 52 pA LSB, 64:1 divider and the replica of 128 PR units |
 | bias | circuits/bias.sp | Cascode mirrors from ibias, vcm at 3/8 of the supply from a buffered diode ladder, supply-good (0.73 to 0.93 V), and the fast settle: after power-up for 3.5 to 4.5 ms past supply-good, and while the settle pin is high; released over about 180 us |
-| channel | circuits/channel.sp | The macro: the four blocks and nothing else |
+| refbuf | circuits/refbuf.sp | Reference buffer: with refbuf high a unity-gain amplifier with a 1500/0.4 um thick-oxide pair at 7 uA drives the reference-side C0, its gate reached from vref through 40 pF and biased at vcm by two thick-oxide pseudo-resistor units; with refbuf low a switch passes vref to C0 and the buffer draws no current |
+| channel | circuits/channel.sp | The macro: the five blocks and nothing else |
 
 The PR unit is a 0.3/1.5 um sg13_hv_pmos with its well on vcm. At the trimmed code it conducts 25 pS at VDS = 0 (40 GOhm, 1 Hz with C1 = 4 pF).
 
 ## Ports
 
-The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle vout`.
+The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle gain band refbuf vout`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -39,13 +41,16 @@ The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 
 | vref | input | Reference electrode, AC-coupled through its own C0 |
 | trim7 .. trim0 | input | Trim code at CMOS levels, trim7 is the MSB; static during operation |
 | settle | input | CMOS level. High closes the reset switches on every pseudo-resistor node; its fall starts the slow release. Tie low when unused |
+| gain | input | CMOS level, static while recording. High sets 1100 V/V, low 139 V/V |
+| band | input | CMOS level, static while recording. High sets the upper corner to 4.7 kHz, low to 12 kHz |
+| refbuf | input | CMOS level, static while recording. High puts the reference buffer between vref and its C0; low connects vref to C0 and powers the buffer down |
 | vout | output | Drives the 2 pF sampling load, at vcm plus the follower's VGS (0.61 to 0.67 V) |
 
 After power-up the macro waits for supply-good (0.93 V or less at every corner), holds its pseudo-resistor nodes in reset for a further 3.45 to 4.48 ms and releases them over about 180 us, so supply ramps of up to 10 ms end before the release. A system whose supply ramps more slowly holds settle high until the supply is up. Raise settle for 0.5 ms or more during a stimulation artefact or an electrode step: vout is back within 10 mV of its level within 2 ms of settle's fall (row recovery).
 
 ## How the benches find the operating point
 
-ngspice does not find the channel's DC operating point by itself: the nodes held only by pseudo-resistors carry picoamperes next to blocks that carry nanoamperes, and gmin and source stepping fail at gmin = 1e-15. Every small-signal bench therefore first simulates a 5.5 ms power-up through the fast settle (powerup/), then starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor. The inductor is open at every frequency the benches analyse (over 2e17 Ohm at 0.04 Hz), and the current it carries at DC is the node's leakage, which the leakage bench prints as a share of the pseudo-resistor's forward current. PR2's inner nodes are held on the straight line between the chain's ends, their zero-current level. stage2's hn, which charges from one unit current and is still rising when the power-up ends, starts from 0 V, and PR2's gate from one replica VSG below vfb. Newton may take 1000 iterations; a bench whose solver falls back to stepping or to a transient operating point fails. Transient benches power the channel up in their own transient and start the tone after the release. The trim procedure powers the channel up once for each code it reads.
+ngspice does not find the channel's DC operating point by itself: the nodes held only by pseudo-resistors carry picoamperes next to blocks that carry nanoamperes, and gmin and source stepping fail at gmin = 1e-15. Every small-signal bench therefore first simulates a 5.5 ms power-up through the fast settle (powerup/), then starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor. The inductor is open at every frequency the benches analyse (over 2e17 Ohm at 0.04 Hz), and the current it carries at DC is the node's leakage, which the leakage bench prints as a share of the pseudo-resistor's forward current. PR2's inner nodes are held on the straight line between the chain's ends, their zero-current level. stage2's hn, which charges from one unit current and is still rising when the power-up ends, starts from 0 V, and PR2's gate from one replica VSG below vfb. Newton may take 1000 iterations; a bench whose solver falls back to stepping or to a transient operating point fails. Transient benches power the channel up in their own transient and start the tone after the release. The trim procedure powers the channel up once for each code it reads. A bench in another mode powers the channel up with that mode's pins held from the supply ramp on (`python3 -m powerup DECK --mode NAME:gain_pin=1,band_pin=0`), because Newton does not cross a mode change from another mode's settled levels.
 
 The holds are a claim that the held levels are the channel's DC point, so the freedc bench solves the operating point twice from the same settled levels, once held and once with every hold removed, and row freedc_vout bounds the distance of vout between the two. The startup and ramp rows judge the end of a power-up against that free operating point, not against the tail of their own record.
 

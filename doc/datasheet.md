@@ -8,7 +8,7 @@ Each figure below says where it comes from. "Extracted" means stage1 simulated f
 
 ## Ports
 
-The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle vout`.
+The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 settle gain band refbuf vout`.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
@@ -19,6 +19,9 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 | vref | input | AC-coupled | Reference electrode, through its own C0 |
 | trim7 to trim0 | input | CMOS levels, static | Trim code, trim7 is the MSB |
 | settle | input | CMOS levels | High closes the reset switches on every pseudo-resistor node; its fall starts the slow release. Tie low if you do not use it |
+| gain | input | CMOS levels, static | High sets 1100 V/V, low 139 V/V |
+| band | input | CMOS levels, static | High sets the upper corner to 4.7 kHz, low to 12 kHz |
+| refbuf | input | CMOS levels, static | High puts the reference buffer between vref and its C0; low connects vref to C0 directly and powers the buffer down |
 | vout | output | 0.61 to 0.67 V at rest | Drives up to 2 pF; 0.21 V peak at full signal |
 
 ## Operating conditions
