@@ -21,10 +21,11 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 # gain and band pins of each mode other than the default
 MODE_PINS = {"1100": (1, 0), "4k7": (0, 1), "1100_4k7": (1, 1)}
 # A block deck starts from a few nodesets only. Newton from there can meet a
-# singular matrix on the long degeneration resistors, and dynamic gmin stepping
-# then reaches the operating point at the deck's own gmin; a stepping that does
-# not complete, or a transient operating point, is a failure.
-DECK_FAILURE = re.compile(FAILURE.pattern + r"|transient op|stepping failed|too many iterations", re.I | re.M)
+# singular matrix on the long degeneration resistors, and gmin or source
+# stepping then reaches the operating point at the deck's own gmin. Every
+# operating point must end in a completed stepping or in Newton alone; a
+# transient operating point is a failure.
+DECK_FAILURE = re.compile(FAILURE.pattern + r"|transient op|too many iterations", re.I | re.M)
 
 
 class BlockError(RuntimeError):
@@ -82,12 +83,19 @@ def run_deck(name, header, netlist, folder, params=None, extra=None, start=""):
 
 
 def deck_failure(log):
-    """What went wrong in a block deck's log, or None; a singular matrix must end in a completed stepping."""
+    """What went wrong in a block deck's log, or None.
+
+    Each fallback from Newton starts with dynamic gmin stepping and must end
+    in one completed stepping (gmin, true gmin or source).
+    """
     failed = DECK_FAILURE.search(log)
     if failed:
         return failed.group(0).strip()
-    if len(re.findall(r"singular matrix", log, re.I)) > len(re.findall(r"stepping completed", log, re.I)):
+    started = len(re.findall(r"Starting dynamic gmin stepping", log, re.I))
+    if len(re.findall(r"singular matrix", log, re.I)) > started:
         return "singular matrix"
+    if len(re.findall(r"stepping completed", log, re.I)) < started:
+        return "stepping failed"
     return None
 
 

@@ -238,7 +238,11 @@ def test_deck_log_failures():
     assert deck_failure("Warning: singular matrix:  check node x\n") == "singular matrix"
     assert deck_failure(stepped + "Warning: singular matrix:  check node x\n") == "singular matrix"
     assert deck_failure("Note: Starting transient op\n") == "transient op"
-    assert deck_failure("Warning: Dynamic gmin stepping failed\n") == "stepping failed"
+    assert deck_failure("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n") == "stepping failed"
+    source = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert deck_failure(source) is None
+    assert deck_failure(source + source.replace("Note: Source stepping completed\n", "")) == "stepping failed"
     assert deck_failure("Error: no such vector\n") == "Error"
 
 

@@ -57,7 +57,7 @@ The trim code sets the low corner. The required code differs from die to die and
 6. Of the final code and the next code up, keep the one whose 1 Hz ratio puts the corner nearer 1 Hz, estimated as a first-order high-pass (corner = 1 Hz x sqrt(1/ratio^2 - 1)).
 7. Store the code. The procedure reports it with its residual, the estimated corner's error in percent.
 
-The procedure takes nine readings (one at 1 kHz and eight at 1 Hz). It stops with an error on a missing or garbled reading, on a reading of the wrong tone, or on a 1 Hz response above mid-band. `make trim` runs it on the simulated channel at the typical corner, where each reading is one .ac point after a simulated power-up at that code.
+Trim with gain, band and refbuf low. The low corner is set by PR1 across AMP1's C1, which no mode pin touches, so the stored code holds in every mode, and the trim_modes bench checks this at each corner. `make trim-mc` records the mode it trimmed in. The procedure takes nine readings (one at 1 kHz and eight at 1 Hz). It stops with an error on a missing or garbled reading, on a reading of the wrong tone, or on a 1 Hz response above mid-band. `make trim` runs it on the simulated channel at the typical corner, where each reading is one .ac point after a simulated power-up at that code.
 
 ## Performance
 
