@@ -122,13 +122,13 @@ added X1 to X5. No limit of the specification was eased to answer any of them.
    * - W4
      - At slow AMP1's tail keeps 0.112 V, so a common-mode input of about +25 mV starts to squeeze it; no bench applies a common-mode signal.
      - medium
-     - A common-mode range row with the reference buffer (revision 3, Modes).
-     - cmrr bench, not built yet (listed in signoff/pending under modes and refbuf).
+     - None needed: AMP1 keeps its gain under the tone. Measured, the gain changes by 0.010 to 0.014 dB under a 50 mV peak, 50 Hz common-mode tone at every corner; at slow it collapses only near 100 mV (0.04 dB at 70 mV, 0.23 dB at 80 mV, scratch runs on the extracted stage1).
+     - cmrr bench, row cm_range at every corner (0.011 / 0.014 / 0.010 dB, typical / slow / fast, CI run of 2026-12-24).
    * - W5
      - stage2 carries 3.1 of the 3.97 uVrms, from its NMOS folding sinks and PMOS loads, so NEF is 6.41.
      - low
-     - Degenerated sinks and larger loads (revision 3, point 4), not built yet.
-     - noise bench with each block's share; stretch row nef (missed).
+     - AMP2 in slices with rppd-degenerated folding sinks, 8/24 um loads, 3 pF on its non-inverting input and a switched 2.4 pF output load; AMP1's reference cut to 0.25 uA and its cascode-gate leg to 0.5 uA. stage2 now gives 1.14 uVrms, the channel 2.81 uVrms on 19.1 uA, NEF 4.34 at typical.
+     - noise bench with each block's share; stretch row nef (met, 4.34).
    * - X1
      - ff, 70 C, 1.32 V, 10 ms ramp: a 1.0 V supply-good fires at 7.6 ms and the release follows before the ramp ends, so vcm still rises after it and vout moves by about 0.68 V.
      - high
@@ -137,13 +137,13 @@ added X1 to X5. No limit of the specification was eased to answer any of them.
    * - X2
      - With the reference buffer on and vref at 0 V, a unity-gain buffer cannot drive its output to 0 V, so CMRR falls to about 0 dB.
      - high
-     - vref reaches the buffer's thick-oxide gate through a small capacitor biased at vcm by a pseudo-resistor unit (revision 3, Modes), not built yet.
-     - cmrr bench, not built yet (signoff/pending, refbuf).
+     - vref reaches the buffer's thick-oxide gate through 40 pF, biased at vcm by two anti-parallel thick-oxide pseudo-resistor units at VSG = 0 (about 5 mHz at fast), reset during settle; the pair's wells and M1's cascode follow the input, so the input divider stays under 0.1 %. CMRR with the buffer is 83.1 / 71.3 / 64.2 dB. The buffer adds 2.82 uVrms against its 1.5 uVrms budget, which stays open after three attempts (design notes 79 to 81); NEF in that mode is 7.29.
+     - cmrr bench with the buffer on and off, rows cmrr_buf, cm_range and refbuf_noise (open, signoff/pending); trim_modes bench, row f_low_trimmed_refbuf.
    * - X3
      - In the 1100 V/V mode AMP1 drives about 50 pF and the upper corner falls under 9 kHz at fast, the tail step squeezes AMP2's headroom, and the floating gain units have no reset.
      - medium-high
-     - Revision 3, Modes, not built yet.
-     - modes bench, not built yet (signoff/pending, modes).
+     - C2fb falls to 0.3 pF with gain high, so AMP1 drives 33 pF and PR2 sits about 14 times below PR1; AMP2 steps up in gain slices, each with its own degeneration (tail headroom 109 mV at ss, 0 C); the gain units' plate sits in a well at vcm with gain low and is reset during settle; THD with gain high needed more follower current (design note 82).
+     - modes bench, rows gain_1100, f_high_1100 (11.64 / 9.46 / 10.79 kHz), f_high_4k7, f_high_1100_4k7 and the noise of each mode; amp2_loop in each mode; thd_1100; trim_modes. Recovery in the 1100 mode was not run.
    * - X4
      - Taking PR2's gate level from inn alone makes inn supply the hold's unit current, which lifts vout by Ut ln 193, about 124 mV at ss, 0 C.
      - medium-high

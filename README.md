@@ -44,7 +44,7 @@ The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 
 | gain | input | CMOS level, static while recording. High sets 1100 V/V, low 139 V/V |
 | band | input | CMOS level, static while recording. High sets the upper corner to 4.7 kHz, low to 12 kHz |
 | refbuf | input | CMOS level, static while recording. High puts the reference buffer between vref and its C0; low connects vref to C0 and powers the buffer down |
-| vout | output | Drives the 2 pF sampling load, at vcm plus the follower's VGS (0.61 to 0.67 V) |
+| vout | output | Drives the 2 pF sampling load, at vcm plus the follower's VGS (0.60 to 0.64 V, about 0.06 V higher with gain high) |
 
 After power-up the macro waits for supply-good (0.93 V or less at every corner), holds its pseudo-resistor nodes in reset for a further 3.45 to 4.48 ms and releases them over about 180 us, so supply ramps of up to 10 ms end before the release. A system whose supply ramps more slowly holds settle high until the supply is up. Raise settle for 0.5 ms or more during a stimulation artefact or an electrode step: vout is back within 10 mV of its level within 2 ms of settle's fall (row recovery).
 
@@ -58,45 +58,57 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 72b344f with an empty HOME, 1048 s on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac and stage2 are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp and recovery figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
+Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 13e24c4 with an empty HOME, 34 min on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac, stage2 and refbuf are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp, recovery, modes and cmrr figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
 |---|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.57 | extracted | met |
-| Upper -3 dB corner (kHz) | 9 to 15 | 11.23 | 11.69 | 10.22 | extracted | met |
-| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 0.999, 105 | 1.001, 109 | 1.001, 71 | extracted | met |
+| Mid-band gain at 1 kHz (dB) | 41.9 to 43.9 | 42.69 | 42.70 | 42.63 | extracted | met |
+| Upper -3 dB corner (kHz) | 9 to 15 | 11.78 | 12.05 | 10.94 | extracted | met |
+| Trimmed low corner (Hz), chosen code | 0.85 to 1.15 | 0.999, 105 | 1.002, 109 | 1.002, 71 | extracted | met |
 | Trim yield, 30 samples at slow | 95 % or more | | 30 of 30 | | extracted | met |
-| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 3.97 | 3.60 | 4.69 | extracted | met |
-| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.091 / 0.103 | 0.066 / 0.059 | 0.104 / 0.142 | extracted | met |
-| Power (uW) | 45 at typical | 25.2 | | | extracted | met |
-| Transient gain of a 1 mV, 1 kHz tone (dB) | 41.9 to 43.9 | 42.61 | 42.63 | 42.57 | extracted | met |
-| AMP1 / AMP2 phase margin in the channel (deg) | 60 or more | 80.8 / 95.2 | 80.4 / 95.0 | 82.2 / 95.5 | extracted | met |
-| AMP1 phase margin, stage1 configuration (deg) | 60 or more | 80.8 | 80.4 | 82.2 | extracted | met |
-| Bias start-up after a 10 us ramp (us) | 100 or less | 33 | 38 | 28 | extracted | met |
-| Release of the fast settle against the free operating point, out1 / vout (us) | 2000 or less | 76 / 78 | 136 / 528 | 73 / 75 | extracted | met |
-| vout free against held at the operating point (mV) | 30 or less | 2.1 | 1.3 | 4.5 | extracted | met |
-| The same at ss, 70 C, 1.08 V (mV) | 30 or less | | 6.2 | | extracted | met |
-| vout's shift for 1 fA into AMP2's inverting input (mV, reported) | | -7.1 | -7.6 | -5.6 | extracted | |
-| Distance from the operating point 5 ms after a 1 ms / 10 ms supply ramp (mV) | 10 or less | 2.3 / 2.2 | 1.3 / 1.5 | 4.6 / 4.7 | extracted | met |
+| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 7 or less | 2.81 | 2.59 | 3.35 | extracted | met |
+| THD at 1.5 mV, 1 kHz, 1.08 V, 0 / 70 C (%) | 1 or less | 0.318 / 0.289 | 0.325 / 0.203 | 0.226 / 0.479 | extracted | met |
+| Power (uW) | 45 at typical | 22.9 | | | extracted | met |
+| Transient gain of a 1 mV, 1 kHz tone (dB) | 41.9 to 43.9 | 42.69 | 42.70 | 42.64 | extracted | met |
+| AMP1 / AMP2 phase margin in the channel (deg) | 60 or more | 79.4 / 91.0 | 78.9 / 90.5 | 81.1 / 92.3 | extracted | met |
+| Bias start-up after a 10 us ramp (us) | 100 or less | 48 | 54 | 40 | extracted | met |
+| Release of the fast settle against the free operating point, out1 / vout (us) | 2000 or less | 123 / 139 | 157 / 542 | 122 / 123 | extracted | met |
+| vout free against held at the operating point (mV) | 30 or less | 1.5 | 1.5 | 3.7 | extracted | met |
+| The same at ss, 70 C, 1.08 V (mV) | 30 or less | | 5.8 | | extracted | met |
+| vout's shift for 1 fA into AMP2's inverting input (mV, reported) | | -7.2 | -7.6 | -5.7 | extracted | |
+| Distance from the operating point 5 ms after a 1 ms / 10 ms supply ramp (mV) | 10 or less | 1.6 / 1.5 | 1.5 / 1.8 | 3.7 / 3.1 | extracted | met |
 | Recovery after a 50 mV step inside a 0.5 ms settle pulse (us) | 2000 or less | 0 | 0 | 0 | extracted | met |
-| vout 100 ms after the same step without settle (mV, reported) | | 98 | 89 | 82 | extracted | |
-| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.4 / 0.9 | 0.6 / 0.4 | 4.5 / 2.0 | schematic | met |
-| Leakage into AMP2's inverting input (% of PR2's capacity n Ut/R2) | 10 or less | 2.5 | 1.1 | 6.7 | schematic | met |
-| PR1's corner over PR2's | 20 to 40 | 24.1 | 26.6 | 23.6 | extracted | met |
-| NEF (stretch) | 6 or less | 6.42 | | | extracted | missed |
-| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.09 / 0.92 | 1.08 / 0.90 | 1.09 / 1.19 | extracted | met |
-| Output offset sigma, 30 samples (stretch, mV) | reported | 3.6 | | | extracted | |
-| Model's low corner against the transistors' at the model's code (%) | 10 or less | 4.6 | 5.0 | 5.8 | extracted and model | met |
-| Model's code for 1 Hz at typical | 80 to 120 | 101 | | | model | met |
+| vout 100 ms after the same step without settle (mV, reported) | | 83 | 104 | 78 | extracted | |
+| Leakage into AMP1's inputs, vin / vref side (% of PR1's forward current) | 10 or less | 1.4 / 1.0 | 0.2 / 0.8 | 4.5 / 2.0 | schematic | met |
+| Leakage into AMP2's inverting input (% of PR2's capacity n Ut/R2) | 10 or less | 0.5 | 1.5 | 5.0 | schematic | met |
+| PR1's corner over PR2's | 20 to 40 | 24.0 | 26.7 | 23.2 | extracted | met |
+| Gain with gain high (dB) | 59.8 to 61.8 | 61.18 | 61.24 | 60.81 | extracted | met |
+| Upper corner with gain high (kHz) | 9 to 15 | 11.64 | 9.46 | 10.79 | extracted | met |
+| Upper corner with band high, 139 / 1100 V/V (kHz) | 4.0 to 5.4 | 4.91 / 4.90 | 5.01 / 4.63 | 4.69 / 4.56 | extracted | met |
+| Noise in the modes 139, 139 at 4.7 kHz, 1100, 1100 at 4.7 kHz (uVrms, 100 Hz to the upper corner) | 7 or less | 2.70, 2.12, 2.53, 1.87 | 2.49, 1.95, 2.39, 1.77 | 3.22, 2.69, 2.96, 2.17 | extracted | met |
+| AMP2's phase margin with gain high, band high, both (deg) | 60 or more | 130.5, 90.0, 102.6 | 124.0, 89.6, 109.5 | 131.8, 91.5, 104.8 | extracted | met |
+| THD at 0.19 mV, 1 kHz, 1.08 V with gain high, 0 / 70 C (%) | 1 or less | 0.231 / 0.448 | 0.311 / 0.437 | 0.272 / 0.537 | extracted | met |
+| Trimmed low corner with gain high, band high, both, buffer on (Hz) | 0.85 to 1.15 | 0.994, 0.962, 0.957, 0.998 | 0.996, 0.968, 0.963, 1.005 | 0.991, 0.963, 0.945, 1.001 | extracted | met |
+| CMRR at 50 Hz with the reference buffer, 64 channels on one 10 kOhm reference (dB) | 60 or more | 83.1 | 71.3 | 64.2 | extracted | met |
+| The same without the buffer (dB, reported) | | 52.3 | 54.0 | 39.5 | extracted | |
+| Gain change under a 50 mV peak, 50 Hz common-mode tone (dB) | 1 or less | 0.011 | 0.014 | 0.010 | extracted | met |
+| Noise added by the reference buffer (uVrms) | 1.5 or less at typical | 2.82 | 2.62 | 3.17 | extracted | open |
+| Supply current, default / gain high / buffer on (uA) | | 19.1 / 22.1 / 26.7 | 18.4 / 21.3 / 25.8 | 19.8 / 23.1 / 27.5 | extracted | |
+| NEF (stretch) | 6 or less | 4.34 | | | extracted | met |
+| NEF with the buffer on (reported) | | 7.29 | 6.63 | 8.58 | extracted | |
+| Low corner at 0 / 70 C after a trim at 27 C (stretch, Hz) | 0.5 to 2 | 1.09 / 0.92 | 1.08 / 0.90 | 1.10 / 1.19 | extracted | met |
+| Output offset sigma, 30 samples (stretch, mV) | reported | 3.1 | | | extracted | |
+| Model's low corner against the transistors' at the model's code (%) | 10 or less | 4.6 | 4.9 | 6.1 | extracted and model | met |
+| Model's code for 1 Hz at typical | 80 to 120 | 100 | | | model | met |
 | Code chosen by the trim | 16 to 250 | 105 | 109 | 71 | extracted | met |
 
-stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 603.5 um (0.273 mm2, the figure stage1.area_um2). bias, trimdac and stage2 are not drawn; from their device areas at stage1's density they are estimated at 0.036, 0.002 and 0.023 mm2, and the macro at 0.335 mm2 before top-level wiring. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vout at 0.643 / 0.666 / 0.607 V and AMP1's tail 0.287 / 0.112 / 0.492 V below vdd (typical / slow / fast), with 21.0 / 20.5 / 21.6 uA from the supply.
+stage1's layout is DRC and LVS clean in the same run (SIGNOFF PASS for signoff/stage1.toml), 453.1 by 584.6 um (0.265 mm2, the figure stage1.area_um2). bias, trimdac, stage2 and refbuf are not drawn; from their device areas at stage1's density they are estimated at 0.040, 0.003, 0.131 and 0.117 mm2, and the macro at 0.555 mm2 before top-level wiring. The operating point at code 96 puts vcm at 0.451 / 0.406 / 0.498 V, vout at 0.624 / 0.643 / 0.597 V and AMP1's tail 0.287 / 0.113 / 0.492 V below vdd (typical / slow / fast).
 
-Both configurations end in SIGNOFF PASS. The planted faults are caught in the same run: six C2fb units instead of five (gain 41.02 dB at fast, row gain), a replica of 64 units instead of 128 (the model's code 50 at typical, row model_code_typical), and one C0 unit of the layout on a vref track (LVS).
+signoff/frontend.toml ends in SIGNOFF OPEN: every row is met except refbuf_noise, which stands in signoff/pending with its three attempts. The planted faults are caught in the same run: six C2fb units instead of five (row gain), a replica of 64 units instead of 128 (row model_code_typical), one of the C2fb units that gain high should leave floating wired to fb2 (row gain_1100), and one C0 unit of the layout on a vref track (LVS).
 
-The runs outside CI are in the datasheet. On the revision 3 circuits (schematic, 2026-12-23): `make vout-hold` keeps vout within 13.0 mV (fast) and 5.7 mV (ss, 70 C, 1.08 V) of its operating point over 20 s; after 2 s of the full-swing tone (`make thd-long`) THD is 0.042 to 0.255 % and vout has moved -33 to -38 mV, still falling by 17 to 19 mV/s; `make trim-hot` trims every process at 70 C and both supplies to 0.999 to 1.002 Hz; `make crossings` (stage1 extracted) meets every row at slow, 70 C and fast, 0 C. `make trim-mc`, `make model-yield` and `make startup-mc` were run on the revision 2 circuits and are not repeated.
+The runs outside CI are in the datasheet. `make vout-hold`, `make thd-long`, `make trim-hot`, `make crossings`, `make trim-mc`, `make model-yield` and `make startup-mc` were not repeated on the circuits of this revision's modes (AMP2 in slices, the reference buffer, AMP1's smaller bias overhead); the datasheet gives their last figures with the circuits they ran on.
 
-signoff/pending lists what is not met or not built, each with its reason: where vout settles under a long full-swing tone, the layout of the blocks other than stage1 and of the macro, and the modes and reference buffer that the specification names as later work. The stretch row NEF is missed at 6.42.
+signoff/pending lists what is not met or not built, each with its reason: the reference buffer's noise, where vout settles under a long full-swing tone, and the layout of the blocks other than stage1 and of the macro.
 
 ## Commands
 

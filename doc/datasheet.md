@@ -2,9 +2,9 @@
 
 ilotrimfrontend is one low-noise neural-recording channel for IHP SG13G2, delivered as a hard macro. You connect an electrode to vin and a reference electrode to vref, sink a 1 uA bias current from ibias, set an 8-bit trim code, and read the amplified signal on vout with your sampler. The channel amplifies by 139 V/V (42.9 dB) from a low corner of 1 Hz to an upper corner near 12 kHz. The low corner is set per die by the trim code, which you find once with the production trim below and then hold static.
 
-The macro has two capacitive-feedback stages. AMP1 (C0/C1 = 44 pF/4 pF) has a large thick-oxide PMOS input pair and carries most of the gain and all of the noise budget. AMP2 (C2in/C2fb = 6.3 pF/0.5 pF) drives the 2 pF load through a follower that keeps vout near mid-supply. The low corner comes from a pseudo-resistor across C1, whose gate is set by a diode-connected replica fed from the trim DAC, so its resistance follows Ut/I_DAC and not the threshold voltage.
+The macro has two capacitive-feedback stages. AMP1 (C0/C1 = 44 pF/4 pF) has a large thick-oxide PMOS input pair and carries most of the gain and all of the noise budget. AMP2 (C2in/C2fb = 6.3 pF/0.5 pF) drives the 2 pF load through a follower that keeps vout near mid-supply. The low corner comes from a pseudo-resistor across C1, whose gate is set by a diode-connected replica fed from the trim DAC, so its resistance follows Ut/I_DAC and not the threshold voltage. Three static pins select a gain of 1100 V/V, an upper corner of 4.7 kHz and a per-channel reference buffer that keeps a shared reference electrode unloaded (see Modes).
 
-Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-23 on commit 72b344f (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
+Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-24 on commit 13e24c4 (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
 
 ## Ports
 
@@ -22,7 +22,7 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 | gain | input | CMOS levels, static | High sets 1100 V/V, low 139 V/V |
 | band | input | CMOS levels, static | High sets the upper corner to 4.7 kHz, low to 12 kHz |
 | refbuf | input | CMOS levels, static | High puts the reference buffer between vref and its C0; low connects vref to C0 directly and powers the buffer down |
-| vout | output | 0.61 to 0.67 V at rest | Drives up to 2 pF; 0.21 V peak at full signal |
+| vout | output | 0.60 to 0.64 V at rest, about 0.06 V higher with gain high | Drives up to 2 pF; 0.21 V peak at full signal |
 
 ## Operating conditions
 
@@ -39,11 +39,41 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 
 Sink 1.00 uA from ibias with a current source that works down to about 0.3 V below vdd. The macro copies this current to every block through cascode mirrors and sets its common level vcm at 3/8 of the supply. Nothing else needs to be biased.
 
-At power-up the macro waits for supply-good, which fires at 0.73 to 0.93 V of vdd over process, temperature and passives (0.93 V at ss, 70 C; eight mismatch samples there read 0.914 to 0.953 V). A timer then holds every pseudo-resistor node in reset for a further 3.45 to 4.48 ms and releases the reset switches over about 180 us, so a supply ramp of up to 10 ms has ended before the release. If your supply ramps more slowly, hold settle high until it is up. The bias currents are within 5 % of final 28 to 38 us after a 10 us supply ramp (row bias_startup). AMP1's output and vout are within 10 mV of the operating point 73 to 528 us after the start of a 10 us ramp (rows release_out1 and release_vout), and within 5 mV 5 ms after the end of a 1 ms or a 10 ms ramp (rows ramp_1ms and ramp_10ms). Wait 6 ms after a fast supply ramp, or 5 ms after the end of a slow one, before you record or trim.
+At power-up the macro waits for supply-good, which fires at 0.73 to 0.93 V of vdd over process, temperature and passives (0.93 V at ss, 70 C; eight mismatch samples there read 0.914 to 0.953 V). A timer then holds every pseudo-resistor node in reset for a further 3.45 to 4.48 ms and releases the reset switches over about 180 us, so a supply ramp of up to 10 ms has ended before the release. If your supply ramps more slowly, hold settle high until it is up. The bias currents are within 5 % of final 40 to 54 us after a 10 us supply ramp (row bias_startup). AMP1's output and vout are within 10 mV of the operating point 122 to 542 us after the start of a 10 us ramp (rows release_out1 and release_vout), and within 4 mV 5 ms after the end of a 1 ms or a 10 ms ramp (rows ramp_1ms and ramp_10ms). Wait 6 ms after a fast supply ramp, or 5 ms after the end of a slow one, before you record or trim.
 
 ### Artefacts and the settle pin
 
-A stimulation artefact or an electrode step of 10 mV or more drives AMP1 and vout into their rails, and without help they return only as fast as the pseudo-resistors allow: 100 ms after a 50 mV step vout is still 82 to 98 mV off its level (recovery bench). Raise settle during the artefact, for 0.5 ms or more. While settle is high the reset switches hold AMP1's inputs at vcm and PR2 shorted, and its fall starts the same slow release as at power-up, with no timer in the path. After a 50 mV step inside a 0.5 ms settle pulse, vout is within 10 mV of its level from the moment settle falls at every corner (row recovery, 2 ms or less).
+A stimulation artefact or an electrode step of 10 mV or more drives AMP1 and vout into their rails, and without help they return only as fast as the pseudo-resistors allow: 100 ms after a 50 mV step vout is still 78 to 104 mV off its level (recovery bench). Raise settle during the artefact, for 0.5 ms or more. While settle is high the reset switches hold AMP1's inputs at vcm and PR2 shorted, and its fall starts the same slow release as at power-up, with no timer in the path. After a 50 mV step inside a 0.5 ms settle pulse, vout is within 10 mV of its level from the moment settle falls at every corner (row recovery, 2 ms or less).
+
+## Modes
+
+Three static pins select the mode. Set them before you record and keep them static while you record. Every bench in this datasheet powers the channel up in its mode; a change of mode during operation was not simulated, so raise settle for 0.5 ms after you change a pin.
+
+| gain | band | refbuf | Gain (dB) | Upper corner (kHz) | Noise, 100 Hz to the upper corner (uVrms) | Supply current (uA) |
+|---|---|---|---|---|---|---|
+| low | low | low | 42.69 | 11.78 | 2.70 | 19.07 |
+| low | high | low | 42.53 | 4.91 | 2.12 | 18.71 |
+| high | low | low | 61.18 | 11.64 | 2.53 | 22.11 |
+| high | high | low | 61.09 | 4.90 | 1.87 | 19.56 |
+| low | low | high | not measured | not measured | 4.00 (to 12 kHz) | 26.66 |
+
+The table is at typical, from the modes and cmrr benches at code 96 (schematic stage2 and refbuf, extracted stage1). Over the corners (typical, slow, fast) the gain with gain high is 61.18, 61.24 and 60.81 dB (row gain_1100, 59.8 to 61.8 dB), the upper corner with gain high 11.64, 9.46 and 10.79 kHz (row f_high_1100, 9 to 15 kHz), with band high 4.91, 5.01 and 4.69 kHz (row f_high_4k7, 4.0 to 5.4 kHz) and with both high 4.90, 4.63 and 4.56 kHz (row f_high_1100_4k7). AMP2's phase margin is 89.6 deg or more in every mode, THD at 0.19 mV peak with gain high is 0.54 % or less at 1.08 V, 0 and 70 C (row thd_1100), and the trimmed low corner reads 0.945 to 1.005 Hz in every mode at every corner (rows f_low_trimmed_1100, _4k7, _1100_4k7 and _refbuf).
+
+With gain high, 27 more 1 pF units join C2in from out1, and two of C2fb's five 0.1 pF units are left floating, so AMP2's gain is 33.3/0.3 and AMP1 drives 33 pF rather than 53 pF. PR2's corner then sits about 14 times below PR1's. AMP2 switches on gain slices of its tail and folding sinks, each with its own degeneration, and its follower takes 100 nA more. With band high, AMP2's tail loses its band slice, and with gain high also three of its four gain slices. With gain low, the gain units' plate floats at vcm (its junctions sit in the vcm well at zero bias) and is reset during settle.
+
+### Reference buffer and common-mode rejection
+
+With refbuf low, vref reaches its C0 through a switch, and the reference input looks like 8.8 to 9.1 pF. Sixty-four channels sharing one reference electrode load it with about 0.58 nF. With refbuf high, a unity-gain buffer drives the reference-side C0, vref reaches the buffer's input through 40 pF, and the reference input looks like 0.007 to 0.012 pF. The buffer takes 7.6 uA and draws nothing when refbuf is low.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| CMRR at 50 Hz, buffer on (dB, row cmrr_buf, 60 or more) | 83.1 | 71.3 | 64.2 |
+| CMRR at 50 Hz, buffer off (dB, reported) | 52.3 | 54.0 | 39.5 |
+| Gain change under a 50 mV peak, 50 Hz common-mode tone, buffer off (dB, row cm_range, 1 or less) | 0.011 | 0.014 | 0.010 |
+| Noise added by the buffer, 100 Hz to 12 kHz (uVrms) | 2.82 | 2.62 | 3.17 |
+| NEF with the buffer on | 7.29 | 6.63 | 8.58 |
+
+The cmrr bench drives vin and vref through 10 kOhm each, loads vref with 63 times the reference input's capacitance and conductance in that mode, and applies the common-mode tone to both. The buffer's added noise misses its budget of 1.5 uVrms (Open items).
 
 ## Trimming the low corner
 
@@ -65,45 +95,64 @@ Every row at the three corners. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 
 
 | row | limit | unit | typical | slow | fast | least margin |
 |---|---|---|---|---|---|---|
-| gain | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.57 | 0.667 |
-| f_high | 9 to 15 | kHz | 11.23 | 11.69 | 10.22 | 1.22 |
-| f_low_trimmed | 0.85 to 1.15 | Hz | 0.9988 | 1.001 | 1.001 | 0.149 |
+| gain | 41.9 to 43.9 | dB | 42.69 | 42.7 | 42.63 | 0.732 |
+| f_high | 9 to 15 | kHz | 11.78 | 12.05 | 10.94 | 1.94 |
+| f_low_trimmed | 0.85 to 1.15 | Hz | 0.9988 | 1.002 | 1.002 | 0.147 |
 | trim_yield | at least 0.95 |  |  | 1 |  | 0.05 |
-| noise | at most 7 | uV | 3.966 | 3.597 | 4.692 | 2.31 |
-| thd | at most 1 | % | 0.09107, 0.1026 | 0.06587, 0.05857 | 0.1037, 0.1418 | 0.858 |
-| power | at most 45 | uW | 25.21 |  |  | 19.8 |
-| function_typical | 41.9 to 43.9 | dB | 42.61 |  |  | 0.714 |
-| function | 41.9 to 43.9 | dB | 42.61 | 42.63 | 42.57 | 0.668 |
-| amp1_phase_margin | at least 60 | deg | 80.78 | 80.41 | 82.18 | 20.4 |
-| amp2_phase_margin | at least 60 | deg | 95.18 | 94.99 | 95.5 | 35 |
-| bias_startup | at most 100 | us | 33 | 38 | 28 | 62 |
-| model_error | at most 10 | % | 4.596 | 4.969 | 5.781 | 4.22 |
-| nef (stretch) | at most 6 |  | 6.421 |  |  | -0.421 |
-| f_low_drift_cold (stretch) | 0.5 to 2 | Hz | 1.095 | 1.079 | 1.095 | 0.579 |
-| f_low_drift_hot (stretch) | 0.5 to 2 | Hz | 0.922 | 0.8966 | 1.191 | 0.397 |
-| output_offset_sigma (stretch) | reported | mV | 3.643 |  |  |  |
-| release_out1 | at most 2000 | us | 76 | 136 | 73 | 1.86e+03 |
-| release_vout | at most 2000 | us | 78 | 528 | 75 | 1.47e+03 |
-| leakage_pr1_vin_side | at most 10 | % | 1.355 | 0.5693 | 4.512 | 5.49 |
-| leakage_pr1_vref_side | at most 10 | % | 0.8927 | 0.3731 | 1.967 | 8.03 |
-| leakage_pr2 | at most 10 | % | 2.541 | 1.098 | 6.687 | 3.31 |
-| pr2_corner_below_pr1 | 20 to 40 |  | 24.08 | 26.59 | 23.56 | 3.56 |
-| ramp_1ms | at most 10 | mV | 2.298 | 1.347 | 4.583 | 5.42 |
-| ramp_10ms | at most 10 | mV | 2.216 | 1.453 | 4.703 | 5.3 |
+| noise | at most 7 | uV | 2.813 | 2.588 | 3.351 | 3.65 |
+| thd | at most 1 | % | 0.3179, 0.289 | 0.325, 0.2027 | 0.2263, 0.479 | 0.521 |
+| power | at most 45 | uW | 22.88 |  |  | 22.1 |
+| function_typical | 41.9 to 43.9 | dB | 42.69 |  |  | 0.791 |
+| function | 41.9 to 43.9 | dB | 42.69 | 42.7 | 42.64 | 0.736 |
+| amp1_phase_margin | at least 60 | deg | 79.35 | 78.9 | 81.09 | 18.9 |
+| amp2_phase_margin | at least 60 | deg | 90.96 | 90.46 | 92.34 | 30.5 |
+| bias_startup | at most 100 | us | 48 | 54 | 40 | 46 |
+| model_error | at most 10 | % | 4.585 | 4.865 | 6.127 | 3.87 |
+| nef (stretch) | at most 6 |  | 4.339 |  |  | 1.66 |
+| f_low_drift_cold (stretch) | 0.5 to 2 | Hz | 1.094 | 1.079 | 1.095 | 0.579 |
+| f_low_drift_hot (stretch) | 0.5 to 2 | Hz | 0.924 | 0.8972 | 1.192 | 0.397 |
+| output_offset_sigma (stretch) | reported | mV | 3.091 |  |  |  |
+| release_out1 | at most 2000 | us | 123 | 157 | 122 | 1.84e+03 |
+| release_vout | at most 2000 | us | 139 | 542 | 123 | 1.46e+03 |
+| leakage_pr1_vin_side | at most 10 | % | 1.357 | 0.1995 | 4.506 | 5.49 |
+| leakage_pr1_vref_side | at most 10 | % | 1 | 0.7965 | 2.044 | 7.96 |
+| leakage_pr2 | at most 10 | % | 0.5218 | 1.541 | 5.022 | 4.98 |
+| pr2_corner_below_pr1 | 20 to 40 |  | 24.01 | 26.74 | 23.23 | 3.23 |
+| ramp_1ms | at most 10 | mV | 1.555 | 1.497 | 3.746 | 6.25 |
+| ramp_10ms | at most 10 | mV | 1.519 | 1.75 | 3.104 | 6.9 |
 | recovery | at most 2000 | us | 0 | 0 | 0 | 2e+03 |
-| freedc_vout | at most 30 | mV | 2.14 | 1.275 | 4.472 | 25.5 |
-| freedc_vout_slow_hot | at most 30 | mV |  | 6.183 |  | 23.8 |
-| model_code_typical | 80 to 120 |  | 101 |  |  | 19 |
+| freedc_vout | at most 30 | mV | 1.482 | 1.523 | 3.669 | 26.3 |
+| freedc_vout_slow_hot | at most 30 | mV |  | 5.809 |  | 24.2 |
+| model_code_typical | 80 to 120 |  | 100 |  |  | 20 |
 | trim_code | 16 to 250 |  | 105 | 109 | 71 | 55 |
+| cmrr_buf | at least 60 | dB | 83.08 | 71.26 | 64.17 | 4.17 |
+| cm_range | at most 1 | dB | 0.01067 | 0.01373 | 0.01012 | 0.986 |
+| refbuf_noise | at most 1.5 | uV | 2.823 |  |  | -1.32 |
+| gain_1100 | 59.8 to 61.8 | dB | 61.18 | 61.24 | 60.81 | 0.559 |
+| f_high_1100 | 9 to 15 | kHz | 11.64 | 9.459 | 10.79 | 0.459 |
+| f_high_4k7 | 4.0 to 5.4 | kHz | 4.908 | 5.014 | 4.691 | 0.386 |
+| f_high_1100_4k7 | 4.0 to 5.4 | kHz | 4.897 | 4.634 | 4.557 | 0.503 |
+| noise_139 | at most 7 | uV | 2.704 | 2.49 | 3.22 | 3.78 |
+| noise_4k7 | at most 7 | uV | 2.123 | 1.951 | 2.687 | 4.31 |
+| noise_1100 | at most 7 | uV | 2.534 | 2.388 | 2.964 | 4.04 |
+| noise_1100_4k7 | at most 7 | uV | 1.875 | 1.767 | 2.171 | 4.83 |
+| amp2_phase_margin_1100 | at least 60 | deg | 130.5 | 124 | 131.8 | 64 |
+| amp2_phase_margin_4k7 | at least 60 | deg | 89.99 | 89.63 | 91.48 | 29.6 |
+| amp2_phase_margin_1100_4k7 | at least 60 | deg | 102.6 | 109.5 | 104.8 | 42.6 |
+| thd_1100 | at most 1 | % | 0.2314, 0.4479 | 0.3106, 0.4368 | 0.2721, 0.5366 | 0.463 |
+| f_low_trimmed_1100 | 0.85 to 1.15 | Hz | 0.9935 | 0.9963 | 0.9907 | 0.141 |
+| f_low_trimmed_4k7 | 0.85 to 1.15 | Hz | 0.9622 | 0.9676 | 0.9626 | 0.112 |
+| f_low_trimmed_1100_4k7 | 0.85 to 1.15 | Hz | 0.9565 | 0.9634 | 0.9454 | 0.0954 |
+| f_low_trimmed_refbuf | 0.85 to 1.15 | Hz | 0.9984 | 1.005 | 1.001 | 0.145 |
 
 Notes on the table:
 - Every row except the three leakage rows runs with stage1 extracted and the other blocks as schematics. The three leakage rows use stage1's schematic, because the 55 mOhm in series with each cap_cmim unit rounds the current balance of the extracted input nodes to picoamperes.
-- The ac, noise, loop, freedc, ramp and recovery benches run at code 96; the trim rows run at the code the trim chose at each corner. The model rows run at the model's own code for 1 Hz.
+- The ac, noise, loop, freedc, ramp, recovery, modes and cmrr benches run at code 96; the trim rows run at the code the trim chose at each corner. The model rows run at the model's own code for 1 Hz.
 - trim_yield is the share of 30 fixed-seed mismatch samples (seeds 1 to 30) at slow that trim into 0.85 to 1.15 Hz.
 - output_offset_sigma is the sigma of vout against its nominal level over 30 samples at typical, untrimmed.
-- freedc_vout is vout's distance between the operating point solved with every pseudo-resistor node free and the held one; the freedc bench also prints vout's shift for 1 fA into AMP2's inverting input, -7.1, -7.6 and -5.6 mV (typical, slow, fast) and -10.5 mV at ss, 70 C, 1.08 V.
-- ramp_1ms and ramp_10ms take the largest distance of AMP1's inputs, out1 and vout from the free operating point 5 ms after the ramp ends. recovery is 0 us at every corner because vout is already within 10 mV of its level when settle falls; 100 ms after the same step without settle vout is still 98, 89 and 82 mV off (typical, slow, fast).
-- leakage_pr2 is the leakage into AMP2's inverting input as a share of the PR2 chain's capacity n Ut/R2, with n = 1.62, 1.60 and 1.66 from PR2's hold diode.
+- freedc_vout is vout's distance between the operating point solved with every pseudo-resistor node free and the held one.
+- ramp_1ms and ramp_10ms take the largest distance of AMP1's inputs, out1 and vout from the free operating point 5 ms after the ramp ends. recovery is 0 us at every corner because vout is already within 10 mV of its level when settle falls.
+- The rows with 1100, 4k7 or refbuf in their name are the modes (see Modes). refbuf_noise is open (see Open items).
 
 ## The channel model
 
@@ -111,21 +160,27 @@ The model (model/, Python) describes the channel as two capacitive-feedback stag
 
 | Figure | Typical, model | Typical, transistors | Slow, model | Slow, transistors | Fast, model | Fast, transistors |
 |---|---|---|---|---|---|---|
-| Model's code for 1 Hz | 101 | | 104 | | 65 | |
-| Low corner at that code (Hz) | 1.005 | 0.960 | 1.004 | 0.956 | 1.003 | 0.948 |
-| Error of the low corner (%) | 4.60 | | 4.97 | | 5.78 | |
-| Error at half and twice the code (%) | 4.47, 4.59 | | 3.57, 2.06 | | 6.76, 5.10 | |
-| Mid-band gain (dB) | 42.64 | 42.61 | 42.65 | 42.63 | 42.59 | 42.57 |
-| Upper corner (kHz) | 11.97 | 11.23 | 12.46 | 11.69 | 10.90 | 10.21 |
-| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 4.01 | 3.97 | 3.64 | 3.60 | 4.73 | 4.68 |
-| PR1's corner, stage1 alone (Hz) | 1.012 | | 1.012 | | 1.012 | |
+| Model's code for 1 Hz | 100 | | 104 | | 64 | |
+| Low corner at that code (Hz) | 0.996 | 0.952 | 1.005 | 0.958 | 0.998 | 0.940 |
+| Error of the low corner (%) | 4.59 | | 4.87 | | 6.13 | |
+| Error at half and twice the code (%) | 4.58, 4.57 | | 3.35, 1.91 | | 6.90, 5.44 | |
+| Mid-band gain (dB) | 42.71 | 42.69 | 42.72 | 42.70 | 42.65 | 42.63 |
+| Upper corner (kHz) | 12.66 | 11.78 | 12.94 | 12.05 | 11.76 | 10.94 |
+| Input-referred noise, 100 Hz to 12 kHz (uVrms) | 2.78 | 2.81 | 2.52 | 2.59 | 3.33 | 3.34 |
+| Gain with gain high (dB) | 61.24 | 61.18 | 61.32 | 61.24 | 60.88 | 60.81 |
+| Upper corner with gain high (kHz) | 14.71 | 11.63 | 13.04 | 9.46 | 13.37 | 10.79 |
+| Upper corner with band high (kHz) | 5.05 | 4.91 | 5.16 | 5.01 | 4.83 | 4.69 |
+| Upper corner with gain and band high (kHz) | 5.62 | 4.89 | 5.38 | 4.63 | 5.19 | 4.56 |
+| PR1's corner, stage1 alone (Hz) | 1.002 | | 1.012 | | 1.005 | |
 | PR2's corner, stage2 alone (Hz) | 0.050 | | 0.050 | | 0.050 | |
-| stage1's upper corner (kHz) | 96.2 | | 101.8 | | 83.8 | |
-| stage2's upper corner (kHz) | 12.1 | | 12.6 | | 11.1 | |
+| stage1's upper corner (kHz) | 96.1 | | 100.9 | | 84.1 | |
+| stage2's upper corner (kHz) | 12.9 | | 13.1 | | 12.0 | |
 
 The transistor columns are the whole channel with stage1 extracted, at the model's code; the model bench prints both sides.
 
-The low corner agrees within 6 % at the model's code at every corner (row model_error, at most 10 %), with the transistors 4.6 to 5.8 % below the model. In revision 2 it agreed within 2 %; the model has no part for PR2's inner-node capacitors, which moved the untrimmed corner by about 4 % (design note 59). The model's upper corner reads 6 to 7 % above the transistors', because each stage is characterised alone and the loading of stage1 by AMP2's moving input near 12 kHz is not modelled. The model takes PR2 as 160 replica units (its four units each carry a 40th of a replica unit's current) and places PR2's corner 20 times below PR1's, where the ac bench reads 24 to 27.
+The low corner agrees within 6.2 % at the model's code at every corner (row model_error, at most 10 %), with the transistors 4.6 to 6.1 % below the model. In revision 2 it agreed within 2 %; the model has no part for PR2's inner-node capacitors, which moved the untrimmed corner by about 4 % (design note 59). The model takes PR2 as 160 replica units (its four units each carry a 40th of a replica unit's current) and places PR2's corner 20 times below PR1's, where the ac bench reads 23 to 27.
+
+The model gives each mode's gain from its capacitor ratios (C2in with the 27 pF of gain units and C2fb of 0.3 pF with gain high) and its loop gains, from stage1 run with that mode's load and stage2 run with that mode's pins, each stage2 run started from the channel's levels after a power-up in the same mode. The gain agrees within 0.1 dB in every mode at every corner. The upper corner does not: the model reads 7.4 to 7.5 % high in the default mode, 2.9 % high with band high, 14 to 16 % high with gain and band high, and 24 to 38 % high with gain high. Each stage is characterised alone, so the loading of AMP1 by AMP2's moving inverting input near the upper corner (design note 40) is not modelled, and it grows with the 33 pF that AMP1 drives with gain high. Only the low corner is held to the transistors by a row.
 
 ## Trim yield
 
@@ -167,9 +222,9 @@ The corner moves by at most 19 % over 0 to 70 C after a trim at 27 C, inside the
 
 ## Output offset, power, noise efficiency and area
 
-The untrimmed output offset has a sigma of 3.6 mV over 30 samples at typical (extracted). The channel draws 21.0 uA (25.2 uW) at typical, bias reference included. The noise efficiency factor on that current is 6.42 at typical (100 Hz to 12 kHz, 3.97 uVrms), which misses the stretch target of 6.
+The untrimmed output offset has a sigma of 3.1 mV over 30 samples at typical (extracted). The channel draws 19.1 uA (22.9 uW) at typical in the default mode, bias reference included. The noise efficiency factor on that current is 4.34 at typical (100 Hz to 12 kHz, 2.81 uVrms), which meets the stretch target of 6 and the architecture's budget of 4.5.
 
-stage1 is drawn: 453.1 by 603.5 um, 0.273 mm2, with its capacitor array in the top 310 um. bias, trimdac and stage2 are not drawn. Their area is estimated at 0.036, 0.002 and 0.023 mm2 from their device areas at stage1's drawn density (3.05 times its device area), so the macro is estimated at 0.335 mm2 before top-level wiring (`make datasheet`, from the netlists and the drawn stage1).
+stage1 is drawn: 453.1 by 584.6 um, 0.265 mm2, with its capacitor array in the top 310 um. bias, trimdac, stage2 and refbuf are not drawn. Their area is estimated at 0.040, 0.003, 0.131 and 0.117 mm2 from their device areas at stage1's drawn density (3.40 times its device area), so the macro is estimated at 0.555 mm2 before top-level wiring (`make datasheet`, from the netlists and the drawn stage1).
 
 ## Plots
 
@@ -193,7 +248,7 @@ stage1 as drawn: the capacitor array with its ring of dummies at the top, the in
 
 ## Runs outside CI
 
-The sections below come from runs outside CI, each named with its make target and date. Unless a section says otherwise they were made on the schematic of every block (stage1 included) with the revision 3 circuits.
+The sections below come from runs outside CI, each named with its make target and date. Unless a section says otherwise they were made on the schematic of every block (stage1 included) with the revision 3 circuits before the modes: AMP2 with its 225 nA tail and undegenerated sinks, AMP1 with its 1 uA reference and 2 uA cascode-gate leg, and no reference buffer. None of them was repeated on the circuits with the modes.
 
 ### Trim at 70 C
 
@@ -264,4 +319,4 @@ THD stays under the 1 % row in every case. Under the full-swing tone PR2 rectifi
 
 ## Open items
 
-signoff/pending lists what is not met, each with its reason. vout's level under a long full-swing tone is not shown (distortion after 2 s, above). The blocks other than stage1 are not drawn yet, and the 1100 V/V gain, the 4.7 kHz band and the reference buffer that the specification names as later work are not built. The stretch row NEF is missed, and the model's upper corner and PR2 corner are not held to the transistors (the channel model, above).
+signoff/pending lists what is not met, each with its reason. The reference buffer adds 2.82 uVrms at typical against its budget of 1.5 uVrms, after three attempts (design notes 79 to 81): the thick-oxide pair's thermal noise alone is about 1.7 uVrms at the buffer's 8 uA. vout's level under a long full-swing tone is not shown (distortion after 2 s, above, on the previous AMP2). The blocks other than stage1 are not drawn yet. The model's upper corner is not held to the transistors (the channel model, above).
