@@ -58,7 +58,7 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 13e24c4 with an empty HOME, 34 min on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac, stage2 and refbuf are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp, recovery, modes and cmrr figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
+Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 13e24c4 with an empty HOME, 35 min on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac, stage2 and refbuf are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp, recovery, modes and cmrr figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
 |---|---|---|---|---|---|---|
