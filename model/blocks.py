@@ -12,14 +12,16 @@ from powerup.settle import FAILURE, nodeset_lines
 from sim.corners import ROOT, write_spiceinit
 
 from sim import netlist as cells_text
+from trim.spice import DEFAULT_MODE, MODES
 
 DECKS = ROOT / "benches" / "model"
 BIT_CODES = [1, 2, 4, 8, 16, 32, 64, 128]
 HIGH_CODES = [160, 192, 224]
 FULL_SCALE = 255
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-# gain and band pins of each mode other than the default
-MODE_PINS = {"1100": (1, 0), "4k7": (0, 1), "1100_4k7": (1, 1)}
+# gain and band pins of each mode other than the default that leaves the reference buffer off
+MODE_PINS = {name: (gain, band) for name, (gain, band, refbuf) in MODES.items()
+             if name != DEFAULT_MODE and not refbuf}
 # A block deck starts from a few nodesets only. Newton from there can meet a
 # singular matrix on the long degeneration resistors, and gmin or source
 # stepping then reaches the operating point at the deck's own gmin. Every

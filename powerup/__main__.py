@@ -80,17 +80,19 @@ def parse_mode(text):
     if colon and not re.fullmatch(r"\w+", name):
         raise SettleError(f"unreadable mode name in {text!r}")
     pins = pins_text.split(",")
+    check_pins(pins)
+    return name, pins
+
+
+def check_pins(pins):
     for pin in pins:
         if not re.fullmatch(r"\w+_pin=[01]", pin):
             raise SettleError(f"a mode is a pin level such as refbuf_pin=1, not {pin!r}")
-    return name, pins
 
 
 def mode_folder_name(pins):
     """Folder of one mode's run, such as refbuf_pin_1."""
-    for pin in pins:
-        if not re.fullmatch(r"\w+_pin=[01]", pin):
-            raise SettleError(f"a mode is a pin level such as refbuf_pin=1, not {pin!r}")
+    check_pins(pins)
     return "_".join(pin.replace("=", "_") for pin in pins)
 
 
