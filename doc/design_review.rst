@@ -8,7 +8,7 @@ transistor cut added five more (K1 to K5). Revision 2 of the plan answered K1
 to K4 with thick-oxide devices on every gate that touches a pseudo-resistor
 node, and a review of revision 2 added V1 to V6. A review of the signed-off
 revision 2, with runs of its own, added W1 to W5, and a review of revision 3
-added X1 to X5. No limit of the specification was eased to answer any of them.
+added X1 to X5, and a review of the documents Y1. No limit of the specification was eased to answer any of them.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,8 @@ added X1 to X5. No limit of the specification was eased to answer any of them.
      - medium
      - The row bounds vout's free level within 30 mV of the held one and the bench prints vout's shift for 1 fA at inn (5.6 to 10.5 mV). The net current at inn is the reset switch's drain junction, 0.49 fA at fast (design note 48). On the schematic only minus plates sit on inn, and the input filter's and gpr's capacitors now put their minus plates on those nodes too (design note 43).
      - freedc bench (dvout_per_fa_mv); leakage bench, row leakage_pr2; a freedc run with ideal capacitors on every pseudo-resistor node (design notes).
+   * - Y1
+     - With refbuf low the bypass switch's resistance peaks between its thresholds; electrodes near 0.4 V fail the noise row at slow.
+     - medium
+     - Documents give the 0 V level of every figure.
+     - Noise bench at slow, both electrodes at 0.38 and 0.41 V, outside CI.

@@ -38,13 +38,13 @@ The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 
 | vdd, vss | supply | 1.08 to 1.32 V, 1.2 V nominal; vss is the substrate |
 | ibias | input | Sink 1.00 uA out of this pin; the macro draws it from vdd |
 | vin | input | Electrode, AC-coupled through C0 |
-| vref | input | Reference electrode, AC-coupled through its own C0 |
+| vref | input | Reference electrode, AC-coupled through its own C0. The figures hold with both electrodes at 0 V DC, as every bench applies them. With refbuf low, vref reaches C0 through a switch whose resistance peaks between its two thresholds, and with the electrodes near 0.4 V its noise fails the noise row at slow; keep the reference electrode near vss, or set refbuf high |
 | trim7 .. trim0 | input | Trim code at CMOS levels, trim7 is the MSB; static during operation |
 | settle | input | CMOS level. High closes the reset switches on every pseudo-resistor node; its fall starts the slow release. Tie low when unused |
 | gain | input | CMOS level, static while recording. High sets 1100 V/V, low 139 V/V |
 | band | input | CMOS level, static while recording. High sets the upper corner to 4.7 kHz, low to 12 kHz |
 | refbuf | input | CMOS level, static while recording. High puts the reference buffer between vref and its C0; low connects vref to C0 and powers the buffer down |
-| vout | output | Drives the 2 pF sampling load, at vcm plus the follower's VGS (0.60 to 0.64 V, about 0.06 V higher with gain high) |
+| vout | output | Drives the 2 pF sampling load. Rests at vcm (3/8 of vdd) plus the follower's VGS: 0.60 to 0.64 V at the typical, slow and fast corners (default mode, code 96). It is lower at a low supply with fast transistors and a high temperature, and higher with gain high, where the follower carries 100 nA more |
 
 After power-up the macro waits for supply-good (0.93 V or less at every corner), holds its pseudo-resistor nodes in reset for a further 3.45 to 4.48 ms and releases them over about 180 us, so supply ramps of up to 10 ms end before the release. A system whose supply ramps more slowly holds settle high until the supply is up. Raise settle for 0.5 ms or more during a stimulation artefact or an electrode step: vout is back within 10 mV of its level within 2 ms of settle's fall (row recovery).
 
@@ -53,6 +53,8 @@ After power-up the macro waits for supply-good (0.93 V or less at every corner),
 ngspice does not find the channel's DC operating point by itself: the nodes held only by pseudo-resistors carry picoamperes next to blocks that carry nanoamperes, and gmin and source stepping fail at gmin = 1e-15. Every small-signal bench therefore first simulates a 5.5 ms power-up through the fast settle (powerup/), then starts its operating point from the settled levels, with each pseudo-resistor node held at its settled level through a 1e18 H inductor. The inductor is open at every frequency the benches analyse (over 2e17 Ohm at 0.04 Hz), and the current it carries at DC is the node's leakage, which the leakage bench prints as a share of the pseudo-resistor's forward current. PR2's inner nodes are held on the straight line between the chain's ends, their zero-current level. stage2's hn, which charges from one unit current and is still rising when the power-up ends, starts from 0 V, and PR2's gate from one replica VSG below vfb. Newton may take 1000 iterations; a bench whose solver falls back to stepping or to a transient operating point fails. Transient benches power the channel up in their own transient and start the tone after the release. The trim procedure powers the channel up once for each code it reads. A bench in another mode powers the channel up with that mode's pins held from the supply ramp on (`python3 -m powerup DECK --mode NAME:gain_pin=1,band_pin=0`), because Newton does not cross a mode change from another mode's settled levels.
 
 The holds are a claim that the held levels are the channel's DC point, so the freedc bench solves the operating point twice from the same settled levels, once held and once with every hold removed, and row freedc_vout bounds the distance of vout between the two. The startup and ramp rows judge the end of a power-up against that free operating point, not against the tail of their own record.
+
+A transient of seconds with gain low drifts on the shipped netlist, because the 27 gain units float on a plate that carries their plus pins, and that node's current balance rounds on the cap_cmim units' 55 mOhm.
 
 The benches simulate stage1 as extracted from its layout (`make extract`), with the fingers of each transistor merged into one device. The leakage bench alone uses stage1's schematic: each cap_cmim unit has 55 mOhm in series, so the current balance at AMP1's inputs, which sums terms of amperes, rounds to picoamperes on the extracted netlist, where the schematic holds it to a few femtoamperes (design note 31).
 

@@ -15,14 +15,14 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 | vdd | supply | 1.08 to 1.32 V | Supply, 1.2 V nominal |
 | vss | supply | 0 V | Ground and substrate |
 | ibias | input | one diode drop below vdd | Sink 1.00 uA from this pin; the macro draws it from vdd |
-| vin | input | AC-coupled | Recording electrode, through C0 (44 pF) |
-| vref | input | AC-coupled | Reference electrode, through its own C0 |
+| vin | input | AC-coupled, at 0 V DC in every figure | Recording electrode, through C0 (44 pF) |
+| vref | input | AC-coupled, at 0 V DC in every figure | Reference electrode, through its own C0 (with refbuf low through a switch, see Operating conditions) |
 | trim7 to trim0 | input | CMOS levels, static | Trim code, trim7 is the MSB |
 | settle | input | CMOS levels | High closes the reset switches on every pseudo-resistor node; its fall starts the slow release. Tie low if you do not use it |
 | gain | input | CMOS levels, static | High sets 1100 V/V, low 139 V/V |
 | band | input | CMOS levels, static | High sets the upper corner to 4.7 kHz, low to 12 kHz |
 | refbuf | input | CMOS levels, static | High puts the reference buffer between vref and its C0; low connects vref to C0 directly and powers the buffer down |
-| vout | output | 0.60 to 0.64 V at rest, about 0.06 V higher with gain high | Drives up to 2 pF; 0.21 V peak at full signal |
+| vout | output | vcm (3/8 of vdd) plus the follower's VGS at rest: 0.60 to 0.64 V at the typical, slow and fast corners (default mode, code 96); lower at a low supply with fast transistors and a high temperature, higher with gain high | Drives up to 2 pF; 0.21 V peak at full signal |
 
 ## Operating conditions
 
@@ -33,6 +33,7 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 | Bias current | 1.00 uA sunk from ibias |
 | Load on vout | 2 pF |
 | Source impedance | 1 kOhm on vin and on vref (its noise is counted) |
+| Electrodes' DC level | 0 V (vss) on vin and vref in every figure. With refbuf low, vref reaches its C0 through a switch whose resistance peaks between its two thresholds, so with the electrodes near 0.4 V the switch's noise fails the noise row at slow. Keep the reference electrode near vss, or set refbuf high |
 | Signal | up to 1.5 mV peak at vin |
 
 ## Bias and power-up
@@ -265,14 +266,14 @@ The production trim was run at 70 C for each process at both ends of the supply 
 
 ### vout held for 20 s
 
-The channel was run for 20 s from its settled state with no signal, at fast and at ss, 70 C, 1.08 V (`make vout-hold`, 2026-12-23, schematic, code 96, 0.1 ms maximum step). The pseudo-resistor nodes start at their levels at the end of a 5.5 ms power-up, every other node at the DC point those levels give. vout is given against its free operating point.
+The channel was run for 20 s from its settled state with no signal, at fast and at ss, 70 C, 1.08 V (`make vout-hold`, 2026-12-23, schematic, code 96, 0.1 ms maximum step), on the previous AMP2 with its 225 nA tail, before the gain units; not repeated since. The pseudo-resistor nodes start at their levels at the end of a 5.5 ms power-up, every other node at the DC point those levels give. vout is given against its free operating point.
 
 | Case | vout at the operating point (V) | 0 s | 1 s | 5 s | 10 s | 20 s | Largest distance (mV) |
 |---|---|---|---|---|---|---|---|
 | fast | 0.6113 | -3.1 | -1.7 | -7.9 | -0.9 | +0.0 | 13.0 |
 | ss, 70 C, 1.08 V | 0.6016 | -5.1 | -4.4 | -5.0 | -2.5 | -0.3 | 5.7 |
 
-vout stays within 20 mV of its operating point in both cases and ends within 0.4 mV of it. A 1 ms maximum step gave a spurious 36 mV excursion at ss, 70 C (design note 57).
+vout stayed within 20 mV of its operating point in both cases and ended within 0.4 mV of it. A 1 ms maximum step gave a spurious 36 mV excursion at ss, 70 C (design note 57). On the present circuit a transient of seconds with gain low drifts, because the gain units' floating plate carries their plus pins and its current balance rounds on the cap_cmim units' 55 mOhm.
 
 ### Ideal capacitors on the pseudo-resistor nodes
 
