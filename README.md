@@ -44,7 +44,7 @@ The subcircuit is `channel vdd vss ibias vin vref trim7 trim6 trim5 trim4 trim3 
 | gain | input | CMOS level, static while recording. High sets 1100 V/V, low 139 V/V |
 | band | input | CMOS level, static while recording. High sets the upper corner to 4.7 kHz, low to 12 kHz |
 | refbuf | input | CMOS level, static while recording. High puts the reference buffer between vref and its C0; low connects vref to C0 and powers the buffer down |
-| vout | output | Drives the 2 pF sampling load. Rests at vcm (3/8 of vdd) plus the follower's VGS: 0.60 to 0.64 V at the typical, slow and fast corners (default mode, code 96). It is lower at a low supply with fast transistors and a high temperature, and higher with gain high, where the follower carries 100 nA more |
+| vout | output | Drives the 2 pF sampling load. Rests at vcm (3/8 of vdd) plus the follower's VGS: at code 96, 0.60 to 0.64 V at the typical, slow and fast corners and 0.57 V at ss, 70 C, 1.08 V (operating points of the ac and freedc benches, extracted); 0.06 to 0.07 V higher with gain high at the three corners (stage2's schematic runs in the model bench, from the channel's levels in that mode). Lower still at a low supply with fast transistors and a high temperature, a crossing no run gives |
 
 After power-up the macro waits for supply-good (0.93 V or less at every corner), holds its pseudo-resistor nodes in reset for a further 3.45 to 4.48 ms and releases them over about 180 us, so supply ramps of up to 10 ms end before the release. A system whose supply ramps more slowly holds settle high until the supply is up. Raise settle for 0.5 ms or more during a stimulation artefact or an electrode step: vout is back within 10 mV of its level within 2 ms of settle's fall (row recovery).
 
@@ -60,7 +60,7 @@ The benches simulate stage1 as extracted from its layout (`make extract`), with 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 13e24c4 with an empty HOME, 35 min on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac, stage2 and refbuf are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp, recovery, modes and cmrr figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
+Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 6f23ec9 with an empty HOME, 46 min on 8 cores, which runs the unit tests and `signoff run` on signoff/frontend.toml and signoff/stage1.toml). stage1 is the extracted layout in every bench except the leakage rows, which use its schematic (see above); bias, trimdac, stage2 and refbuf are schematics. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The ac, noise, loop, freedc, ramp, recovery, modes and cmrr figures are at code 96; the trim rows are at the code the trim chose; the model rows are at the model's own code for 1 Hz.
 
 | Figure | Limit | Typical | Slow | Fast | Netlist of stage1 | Status |
 |---|---|---|---|---|---|---|

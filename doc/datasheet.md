@@ -4,7 +4,7 @@ ilotrimfrontend is one low-noise neural-recording channel for IHP SG13G2, delive
 
 The macro has two capacitive-feedback stages. AMP1 (C0/C1 = 44 pF/4 pF) has a large thick-oxide PMOS input pair and carries most of the gain and all of the noise budget. AMP2 (C2in/C2fb = 6.3 pF/0.5 pF) drives the 2 pF load through a follower that keeps vout near mid-supply. The low corner comes from a pseudo-resistor across C1, whose gate is set by a diode-connected replica fed from the trim DAC, so its resistance follows Ut/I_DAC and not the threshold voltage. Three static pins select a gain of 1100 V/V, an upper corner of 4.7 kHz and a per-channel reference buffer that keeps a shared reference electrode unloaded (see Modes).
 
-Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-24 on commit 13e24c4 (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
+Each figure below says where it comes from. "Extracted" means stage1 simulated from its drawn layout with the other blocks as schematics; "schematic" means every block as a schematic; "model" means the Python model of the channel, whose parameters come from block simulations at the same corner. Unless a section names another run, the figures are from the CI run of 2026-12-24 on commit 6f23ec9 (`signoff run signoff/frontend.toml`, corners typical, slow and fast).
 
 ## Ports
 
@@ -22,7 +22,7 @@ The macro is the subcircuit `channel vdd vss ibias vin vref trim7 trim6 trim5 tr
 | gain | input | CMOS levels, static | High sets 1100 V/V, low 139 V/V |
 | band | input | CMOS levels, static | High sets the upper corner to 4.7 kHz, low to 12 kHz |
 | refbuf | input | CMOS levels, static | High puts the reference buffer between vref and its C0; low connects vref to C0 directly and powers the buffer down |
-| vout | output | vcm (3/8 of vdd) plus the follower's VGS at rest: 0.60 to 0.64 V at the typical, slow and fast corners (default mode, code 96); lower at a low supply with fast transistors and a high temperature, higher with gain high | Drives up to 2 pF; 0.21 V peak at full signal |
+| vout | output | vcm (3/8 of vdd) plus the follower's VGS at rest. At code 96: 0.60 to 0.64 V at the typical, slow and fast corners and 0.57 V at ss, 70 C, 1.08 V (operating points of the ac and freedc benches, extracted); 0.06 to 0.07 V higher with gain high at the three corners (stage2's schematic runs in the model bench, from the channel's levels in that mode). Lower still at a low supply with fast transistors and a high temperature, a crossing no run gives | Drives up to 2 pF; 0.21 V peak at full signal |
 
 ## Operating conditions
 
